@@ -1,0 +1,45 @@
+# oursarcal build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := input_switch reset_switch plate_driver cap_array preamp latch bias
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist rtl sim test check clean
+
+all: netlist rtl
+
+# Leaf cells
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Controller
+rtl: build/rtl/sar_ctrl.vvp build/rtl/sar_ctrl_synth.v
+
+build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+build/rtl/sar_ctrl_synth.v: rtl/sar_ctrl.sv rtl/synth.ys
+	@mkdir -p build/rtl
+	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/rtl/
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -s rtl/synth.ys
+
+# Converter at typical
+sim: netlist rtl
+	signoff sim signoff/oursarcal.toml converter --corner tt
+
+# Tests and sign-off
+test: netlist rtl
+	python3 -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

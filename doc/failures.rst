@@ -1,0 +1,64 @@
+Design failures
+===============
+
+Each failure met while the converter was built, with its cause and its fix.
+
+Controller
+----------
+
+Reset test blind to two registers
+   The calibration request flag and the measurement counter had no reset, yet the reset test saw no unknown output. Icarus takes the ``else`` branch of ``if (X)``, and the counter was overwritten before it reached an output. The end of a frame now writes ``converting <= ~recalibrate`` and the null measurement keeps the counter, so the reset of every register shows on an output.
+
+Recalibration one measurement short
+   After that change a repeated calibration took 80 cycles and gave wrong terms, because the counter was not advanced when a calibration ended and the next one began with a down measurement. The counter is now updated in both branches. The CALIBRATE case of the controller testbench caught it.
+
+Size casts rejected by the Verilog reader
+   ``read_verilog -sv`` cannot parse size casts, so synthesis reads the design with ``read_slang``. The written netlist then lists its ports in another order, which is harmless for every tool that connects by name.
+
+Isolation cells in the mapped netlist
+   abc picked lpflow isolation cells, which need a switched power domain. They are excluded with ``-dont_use``.
+
+Gate-level reset sampled too early
+   The gate-level reset check sampled the outputs 1 ns after RST_N fell, too soon with unit delays. It now waits 5 ns.
+
+Comparator
+----------
+
+Preamp gain lost at the fast corner
+   With the preamp outputs at 0.74 V at tt, the input pair entered triode at ff, 1.98 V, 85 C and the gain fell to 0.5. The output common mode follows the supply through the bias current while the pair's source follows VCM. The loads were shortened to put the outputs at 0.61 V at tt. The gain is then 7.6 at tt, 6.6 at slow and 3.2 at fast, below the plan's window of 8 to 15 at tt and fast, which is left open.
+
+Tail current at slow below 60% of typical
+   With L = 1 um mirrors the tail gave 58% of its typical current at ss, 1.62 V, -40 C, because it sits at 0.3 V Vsd and loses current against the diode. The diode and tail were lengthened to L = 2 um, which gives 61%.
+
+Wrong decisions at 0.5 LSB in the array
+   The comparator resolved 0.1 mV from ideal sources, yet decided wrongly at 0.5 LSB behind the real array, and the first converter run read an offset code of 31 with every code 4 LSB high. The StrongARM's tail step pushed both preamp outputs up by about 0.5 V. That kick reached TOP through the input pair's gate-drain capacitance while VCM stayed stiff, so TOP moved by several millivolts during each decision. MIM cancellation capacitors tuned on a capacitive stand-in for TOP depended on timing and failed in the array. The latch inputs are now small regular-Vt devices (W = 4 um, L = 0.5 um) with a 2 um tail switch, which keeps the kick small.
+
+Timestep too small at a LATCH edge
+   Trapezoidal integration stopped at a LATCH edge. The comparator decks use Gear integration.
+
+Reset charge injection in the resolve bench
+   Charge injection from the reset switch shifts TOP by up to an LSB, which is converter offset. The comparator bench measures that shift and the attenuation in a short first pass and centres its input on the threshold that the array presents, so the 0.5 LSB overdrive is exact. The comparator's own offset is not centred out.
+
+Capacitive DAC
+--------------
+
+Input switch too weak at slow
+   A 16 um switch per 64 Cu gave a time constant of 0.56 ns and -64.1 dBc at slow, because the MIM capacitors are 25% larger at the high cap corner (MSB 3.48 pF). The MSB switch is now 224 um wide.
+
+Distortion from switch gate charge
+   The channel charge of the input switches loads VIN through its 200 ohm source, and oversized switches on the small plates made it worse (-66.9 dBc at tt). Slices of 32 Cu give -68.0 dBc.
+
+Slow top-plate reset
+   One 4 um switch gave TOP a 10 ns time constant at slow. TOP now has three reset slices.
+
+Reset charge injection
+   The reset switch shifted TOP by -1.5 mV at tt and -2.4 mV at fast, which is 1.5 to 2.5 LSB of converter offset. A half-size dummy switch driven one stage later brings it within 0.42 mV.
+
+TOP below ground on the first trial
+   With VIN = 1.2 V, TOP reached -0.16 V at slow because the saturated NMOS drivers outran the weaker MSB PMOS. Resizing alone failed once the real comparator replaced the stand-in load. A series poly resistor in each driver leg makes both legs nearly linear and equally fast.
+
+SAMPLE edge coupling into VIN
+   SAMPLE's 100 ps fall coupled through about 1.5 pF of switch gate and kicked VIN to -0.84 V and TOP to -0.135 V at ff, -40 C. The switch gate now turns off over about 1 ns, and the plate drivers wait for it.
+
+Shared mismatch draw of multiplied capacitors
+   With m copies of one MIM instance, C9 drew one mismatch value near 0.2% instead of about 0.0125%, because copies made with m share one draw. Every unit is now its own instance.

@@ -1,0 +1,444 @@
+"""Converter testbench on transistors"""
+
+import argparse
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import waveforms
+from .array_terms import UPPER_BITS, array_capacitance
+from .netlist import Netlist, NetlistError, mim_parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+CONTROLLER = ROOT / "build" / "rtl" / "sar_ctrl.vvp"
+LEVELS = ("spice/cdac.spice", "spice/comparator.spice", "spice/sar_adc.spice")
+
+PERIOD = 62.5e-9
+FIRST_EDGE = 31.25e-9
+RESET_RELEASE = 1.0e-6
+CODES = (51, 511, 512, 972)
+# Levels where the added capacitors move the raw code most
+SKEWED_CODES = (400, 511, 512, 600)
+READ_ITEMS = 12
+READ_WINDOW = 5
+SKEW = {9: 3, 6: 1}
+
+# Controller timing in clock cycles, counted from the first rising edge after RST_N rises
+CALIBRATION_CYCLES = 88
+FRAME = 16
+SAMPLING_CYCLE = 4
+TRACK_CYCLES = 5
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def edge_time(cycle):
+    """Rising clock edge of a cycle, cycle 0 being the first after reset release."""
+    first = int(np.ceil((RESET_RELEASE - FIRST_EDGE) / PERIOD))
+    return FIRST_EDGE + 0.5e-9 + (first + cycle) * PERIOD
+
+
+@dataclass
+class Plan:
+    skewed: bool
+    vdd: float
+    vref: float
+    vcm: float
+    conversions: int = field(init=False)
+
+    def __post_init__(self):
+        self.conversions = 8 if self.skewed else 4
+
+    def sampling_instant(self, index):
+        return edge_time(CALIBRATION_CYCLES + SAMPLING_CYCLE + FRAME * index)
+
+    def input_change(self, index):
+        # Change the input mid-cycle, during the previous conversion's trials
+        return self.sampling_instant(index) - (FRAME - 6.5) * PERIOD
+
+    def level(self, index):
+        codes = SKEWED_CODES if self.skewed else CODES
+        code = codes[index % len(codes)]
+        return code, (code + 0.5) * self.vref / 1024
+
+    def stop_time(self):
+        return self.sampling_instant(self.conversions - 1) + 13 * PERIOD
+
+    def cal_enable_change(self):
+        return self.input_change(4) if self.skewed else None
+
+    def read_change(self, item):
+        start = self.sampling_instant(0) - TRACK_CYCLES * PERIOD - 0.5 * PERIOD
+        return start + item * READ_WINDOW * PERIOD
+
+    def read_time(self, item):
+        return self.read_change(item + 1) - PERIOD
+
+
+def pwl(points, vdd_scale=None):
+    text = " ".join(f"{t * 1e9:.4f}n {v:.6g}" for t, v in points)
+    return f"pwl({text})"
+
+
+def step_points(changes, initial, edge=1e-9):
+    """PWL points of a stepped signal: changes is a list of (time, value)."""
+    points = [(0.0, initial)]
+    level = initial
+    for time, value in changes:
+        points.append((time, level))
+        points.append((time + edge, value))
+        level = value
+    return points
+
+
+def write_deck(plan, folder, header, netlist):
+    vdd = plan.vdd
+    input_points = step_points(
+        [(plan.input_change(i), plan.level(i)[1]) for i in range(plan.conversions)],
+        plan.vcm)
+    select_changes = []
+    for item in range(READ_ITEMS):
+        select_changes.append((plan.read_change(item), item))
+    select = []
+    for bit in (3, 2, 1, 0):
+        changes = [(t, vdd * ((item >> bit) & 1)) for t, item in select_changes]
+        select.append(f"vsel{bit} read_sel{bit} 0 {pwl(step_points(changes, 0.0))}")
+    if plan.skewed:
+        cal_enable = f"vcalen cal_en 0 {pwl(step_points([(plan.cal_enable_change(), 0.0)], vdd))}"
+    else:
+        cal_enable = f"vcalen cal_en 0 {vdd}"
+    reset_points = [(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + 1e-9, vdd)]
+
+    skew = []
+    if plan.skewed:
+        for bit, units in SKEW.items():
+            for copy in range(units):
+                skew.append(f"xskew{bit}_{copy} xdut.top xdut.xcdac.b{bit} "
+                            "sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1")
+
+    analog_out = "sample reset " + " ".join(f"d{b}" for b in range(9, -1, -1)) + " dd " \
+        + " ".join(f"cal{b}" for b in range(4, -1, -1)) + " latch"
+    user_out = " ".join(f"data{b}" for b in range(9, -1, -1)) + " valid ready cal_fault " \
+        + " ".join(f"rd{b}" for b in range(9, -1, -1))
+    inputs = "clk rst_n calibrate cal_en cal_repeat1 cal_repeat0 " \
+        + " ".join(f"read_sel{b}" for b in (3, 2, 1, 0)) + " comp"
+
+    def digital(names):
+        return " ".join(f"{name}_d" for name in names.split())
+
+    saved = ["time", "clk", "comp", "reset", "latch", "valid", "ready", "cal_fault", "rst_n",
+             "calibrate", "cal_en", "cal_repeat1", "cal_repeat0", "vin"] \
+        + [f"read_sel{b}" for b in range(4)] \
+        + [f"data{b}" for b in range(10)] + [f"rd{b}" for b in range(10)] \
+        + [f"cal{b}" for b in range(5)]
+    tstop = plan.stop_time()
+    lines = [
+        "* oursarcal converter",
+        f".include {header}",
+        f".include {netlist}",
+    ]
+    lines += [f".include {ROOT / level}" for level in LEVELS]
+    lines += [
+        "",
+        "* supplies and references",
+        f"vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        f"vrefsource vref_source 0 {plan.vref}",
+        "rref vref_source vref_wire 2",
+        "lref vref_wire vref 1n",
+        f"vcmsource vcm_source 0 {plan.vcm}",
+        "rcm vcm_source vcm_wire 2",
+        "lcm vcm_wire vcm 1n",
+        "",
+        "* input behind 200 ohm",
+        f"vinsource vin_source 0 {pwl(input_points)}",
+        "rin vin_source vin 200",
+        "",
+        "* clock and user controls",
+        f"vclk clk 0 pulse(0 {vdd} {FIRST_EDGE * 1e9}n 1n 1n {PERIOD * 0.5e9 - 1}n {PERIOD * 1e9}n)",
+        f"vrst rst_n 0 {pwl(reset_points)}",
+        "vcalibrate calibrate 0 0",
+        cal_enable,
+        "vrepeat1 cal_repeat1 0 0",
+        "vrepeat0 cal_repeat0 0 0",
+        *select,
+        "",
+        "* controller through d_cosim",
+        f".model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
+        "rise_delay=1e-10 fall_delay=1e-10)",
+        f".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
+        "input_load=1e-15 t_rise=1e-10 t_fall=1e-10)",
+        f".model controller d_cosim simulation=\"ivlng\" sim_args=[\"{CONTROLLER}\"]",
+        f"ainputs [{inputs}] [{digital(inputs)}] to_logic",
+        f"acontroller [{digital(inputs)}] [{digital(analog_out)} {digital(user_out)}] controller",
+        f"aanalog [{digital(analog_out)}] [{analog_out}] to_analog",
+        f"auser [{digital(user_out)}] [{user_out}] to_analog",
+        "",
+        "* converter",
+        "xdut vin vref vcm sample reset " + " ".join(f"d{b}" for b in range(9, -1, -1))
+        + " dd " + " ".join(f"cal{b}" for b in range(4, -1, -1)) + " latch comp vdd vss sar_adc",
+        *skew,
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 0.5n {tstop * 1e9:.3f}n",
+        "let q_vdd = integ(-i(vdd))",
+        "let q_vref = integ(-i(vrefsource))",
+        "let q_vcm = integ(-i(vcmsource))",
+        "linearize " + " ".join(f"v({name})" for name in saved[1:]) + " q_vdd q_vref q_vcm",
+        "wrdata converter.txt " + " ".join(f"v({name})" for name in saved[1:])
+        + " q_vdd q_vref q_vcm",
+        ".endc",
+        ".end",
+    ]
+    deck = Path(folder) / "converter.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def normalise(table):
+    """Strip v(...) from column names."""
+    named = {}
+    for name, values in table.items():
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        named[name] = values
+    return named
+
+
+@dataclass
+class Result:
+    codes: list
+    errors: list
+    terms: dict
+    residue_sums: dict
+    offset_code: int
+    base_code: int
+    supply: dict
+    stimulus: list        # per rising edge: rst_n calibrate cal_en cal_repeat read_sel comp
+    window: tuple         # first and last-plus-one edge of the four conversions
+
+
+def analyse(table, plan):
+    """Codes, readout and currents from the converter's waveforms."""
+    table = normalise(table)
+    required = ["time", "clk", "valid", "ready", "reset", "comp", "q_vdd", "q_vref", "q_vcm"] \
+        + [f"data{b}" for b in range(10)] + [f"rd{b}" for b in range(10)]
+    missing = [name for name in required if name not in table]
+    if missing:
+        raise BenchError(f"waveforms lack {', '.join(missing)}")
+    time = table["time"]
+    vdd = plan.vdd
+    if time[-1] < plan.stop_time() - 1e-9:
+        raise BenchError(f"simulation stopped at {time[-1] * 1e9:.1f} ns, "
+                         f"before {plan.stop_time() * 1e9:.1f} ns")
+
+    rising = waveforms.crossings(time, table["clk"], vdd / 2, rising=True)
+    falling = waveforms.crossings(time, table["clk"], vdd / 2, rising=False)
+    if len(rising) < 10:
+        raise BenchError("clock has too few edges")
+
+    # Check the input schedule against the sampling instants
+    instants = waveforms.crossings(time, table["reset"], vdd / 2, rising=False)
+    ready_at = waveforms.crossings(time, table["ready"], vdd / 2, rising=True)
+    if len(ready_at) != 1:
+        raise BenchError(f"READY rose {len(ready_at)} times, expected once")
+    instants = instants[instants > ready_at[0]]
+    if len(instants) < plan.conversions:
+        raise BenchError(f"{len(instants)} sampling instants after READY, "
+                         f"expected {plan.conversions}")
+    for index in range(plan.conversions):
+        expected = plan.sampling_instant(index)
+        if abs(instants[index] - expected) > 0.25 * PERIOD:
+            raise BenchError(f"sampling instant {index} at {instants[index] * 1e9:.1f} ns, "
+                             f"the input plan expects {expected * 1e9:.1f} ns")
+
+    # Read each conversion at VALID
+    mids = falling[(falling > ready_at[0]) & (falling < time[-1])]
+    valid = waveforms.logic(time, table["valid"], mids, vdd)
+    data_bits = [table[f"data{b}"] for b in range(9, -1, -1)]
+    valid_times = mids[valid == 1]
+    if len(valid_times) < plan.conversions:
+        raise BenchError(f"{len(valid_times)} VALID pulses, expected {plan.conversions}")
+    codes = [int(c) for c in
+             waveforms.bus_value(time, data_bits, valid_times[:plan.conversions], vdd)]
+    errors = [code - plan.level(i)[0] for i, code in enumerate(codes)]
+
+    # Read the terms, residue sums and codes through READ_SEL
+    read_bits = [table[f"rd{b}"] for b in range(9, -1, -1)]
+    readout = [int(waveforms.bus_value(time, read_bits, [plan.read_time(item)], vdd)[0])
+               for item in range(READ_ITEMS)]
+    terms = {bit: waveforms.signed(readout[bit - 5], 10) / 16 for bit in UPPER_BITS}
+    residue_sums = {bit: waveforms.signed(readout[bit], 10) for bit in UPPER_BITS}
+
+    # Supply over the four conversions, from the first one's cycle 0 to its last VALID
+    start = plan.sampling_instant(0) - (TRACK_CYCLES - 1) * PERIOD
+    stop = start + 4 * FRAME * PERIOD
+    supply = {name: abs(waveforms.mean_current(time, table[f"q_{name}"], start, stop))
+              for name in ("vdd", "vref", "vcm")}
+
+    # Record what the controller saw at each rising edge
+    edges = rising[rising < time[-1] - 1e-9]
+    probe = edges - 1e-9
+    names = ("rst_n", "calibrate", "cal_en", "cal_repeat1", "cal_repeat0",
+             "read_sel3", "read_sel2", "read_sel1", "read_sel0", "comp")
+    levels = {name: waveforms.logic(time, table[name], probe, vdd)
+              for name in names if name in table}
+    missing = [name for name in names if name not in levels]
+    if missing:
+        raise BenchError(f"waveforms lack {', '.join(missing)}")
+    stimulus = []
+    for index in range(len(probe)):
+        repeat = 2 * levels["cal_repeat1"][index] + levels["cal_repeat0"][index]
+        select = sum(levels[f"read_sel{b}"][index] << b for b in range(4))
+        stimulus.append((levels["rst_n"][index], levels["calibrate"][index],
+                         levels["cal_en"][index], repeat, select, levels["comp"][index]))
+    first = int(np.argmin(np.abs(edges - start)))
+    window = (first, first + 4 * FRAME)
+    return Result(codes, errors, terms, residue_sums, readout[10], readout[11], supply,
+                  stimulus, window)
+
+
+def array_from_netlist(netlist_path, header_path, skewed):
+    netlist = Netlist()
+    netlist.read(netlist_path)
+    for level in LEVELS:
+        netlist.read(ROOT / level)
+    top = ["xdut vin vref vcm sample reset d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dd "
+           "cal4 cal3 cal2 cal1 cal0 latch comp vdd vss sar_adc"]
+    if skewed:
+        for bit, units in SKEW.items():
+            for copy in range(units):
+                top.append(f"xskew{bit}_{copy} xdut.top xdut.xcdac.b{bit} "
+                           "sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1")
+    capacitors = netlist.capacitors(top)
+    area_cap, width_offset = mim_parameters(header_path)
+    return array_capacitance(
+        capacitors, "xdut.top", "xdut.xcdac.x",
+        {bit: f"xdut.xcdac.b{bit}" for bit in range(10)}, "xdut.xcdac.bd",
+        {bit: f"xdut.xcdac.k{bit}" for bit in range(5)}, area_cap, width_offset)
+
+
+def term_errors(terms_steps, array):
+    """Read terms in LSB against the netlist's bit-weight errors."""
+    step = array.step_lsb()
+    return {bit: terms_steps[bit] * step - array.term_lsb(bit) for bit in UPPER_BITS}
+
+
+def controller_current(result, folder):
+    """Replay the bench's controller inputs on the synthesised netlist and return its current."""
+    from . import controller_power
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    stimulus = Path(folder) / "controller_stimulus.txt"
+    lines = [" ".join(controller_power.COLUMNS), "# window %d %d" % result.window]
+    lines += [" ".join(str(int(value)) for value in row) for row in result.stimulus]
+    stimulus.write_text("\n".join(lines) + "\n")
+    print(f"replaying {len(result.stimulus)} cycles on the synthesised controller", flush=True)
+    try:
+        estimate = controller_power.estimate(stimulus, result.window, Path(folder) / "controller")
+    except controller_power.PowerError as error:
+        raise BenchError(f"controller power: {error}") from None
+    if estimate.codes[:len(result.codes)] != result.codes:
+        raise BenchError(f"the gate-level replay gave codes {estimate.codes}, "
+                         f"the converter {result.codes}")
+    return estimate.current_ua
+
+
+def figures(result, array, plan):
+    """Printed figures: codes, errors, terms and the worst of each."""
+    values = {}
+    for index, (code, error) in enumerate(zip(result.codes, result.errors)):
+        phase = "raw_" if index >= 4 else ""
+        ideal = plan.level(index)[0]
+        values[f"{phase}code_{ideal}"] = code
+        values[f"{phase}error_{ideal}_lsb"] = error
+    values["offset_code"] = result.offset_code
+    values["base_code"] = result.base_code
+    step = array.step_lsb()
+    for bit in UPPER_BITS:
+        values[f"term_{bit}_lsb"] = round(result.terms[bit] * step, 4)
+        values[f"term_{bit}_netlist_lsb"] = round(array.term_lsb(bit), 4)
+    deviations = term_errors(result.terms, array)
+    values["worst_error_lsb"] = max(abs(e) for e in result.errors[:4])
+    values["worst_term_error_lsb"] = round(max(abs(d) for d in deviations.values()), 4)
+    if len(result.errors) > 4:
+        values["raw_error_lsb"] = max(abs(e) for e in result.errors[4:])
+    return values
+
+
+def run(skewed):
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    plan = Plan(skewed, float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VREF")),
+                float(environment("SIGNOFF_VCM")))
+    if not CONTROLLER.is_file():
+        raise BenchError(f"{CONTROLLER} is missing; run make rtl")
+
+    print(f"converter bench at {environment('SIGNOFF_CORNER')}, "
+          f"{'skewed array' if skewed else 'array as drawn'}", flush=True)
+    array = array_from_netlist(netlist, header, skewed)
+    print(f"array: C_all = {array.total * 1e12:.4f} pF, "
+          f"calibration step = {array.step_lsb():.4f} LSB", flush=True)
+
+    # Simulate on one thread
+    folder.mkdir(parents=True, exist_ok=True)
+    init = folder / ".spiceinit"
+    if not init.exists():
+        init.write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    deck = write_deck(plan, folder, header, netlist)
+    print(f"running ngspice on {deck}", flush=True)
+    log = folder / "converter.log"
+    with open(log, "w") as output:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    if status.returncode != 0:
+        raise BenchError(f"ngspice failed (exit {status.returncode}); see {log}")
+
+    table = waveforms.read_table(folder / "converter.txt")
+    result = analyse(table, plan)
+
+    # Report codes and terms
+    for name, value in figures(result, array, plan).items():
+        print(f"{name} = {value}")
+    if skewed:
+        return
+
+    # Supply with the controller's share
+    analog = sum(result.supply.values()) * 1e6
+    for name, current in result.supply.items():
+        print(f"{name}_ua = {current * 1e6:.2f}")
+    controller = controller_current(result, folder)
+    print(f"controller_ua = {controller:.2f}")
+    print(f"supply_ua = {analog + controller:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="converter on transistors")
+    parser.add_argument("--skewed", action="store_true",
+                        help="add 3 Cu to C9 and 1 Cu to C6, run with CAL_EN high then low")
+    args = parser.parse_args(argv)
+    try:
+        run(args.skewed)
+    except (BenchError, NetlistError, waveforms.WaveformError) as error:
+        print(f"converter bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,13 @@
+* oursarcal analog core
+
+.subckt sar_adc VIN VREF VCM SAMPLE RESET D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DD
++ CAL4 CAL3 CAL2 CAL1 CAL0 LATCH COMP VDD VSS
+
+* Capacitive DAC with input and reset switches
+xcdac VIN VREF VCM TOP SAMPLE RESET D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DD
++ CAL4 CAL3 CAL2 CAL1 CAL0 VDD VSS cdac
+
+* Comparator against VCM
+xcomparator TOP VCM LATCH COMP VDD VSS comparator
+
+.ends sar_adc

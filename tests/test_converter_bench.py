@@ -1,0 +1,163 @@
+"""Converter bench analysis"""
+
+import numpy as np
+import pytest
+
+from oursarcal import converter_bench as bench
+from oursarcal.converter_bench import PERIOD, Plan
+
+VDD = 1.8
+STEP = 0.05e-9
+
+
+def square(time, start, stop):
+    return np.where((time >= start) & (time < stop), VDD, 0.0)
+
+
+def synthetic(plan, codes, readout, currents):
+    """Waveforms of an ideal controller that reports the given codes and readout."""
+    time = np.arange(0.0, plan.stop_time() + 5e-9, STEP)
+    table = {"time": time}
+    phase = (time - (bench.FIRST_EDGE + 0.5e-9)) % PERIOD
+    table["clk"] = np.where(phase < PERIOD / 2, VDD, 0.0)
+    ready_at = plan.sampling_instant(0) - bench.SAMPLING_CYCLE * PERIOD
+    table["ready"] = np.where(time >= ready_at, VDD, 0.0)
+    reset = np.full_like(time, VDD)
+    valid = np.zeros_like(time)
+    data = {b: np.zeros_like(time) for b in range(10)}
+    for index in range(plan.conversions):
+        instant = plan.sampling_instant(index)
+        reset[(time >= instant) & (time < instant + 11 * PERIOD)] = 0.0
+        valid_start = instant + 11 * PERIOD
+        valid += square(time, valid_start, valid_start + PERIOD)
+        for b in range(10):
+            if (codes[index] >> b) & 1:
+                data[b] += square(time, valid_start, valid_start + 16 * PERIOD)
+    table["reset"] = reset
+    table["valid"] = valid
+    for b in range(10):
+        table[f"data{b}"] = np.minimum(data[b], VDD)
+    read = {b: np.zeros_like(time) for b in range(10)}
+    for item, value in enumerate(readout):
+        start = plan.read_change(item)
+        for b in range(10):
+            if (value % 1024 >> b) & 1:
+                read[b] += square(time, start, plan.read_change(item + 1))
+    for b in range(10):
+        table[f"rd{b}"] = read[b]
+    for name, current in currents.items():
+        table[f"q_{name}"] = current * time
+    for name in ("rst_n", "cal_en"):
+        table[name] = np.full_like(time, VDD)
+    for name in ("calibrate", "cal_repeat1", "cal_repeat0", "comp") + tuple(
+            f"read_sel{b}" for b in range(4)):
+        table[name] = np.zeros_like(time)
+    return table
+
+
+@pytest.fixture
+def plan():
+    return Plan(False, VDD, 1.2, 0.6)
+
+
+READOUT = [-2, 12, -8, -16, 16, -4, 3, -5, 9, 33, 14, 18]
+CURRENTS = {"vdd": 150e-6, "vref": 12e-6, "vcm": 1e-6}
+
+
+def test_codes_errors_and_readout(plan):
+    print("reading codes from ideal controller waveforms")
+    result = bench.analyse(synthetic(plan, [51, 513, 510, 972], READOUT, CURRENTS), plan)
+    assert result.codes == [51, 513, 510, 972]
+    assert result.errors == [0, 2, -2, 0]
+    assert result.terms == {5: -2 / 16, 6: 12 / 16, 7: -0.5, 8: -1.0, 9: 1.0}
+    assert result.residue_sums == {5: -4, 6: 3, 7: -5, 8: 9, 9: 33}
+    assert (result.offset_code, result.base_code) == (14, 18)
+
+
+def test_supply_known_currents(plan):
+    result = bench.analyse(synthetic(plan, [51, 511, 512, 972], READOUT, CURRENTS), plan)
+    assert result.supply["vdd"] == pytest.approx(150e-6, rel=1e-6)
+    assert result.supply["vref"] == pytest.approx(12e-6, rel=1e-6)
+    assert result.supply["vcm"] == pytest.approx(1e-6, rel=1e-6)
+
+
+def test_stimulus_window(plan):
+    result = bench.analyse(synthetic(plan, [51, 511, 512, 972], READOUT, CURRENTS), plan)
+    first, stop = result.window
+    assert stop - first == 64
+    assert result.stimulus[first] == (1, 0, 1, 0, 0, 0)
+
+
+def test_missing_vector_fails(plan):
+    table = synthetic(plan, [51, 511, 512, 972], READOUT, CURRENTS)
+    del table["valid"]
+    with pytest.raises(bench.BenchError, match="valid"):
+        bench.analyse(table, plan)
+
+
+def test_short_record_fails(plan):
+    table = synthetic(plan, [51, 511, 512, 972], READOUT, CURRENTS)
+    keep = table["time"] < plan.stop_time() - 100e-9
+    with pytest.raises(bench.BenchError, match="stopped"):
+        bench.analyse({name: values[keep] for name, values in table.items()}, plan)
+
+
+def test_late_sampling_fails(plan):
+    table = synthetic(plan, [51, 511, 512, 972], READOUT, CURRENTS)
+    table["reset"] = np.roll(table["reset"], int(PERIOD / STEP))
+    with pytest.raises(bench.BenchError, match="sampling instant"):
+        bench.analyse(table, plan)
+
+
+def test_undecided_logic_fails(plan):
+    table = synthetic(plan, [51, 511, 512, 972], READOUT, CURRENTS)
+    table["data3"] = np.full_like(table["time"], VDD / 2)
+    with pytest.raises(bench.waveforms.WaveformError, match="undecided"):
+        bench.analyse(table, plan)
+
+
+def make_result(errors, terms, plan=None):
+    levels = bench.SKEWED_CODES if plan is not None and plan.skewed else bench.CODES
+    codes = [code + error for code, error in zip(levels * 2, errors)]
+    return bench.Result(codes, errors, terms, {}, 16, 16, {}, [], (0, 64))
+
+
+def skewed_array():
+    from oursarcal.array_terms import ArrayCapacitance
+    plates = {bit: float(2 ** bit) for bit in range(10)}
+    plates[9] += 3
+    plates[6] += 1
+    return ArrayCapacitance(plates, 1.0, 12.0, {bit: float(2 ** bit) for bit in range(5)}, 43.0)
+
+
+@pytest.mark.parametrize("errors, worst", [([0, -2, 1, 0], 2), ([0, 1, -2, 0], 2),
+                                           ([3, 0, 0, -1], 3), ([-1, 0, 0, 3], 3)])
+def test_worst_error_both_orders(plan, errors, worst):
+    array = skewed_array()
+    terms = {bit: array.term_lsb(bit) / array.step_lsb() for bit in range(5, 10)}
+    values = bench.figures(make_result(errors, terms), array, plan)
+    assert values["worst_error_lsb"] == worst
+    assert values["worst_term_error_lsb"] == pytest.approx(0, abs=1e-4)
+
+
+def test_worst_term_error_both_orders(plan):
+    array = skewed_array()
+    step = array.step_lsb()
+    exact = {bit: array.term_lsb(bit) / step for bit in range(5, 10)}
+    first = {**exact, 9: exact[9] + 0.5 / step, 5: exact[5] - 0.2 / step}
+    second = {**exact, 9: exact[9] + 0.2 / step, 5: exact[5] - 0.5 / step}
+    for terms in (first, second):
+        values = bench.figures(make_result([0, 0, 0, 0], terms), array, plan)
+        assert values["worst_term_error_lsb"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_raw_error_from_second_half():
+    skewed = Plan(True, VDD, 1.2, 0.6)
+    array = skewed_array()
+    terms = {bit: array.term_lsb(bit) / array.step_lsb() for bit in range(5, 10)}
+    values = bench.figures(make_result([0, 0, 1, 0, 2, 0, -1, -2], terms, skewed), array, skewed)
+    assert values["worst_error_lsb"] == 1
+    assert values["raw_error_lsb"] == 2
+    assert values["raw_code_400"] == 402
+    assert values["raw_code_600"] == 598
+    assert values["code_512"] == 513

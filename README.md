@@ -1,0 +1,120 @@
+# oursarcal
+
+oursarcal is a 10-bit, 1 MS/s successive-approximation ADC for SKY130 that measures and corrects its own capacitor mismatch at power-up. It samples a single-ended input of 0 to 1.2 V on the bottom plates of a binary cap_mim_m3_1 array, compares the top plate against VCM with a resistively loaded preamp and a StrongARM latch, and adds a 5-bit capacitive calibration DAC on the top plate. At start-up the controller measures each of the upper five capacitors against the sum of those below it, in both swap directions, and applies the resulting corrections to every conversion.
+
+```
+ VIN ──[input switch]──┐ bottom plates B9..B0, BD
+                       │   ┌────────────────────┐
+ VREF ─[plate driver]──┴──►│ main array 1024 Cu ├──┐ TOP ──[reset switch]── VCM
+                           └────────────────────┘  │
+ VREF ─[plate driver]─────►│ cal DAC 31 Cu ├─X─[bridge 12 Cu]─┤
+                                           X──[reset switch]── VCM
+                                                   │
+                          VCM ──►[preamp]──►[StrongARM + SR]──► COMP
+                                    ▲            ▲
+                                 [bias]        LATCH
+  CLK, RST_N, CAL_* ──► sar_ctrl ──► SAMPLE, RESET, D[9:0], DD, CAL[4:0], LATCH
+                                 ──► DATA[9:0], VALID, READY, CAL_FAULT, READ_DATA[9:0]
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, OpenSTA (`sta`), Python 3 with numpy, scipy and pytest, and the `signoff` command, which judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+
+Run the converter at the typical corner (netlists, controller build, calibration and four conversions):
+
+    make sim
+
+Run the tests and the whole sign-off, as CI does:
+
+    make check
+
+`.ci/run` installs the Python packages into `build/venv` and then runs `make check`.
+
+## Design
+
+| Block | Source | Function |
+|---|---|---|
+| input switch | `cells/input_switch.sch` | lvt transmission gate, L = 0.35 um, repeated per plate |
+| reset switch | `cells/reset_switch.sch` | NMOS from TOP or X to VCM with a half-size dummy |
+| plate driver | `cells/plate_driver.sch` | PMOS to VREF, NMOS to VSS, both off while SAMPLE is high |
+| capacitor array | `cells/cap_array.sch` | C9..C0 = 512..1 Cu, CD = 1 Cu, calibration DAC 16..1 Cu on X, 12 Cu bridge |
+| preamp | `cells/preamp.sch` | pfet_01v8_lvt pair with resistor loads |
+| latch | `cells/latch.sch` | PMOS-input StrongARM with an SR latch |
+| bias | `cells/bias.sch` | res_high_po into an lvt diode |
+| DAC | `spice/cdac.spice` | switches, drivers and array with estimated wire loads |
+| comparator | `spice/comparator.spice` | preamp, latch and bias with wire loads |
+| converter | `spice/sar_adc.spice` | DAC and comparator |
+| controller | `rtl/sar_ctrl.sv` | conversion frame, calibration, correction, readout |
+
+The unit capacitor is a 1.5 um x 1.5 um cap_mim_m3_1 (about 5.45 fF). The calibration step is 1024 C_bridge C_unit / (C_all C_X), about 0.26 LSB, where C_X is the whole capacitance on X.
+
+### Conversion frame
+
+A conversion takes 16 cycles of the 16 MHz clock.
+
+| Cycle | Action |
+|---|---|
+| 15, 0 to 3 | Track: SAMPLE and RESET high, CAL at 16 |
+| 4 (rising edge) | RESET falls, which is the sampling instant |
+| 5 to 14 | Trials for bits 9 to 0, LATCH high in the second half of each cycle |
+| 15 (rising edge) | Last decision captured, DATA and VALID registered |
+
+### Calibration
+
+After RST_N is released, and after the current conversion when CALIBRATE is pulsed, the controller makes one null measurement and then two residue measurements for each of C9 to C5. Each measurement takes 8 cycles. A 5-step search on the calibration code finds where TOP crosses the comparator threshold.
+
+The null measurement gives the offset code c0. The residue searches start from the base B = 32 - c0, limited to 31. For bit k the up measurement switches Ck from VSS to VREF and the lower plates from VREF to VSS, and the down measurement does the reverse. The residue R_k = (c_down - c_up) / 2 is positive when Ck exceeds the sum below it. The terms are e9 = R9 / 2 and e_k = (R_k - e(k+1) - ... - e9) / 2, in calibration steps. A trial's calibration code is 16 - round(sum of e_k over its set upper bits), saturated to 0..31 with CAL_FAULT raised.
+
+CAL_REPEAT sets 1, 2, 4 or 8 measurements per direction. The transistor benches run one measurement per direction, because ngspice devices make no noise in a transient, so a repeat returns the same code.
+
+### Controller ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | 16 MHz clock |
+| RST_N | in | asynchronous reset, active low; calibration starts when it is released |
+| CALIBRATE | in | repeat the calibration after the current conversion |
+| CAL_EN | in | high: corrections applied; low: calibration code held at 16 |
+| CAL_REPEAT[1:0] | in | 1, 2, 4 or 8 measurements per direction |
+| READ_SEL[3:0] | in | readout select |
+| COMP | in | comparator decision, 1 when TOP is above VCM |
+| DATA[9:0], VALID | out | result, VALID high for one cycle |
+| READY | out | calibration done |
+| CAL_FAULT | out | a measurement or a correction code saturated |
+| READ_DATA[9:0] | out | readout item selected by READ_SEL |
+| SAMPLE, RESET, D[9:0], DD, CAL[4:0], LATCH | out | analog controls |
+
+READ_SEL is four bits wide, one more than the plan gave, because the readout has twelve items.
+
+| READ_SEL | READ_DATA |
+|---|---|
+| 0 to 4 | terms e5 to e9 in sixteenths of a step, two's complement |
+| 5 to 9 | residue sums D5 to D9 (sum of c_down - c_up over the repeats), two's complement |
+| 10 | offset code c0 |
+| 11 | base code B |
+
+## Benches
+
+| Bench | Kind | Figures |
+|---|---|---|
+| converter | command, `oursarcal.converter_bench` | worst_error_lsb, worst_term_error_lsb, supply_ua |
+| converter_skewed | command, the same with `--skewed` | worst_error_lsb, worst_term_error_lsb, raw_error_lsb |
+| comparator | deck | resolve_ns |
+| comparator_noise | deck | input_noise_mv |
+| comparator_offset | deck, 30 samples | offset_mv |
+| preamp_bias | deck | tail_vsd_v, tail_current_ua |
+| sampling | deck with `oursarcal.sampling` | tau_ns, thd_dbc |
+| controller_bench, controller_reset, controller_gate | command, no corners | failures, unknown_outputs |
+
+The converter bench runs the whole converter on transistors with the controller inside ngspice through d_cosim. VIN is fed through 200 ohm, VREF and VCM through 2 ohm and 1 nH. After calibration it converts the code centres of 51, 511, 512 and 972 and reads the readout items through READ_SEL. It compares each term with 1024 C_k / C_all - 2^k computed from the capacitors of the netlist, where C_k counts every capacitor between TOP and plate k. supply_ua adds the mean currents of VDD, VREF and VCM over the four conversions to the controller's current from OpenSTA, which reads the activity of a gate-level Icarus replay of the same cycles.
+
+converter_skewed adds 3 Cu to C9 and 1 Cu to C6 in the bench and converts the code centres of 400, 511, 512 and 600 with CAL_EN high and then low. Those levels are where the added capacitors move the raw code most.
+
+## Open items
+
+Everything not yet built or met is listed with its reason in `signoff/pending`, which CI prints. The design review of the plan is kept in `doc/design_review.rst`, and the failures met during design in `doc/failures.rst`.
