@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of oursarcal was reviewed before design by reviewers who had no part in it, working from the specification and the plan alone. They worked concrete cases through the plan by hand and with short numerical scripts, and reported only faults they could show. The plan was then fixed. The table below keeps one row per finding with the test or run that covers it today. A test marked *not built* is on the pending list (``signoff/pending``).
+The plan of oursarcal was reviewed before design by reviewers who had no part in it, working from the specification and the plan alone. They worked concrete cases through the plan by hand and with short numerical scripts, and reported only faults they could show. The plan was then fixed. Rows 1 to 10 are the findings of that review. Row 11 is a fault of the plan found while the controller was written. Rows 12 and 13 come from a second reading of the plan and the specification, with no simulation; both cases hold for the plan as written. The table keeps one row per finding with the test or run that covers it today. A test marked *not built* is on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The plan of oursarcal was reviewed before design by reviewers who had no part in
    * - 12
      - With 0.28% unit mismatch the raw mid-scale DNL has a sigma near 0.09 LSB, so the raw array already meets 0.6 LSB, while the correction step is 0.27 LSB. Rounding at adjacent codes can make the calibrated DNL worse than the raw DNL, and model_dnl would still pass with every term at zero.
      - Hides a broken calibration in model_dnl
-     - The step cannot shrink with a five-bit calibration DAC that must also span the comparator offset. The model must report calibrated and raw DNL over the same 200 instances, with a project row requiring the calibrated figure to be the lower.
+     - Open. A finer step needs the comparator offset absorbed elsewhere during calibration (for example by the lower main plates), which changes the architecture and will be reviewed as such. The model must report calibrated and raw DNL over the same 200 instances, with a project row requiring the calibrated figure to be the lower.
      - *not built* (model)
    * - 13
      - An offset of -4.2 LSB puts the null code at 0, so the base 32 - c0 = 32 wraps to 0. Every residue then reads 0 and the part runs uncorrected.

@@ -62,3 +62,12 @@ SAMPLE edge coupling into VIN
 
 Shared mismatch draw of multiplied capacitors
    With m copies of one MIM instance, C9 drew one mismatch value near 0.2% instead of about 0.0125%, because copies made with m share one draw. Every unit is now its own instance.
+
+Converter bench
+---------------
+
+Terms read wrong through d_cosim
+   The first converter_skewed run read e9 = 0, e8 = 0 and e7 = +0.51 LSB where the array gives +1.00, -1.00 and -0.50 LSB, while the residue sums read through the same port were right and the correction codes seen on CAL during the conversions matched the right terms. The bench stepped READ_SEL in binary order, so a step such as 1 to 2 changed two select bits about 5 ps apart. A replay of the recorded controller inputs through d_cosim showed that the output changes caused by the first of two such input changes never reach ngspice: READ_DATA kept the bits of the previous item. The same inputs from a digital source, with both bits changing together, read right. The bench now steps READ_SEL in an order where each step changes one bit, a quarter cycle after a rising clock edge, when no other controller input moves.
+
+CAL_EN changed during a conversion
+   converter_skewed switched CAL_EN low with the input change for the fifth conversion, which falls during the fourth conversion's trials. The trials for bits 3 to 0 of code 600 then ran uncorrected, and it read 598. CAL_EN now changes between the fourth conversion's last trial and the fifth's first.

@@ -25,6 +25,10 @@ CODES = (51, 511, 512, 972)
 SKEWED_CODES = (400, 511, 512, 600)
 READ_ITEMS = 12
 READ_WINDOW = 5
+# READ_SEL steps through the items in an order where each step changes one bit. When two
+# inputs of d_cosim change about 5 ps apart, output changes caused by the first are lost, so
+# a step that changes several select bits could read a stale item.
+READ_ORDER = (0, 4, 5, 7, 6, 2, 3, 1, 9, 8, 10, 11)
 SKEW = {9: 3, 6: 1}
 
 # Controller timing in clock cycles, counted from the first rising edge after RST_N rises
@@ -78,14 +82,26 @@ class Plan:
         return self.sampling_instant(self.conversions - 1) + 13 * PERIOD
 
     def cal_enable_change(self):
-        return self.input_change(4) if self.skewed else None
+        # Between the fourth conversion's last trial and the fifth's first
+        if not self.skewed:
+            return None
+        return self.sampling_instant(3) + (FRAME - SAMPLING_CYCLE + 0.5) * PERIOD
 
-    def read_change(self, item):
-        start = self.sampling_instant(0) - TRACK_CYCLES * PERIOD - 0.5 * PERIOD
-        return start + item * READ_WINDOW * PERIOD
+    def read_change(self, slot):
+        """Time at which READ_SEL steps to the item of a slot of READ_ORDER.
+
+        A quarter cycle after a rising edge, when the controller's outputs have settled and
+        COMP is held, so no other input of d_cosim changes near it.
+        """
+        start = self.sampling_instant(0) - (TRACK_CYCLES - 0.25) * PERIOD
+        return start + slot * READ_WINDOW * PERIOD
+
+    def read_window(self, item):
+        slot = READ_ORDER.index(item)
+        return self.read_change(slot), self.read_change(slot + 1)
 
     def read_time(self, item):
-        return self.read_change(item + 1) - PERIOD
+        return self.read_window(item)[1] - PERIOD
 
 
 def pwl(points, vdd_scale=None):
@@ -110,8 +126,8 @@ def write_deck(plan, folder, header, netlist):
         [(plan.input_change(i), plan.level(i)[1]) for i in range(plan.conversions)],
         plan.vcm)
     select_changes = []
-    for item in range(READ_ITEMS):
-        select_changes.append((plan.read_change(item), item))
+    for slot, item in enumerate(READ_ORDER):
+        select_changes.append((plan.read_change(slot), item))
     select = []
     for bit in (3, 2, 1, 0):
         changes = [(t, vdd * ((item >> bit) & 1)) for t, item in select_changes]

@@ -39,10 +39,10 @@ def synthetic(plan, codes, readout, currents):
         table[f"data{b}"] = np.minimum(data[b], VDD)
     read = {b: np.zeros_like(time) for b in range(10)}
     for item, value in enumerate(readout):
-        start = plan.read_change(item)
+        start, stop = plan.read_window(item)
         for b in range(10):
             if (value % 1024 >> b) & 1:
-                read[b] += square(time, start, plan.read_change(item + 1))
+                read[b] += square(time, start, stop)
     for b in range(10):
         table[f"rd{b}"] = read[b]
     for name, current in currents.items():

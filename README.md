@@ -89,7 +89,7 @@ CAL_REPEAT sets 1, 2, 4 or 8 measurements per direction. The transistor benches 
 | READ_DATA[9:0] | out | readout item selected by READ_SEL |
 | SAMPLE, RESET, D[9:0], DD, CAL[4:0], LATCH | out | analog controls |
 
-READ_SEL is four bits wide, one more than the plan gave, because the readout has twelve items.
+READ_SEL is four bits wide, one more than the three bits in the Ports section of the oursarcal architecture, because the readout has twelve items.
 
 | READ_SEL | READ_DATA |
 |---|---|
