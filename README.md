@@ -19,7 +19,29 @@ oursarcal is a 10-bit, 1 MS/s successive-approximation ADC for SKY130 that measu
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic: no block is drawn or extracted yet. Unless a row says otherwise, each comes from one `signoff run signoff/oursarcal.toml` in CI on a clean clone of commit a7161b5 (2026-12-24), and the Run column names the bench and corner. The limits are the specification's; the project's own rows are marked *project*.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| conversion_typical: worst error of the code centres 51, 511, 512 and 972 after calibration | at most 3 LSB | 0 LSB (codes 51, 511, 512, 972) | converter, tt |
+| conversion: the same at every corner | at most 3 LSB | 0 LSB at tt, slow and fast | converter, tt, slow, fast; schematic array, the extracted array is not drawn yet |
+| correction_terms: five read terms against 1024 C_k / C_all - 2^k from the netlist | at most 0.25 LSB | 0.000 LSB (identical schematic units, every term reads 0) | converter, tt |
+| skewed_calibrated_error (*project*): 3 Cu added to C9 and 1 Cu to C6, levels 400, 511, 512, 600 | at most 1 LSB | 0 LSB | converter_skewed, tt |
+| skewed_raw_error (*project*): the same levels with CAL_EN low | at least 2 LSB | 2 LSB (401, 511, 511, 598) | converter_skewed, tt |
+| skewed_terms (*project*) | at most 0.25 LSB | 0.028 LSB (e9 reads +1.024 against +0.996 LSB) | converter_skewed, tt |
+| supply_current: VDD, VREF and VCM over four conversions plus the controller | at most 420 uA | 135.7 uA (VDD 82.1, VREF 5.4, VCM 1.5, controller 46.7) | converter, tt; controller from OpenSTA on the synthesised netlist |
+| comparator_resolve: 0.5 LSB after a full-scale opposite decision | at most 31 ns | 4.73 ns at -40 C, 2.93 ns at 85 C | comparator, slow |
+| comparator_noise: .noise estimate referred to the input | at most 0.4 mV rms | 0.295 mV at 27 C, 0.307 mV at 85 C | comparator_noise, tt |
+| comparator_offset (stretch, reported): 3 sigma of 30 fixed-seed samples | 3.5 mV | 3.88 mV, stretch missed | comparator_offset, tt |
+| preamp_tail_headroom (*project*) | at least 0.15 V | 0.357 V | preamp_bias, slow |
+| preamp_tail_current (*project*) | at least 38.5 uA | 39.3 uA | preamp_bias, slow |
+| sampling_time_constant (*project*): MSB plate, worst over 0 to 1.2 V | at most 0.5 ns | 0.124, 0.338, 0.061 ns | sampling, tt, slow, fast |
+| sampling_distortion (*project*): -0.5 dBFS sine at 490 kHz behind 200 ohm | at most -65 dBc | -68.0, -66.9, -68.9 dBc | sampling, tt, slow, fast |
+| controller_bench, controller_reset, controller_gate | 0 | 0 failures, 0 unknown outputs, 0 failures | Icarus on the RTL and on the synthesised netlist |
+| model_dnl, model_sndr, model_agreement and the stretch rows | see the specification | not built: the model does not exist yet | open in `signoff/pending` |
+| controller_route and the four slack rows | see the specification | not built: no flow script yet | open in `signoff/pending` |
+
+The planted faults of this stage are caught in the same run: a flipped correction sign in the controller fails skewed_calibrated_error, and crossed latch inputs fail comparator_resolve.
 
 ## Getting started
 
@@ -50,6 +72,8 @@ Run the tests and the whole sign-off, as CI does:
 | comparator | `spice/comparator.spice` | preamp, latch and bias with wire loads |
 | converter | `spice/sar_adc.spice` | DAC and comparator |
 | controller | `rtl/sar_ctrl.sv` | conversion frame, calibration, correction, readout |
+
+No block holds a feedback amplifier or a self-biased loop: the preamp has resistor loads and no common-mode feedback, and the bias is a poly resistor into a diode, which has one operating point. So no stability or start-up row applies.
 
 The unit capacitor is a 1.5 um x 1.5 um cap_mim_m3_1 (about 5.45 fF). The calibration step is 1024 C_bridge C_unit / (C_all C_X), about 0.26 LSB, where C_X is the whole capacitance on X.
 
