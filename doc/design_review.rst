@@ -31,7 +31,7 @@ The plan of oursarcal was reviewed before design by reviewers who had no part in
      - With identical schematic units every term is zero, so conversion_typical passes with the calibration removed, flipped or doubled.
      - Blocks showing the technique
      - converter_skewed adds kit capacitors to C9 (3 Cu) and C6 (1 Cu) in the bench, runs with CAL_EN high and then low
-     - converter_skewed rows; the planted controller fault (flipped correction sign) must fail them
+     - converter_skewed rows; the planted controller fault (flipped correction sign) fails skewed_calibrated_error
    * - 5
      - A regular-Vt PMOS pair cannot be biased at VCM = 0.6 V at ss, -40 C. Its source would sit above the 1.62 V supply.
      - Blocks comparator_resolve and conversion at slow

@@ -51,6 +51,8 @@ Run the converter at the typical corner (netlists, controller build, calibration
 
     make sim
 
+It prints the four codes, their errors, the offset and base codes, the five read terms and the supply current, then each row of the converter bench. Until the model exists, model_agreement, a row of the converter bench, has no figure, so `signoff sim` and with it `make sim` exit with an error after printing; the row is open in `signoff/pending`. On a clean clone of commit 0b59a33 it took 9 minutes (526 s), the converter on one core.
+
 Run the tests and the whole sign-off, as CI does:
 
     make check
