@@ -102,44 +102,32 @@ module sar_ctrl (
 
     // Form the terms in steps with 8 fraction bits
     // R_k = D_k / (2n), e9 = R9 / 2 and e_k = (R_k - e9 - ... - e(k+1)) / 2.
-    // Each term is its own continuous assignment, and the correction function takes the terms
-    // as arguments, so every reader is re-evaluated when a residue sum changes.
-    logic [2:0] residue_shift;
-    logic signed [15:0] residue9, residue8, residue7, residue6, residue5;
-    logic signed [15:0] term9, term8, term7, term6, term5;
+    logic signed [15:0] residue [5:9];
+    logic signed [15:0] term [5:9];
+    logic signed [15:0] above [5:9];
 
-    function automatic logic signed [15:0] residue_steps(input logic [9:0] sum, input logic [2:0] shift);
-        return {{6{sum[9]}}, sum} <<< shift;
-    endfunction
+    always_comb begin
+        for (int k = 5; k <= 9; k++)
+            residue[k] = 16'(signed'(residue_sum[k - 5])) <<< (3'd7 - 3'(repeat_log));
 
-    assign residue_shift = 3'd7 - {1'b0, repeat_log};
-    assign residue9 = residue_steps(residue_sum[4], residue_shift);
-    assign residue8 = residue_steps(residue_sum[3], residue_shift);
-    assign residue7 = residue_steps(residue_sum[2], residue_shift);
-    assign residue6 = residue_steps(residue_sum[1], residue_shift);
-    assign residue5 = residue_steps(residue_sum[0], residue_shift);
-
-    assign term9 = residue9 >>> 1;
-    assign term8 = (residue8 - term9) >>> 1;
-    assign term7 = (residue7 - term9 - term8) >>> 1;
-    assign term6 = (residue6 - term9 - term8 - term7) >>> 1;
-    assign term5 = (residue5 - term9 - term8 - term7 - term6) >>> 1;
+        term[9] = residue[9] >>> 1;
+        above[9] = term[9];
+        for (int k = 8; k >= 5; k--) begin
+            term[k] = (residue[k] - above[k + 1]) >>> 1;
+            above[k] = above[k + 1] + term[k];
+        end
+    end
 
     // Correct a trial code
     // CAL = 16 - floor(S + 0.5), saturated to 0..31, with bit 5 set on saturation.
-    function automatic logic [5:0] correction(
-        input logic [9:0] code,
-        input logic signed [15:0] e9, input logic signed [15:0] e8, input logic signed [15:0] e7,
-        input logic signed [15:0] e6, input logic signed [15:0] e5);
+    function automatic logic [5:0] correction(input logic [9:0] code);
         logic signed [17:0] sum;
         logic signed [17:0] rounded;
         logic signed [17:0] result;
         sum = 18'sd0;
-        if (code[9]) sum = sum + 18'(e9);
-        if (code[8]) sum = sum + 18'(e8);
-        if (code[7]) sum = sum + 18'(e7);
-        if (code[6]) sum = sum + 18'(e6);
-        if (code[5]) sum = sum + 18'(e5);
+        for (int k = 5; k <= 9; k++)
+            if (code[k])
+                sum = sum + 18'(term[k]);
         rounded = (sum + 18'sd128) >>> 8;
         result = 18'sd16 - rounded;
         if (result < 0)
@@ -151,8 +139,7 @@ module sar_ctrl (
 
     logic [5:0] next_correction;
 
-    assign next_correction = cal_en ? correction(next_code, term9, term8, term7, term6, term5)
-                                     : {1'b0, CAL_MID};
+    assign next_correction = cal_en ? correction(next_code) : {1'b0, CAL_MID};
 
     // Step to the next measurement
     // count is 0 at the start of every calibration, so the null measurement keeps it rather than clearing it.
@@ -300,27 +287,19 @@ module sar_ctrl (
 
     // Read out in 1/16 step
     // A term stays within 15.5 steps (248 sixteenths) because every residue does, so 10 bits cannot overflow.
-    function automatic logic [9:0] sixteenths(input logic signed [15:0] term);
-        logic signed [15:0] rounded;
-        rounded = (term + 16'sd8) >>> 4;
-        return rounded[9:0];
-    endfunction
+    logic [9:0] term_sixteenths [5:9];
 
-    logic [9:0] read_term9, read_term8, read_term7, read_term6, read_term5;
-
-    assign read_term9 = sixteenths(term9);
-    assign read_term8 = sixteenths(term8);
-    assign read_term7 = sixteenths(term7);
-    assign read_term6 = sixteenths(term6);
-    assign read_term5 = sixteenths(term5);
+    always_comb
+        for (int k = 5; k <= 9; k++)
+            term_sixteenths[k] = 10'((term[k] + 16'sd8) >>> 4);
 
     always_comb begin
         case (read_sel)
-            4'd0: read_data = read_term5;
-            4'd1: read_data = read_term6;
-            4'd2: read_data = read_term7;
-            4'd3: read_data = read_term8;
-            4'd4: read_data = read_term9;
+            4'd0: read_data = term_sixteenths[5];
+            4'd1: read_data = term_sixteenths[6];
+            4'd2: read_data = term_sixteenths[7];
+            4'd3: read_data = term_sixteenths[8];
+            4'd4: read_data = term_sixteenths[9];
             4'd5, 4'd6, 4'd7, 4'd8, 4'd9: read_data = residue_sum[read_sel - 4'd5];
             4'd10: read_data = {5'd0, offset_code};
             4'd11: read_data = {5'd0, base};
