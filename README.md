@@ -19,7 +19,7 @@ oursarcal is a 10-bit, 1 MS/s successive-approximation ADC for SKY130 that measu
 
 ## Results
 
-All figures come from the schematic: no block is drawn or extracted yet. Unless a row says otherwise, each comes from one `signoff run signoff/oursarcal.toml` in CI on a clean clone of commit a7161b5 (2026-12-24), and the Run column names the bench and corner. The limits are the specification's; the project's own rows are marked *project*.
+All figures come from the schematic: no block is drawn or extracted yet. Unless a row says otherwise, each comes from one `signoff run signoff/oursarcal.toml` by `.ci/run` on a clean clone of commit 8df9f54 (2026-12-24, 1615 s on 8 cores), and the Run column names the bench and corner. The limits are the specification's; the project's own rows are marked *project*.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -29,7 +29,7 @@ All figures come from the schematic: no block is drawn or extracted yet. Unless 
 | skewed_calibrated_error (*project*): 3 Cu added to C9 and 1 Cu to C6, levels 400, 511, 512, 600 | at most 1 LSB | 0 LSB | converter_skewed, tt |
 | skewed_raw_error (*project*): the same levels with CAL_EN low | at least 2 LSB | 2 LSB (401, 511, 511, 598) | converter_skewed, tt |
 | skewed_terms (*project*) | at most 0.25 LSB | 0.028 LSB (e9 reads +1.024 against +0.996 LSB) | converter_skewed, tt |
-| supply_current: VDD, VREF and VCM over four conversions plus the controller | at most 420 uA | 135.7 uA (VDD 82.1, VREF 5.4, VCM 1.5, controller 46.7) | converter, tt; controller from OpenSTA on the synthesised netlist |
+| supply_current: VDD, VREF and VCM over four conversions plus the controller | at most 420 uA | 135.8 uA (VDD 82.1, VREF 5.4, VCM 1.5, controller 46.8) | converter, tt; controller from OpenSTA on the synthesised netlist |
 | comparator_resolve: 0.5 LSB after a full-scale opposite decision | at most 31 ns | 4.73 ns at -40 C, 2.93 ns at 85 C | comparator, slow |
 | comparator_noise: .noise estimate referred to the input | at most 0.4 mV rms | 0.295 mV at 27 C, 0.307 mV at 85 C | comparator_noise, tt |
 | comparator_offset (stretch, reported): 3 sigma of 30 fixed-seed samples | 3.5 mV | 3.88 mV, stretch missed | comparator_offset, tt |
