@@ -89,7 +89,7 @@ xresettop2 TOP RESET VCM VDD VSS reset_switch
 xresetx x RESET VCM VDD VSS reset_switch
 
 * Array
-xarray TOP x b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd k4 k3 k2 k1 k0 cap_array
+xarray TOP x b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd k4 k3 k2 k1 k0 VSS cap_array
 
 * Estimated wire loads
 * TOP runs about 1 mm of metal 4 strap over the unit array and 150 um to the preamp

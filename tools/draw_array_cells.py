@@ -1,16 +1,12 @@
 #!/usr/bin/env python3
-"""Generates cells/input_switch.sch, cells/reset_switch.sch, cells/plate_driver.sch and cells/cap_array.sch."""
+"""Generates cells/cap_array.sch."""
 
 import argparse
 from pathlib import Path
 
 KIT = "sky130_fd_pr"
 
-# Pin offsets of the kit symbols at rotation 0
-MOS_PINS = {
-    "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
-    "pmos": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
-}
+# Pin offsets of the kit symbol at rotation 0
 CAP_PINS = {"c0": (0, -30), "c1": (0, 30)}
 
 HEADER = """v {{xschem version=3.4.5 file_version=1.2
@@ -51,18 +47,6 @@ class Sheet:
             self.y += 200
         return x, y
 
-    def mos(self, name, model, drain, gate, source, body, width, length, fingers, note):
-        kind = "nmos" if model.startswith("nfet") else "pmos"
-        x, y = self._place()
-        self.lines.append(
-            f"C {{{KIT}/{model}.sym}} {x} {y} 0 0 {{name={name}\n"
-            f"W={width}\nL={length}\nnf={fingers}\nmult=1\nmodel={model}\nspiceprefix=X\n}}"
-        )
-        self.lines.append(f"T {{{note}}} {x - 40} {y + 50} 0 0 0.2 0.2 {{}}")
-        for pin, net in zip("DGSB", (drain, gate, source, body)):
-            dx, dy = MOS_PINS[kind][pin]
-            self.label(x + dx, y + dy, net)
-
     def cap(self, name, top, bottom, units, note):
         # Place one instance per unit, since copies made with MF share one mismatch draw
         for unit in range(units):
@@ -76,103 +60,13 @@ class Sheet:
                 dx, dy = CAP_PINS[pin]
                 self.label(x + dx, y + dy, net)
 
-    def resistor(self, name, plus, minus, body, length, note):
-        x, y = self._place()
-        self.lines.append(
-            f"C {{{KIT}/res_high_po_0p35.sym}} {x} {y} 0 0 {{name={name}\nL={length}\nmodel=res_high_po_0p35\nspiceprefix=X\nmult=1\n}}"
-        )
-        self.lines.append(f"T {{{note}}} {x - 40} {y + 50} 0 0 0.2 0.2 {{}}")
-        for (dx, dy), net in (((0, -30), plus), ((0, 30), minus), ((-20, 0), body)):
-            self.label(x + dx, y + dy, net)
-
     def text(self):
         return HEADER.format(title=self.title) + "\n".join(self.lines) + "\n"
 
 
-def inverter(sheet, name, source, drain, p_width, n_width, note, p_length=0.15, n_length=0.15):
-    sheet.mos(f"MP{name}", "pfet_01v8", drain, source, "VDD", "VDD", p_width, p_length, 1, note)
-    sheet.mos(f"MN{name}", "nfet_01v8", drain, source, "VSS", "VSS", n_width, n_length, 1, note)
-
-
-def input_switch():
-    sheet = Sheet("input switch, one 32 Cu slice")
-    for name, kind in (("VIN", "inout"), ("BP", "inout"), ("SAMPLE", "in"), ("VDD", "inout"), ("VSS", "inout")):
-        sheet.pin(name, kind)
-
-    # Local gate drive
-    # Both gates turn on fast and turn off over about a nanosecond. A 100 ps turn-off
-    # couples the gate swing into VIN and the floating plates, which pulled TOP below VSS.
-    inverter(sheet, "1", "SAMPLE", "sample_b", 0.42, 1, "weak pull-up, slow PMOS turn-off", p_length=0.5)
-    inverter(sheet, "2", "sample_b", "gate_n", 2, 0.42, "weak pull-down, slow NMOS turn-off", n_length=0.5)
-
-    # Transmission gate
-    sheet.mos("MN3", "nfet_01v8_lvt", "VIN", "gate_n", "BP", "VSS", 14, 0.35, 2,
-              "16 slices on the MSB plate, tau 0.34 ns (sampling, slow)")
-    sheet.mos("MP3", "pfet_01v8_lvt", "BP", "sample_b", "VIN", "VDD", 14, 0.35, 2,
-              "lvt keeps the gate on near VIN = 0.9 V at ss, -40 C")
-    return sheet
-
-
-def reset_switch():
-    sheet = Sheet("top-plate reset switch")
-    for name, kind in (("NODE", "inout"), ("RESET", "in"), ("VCM", "inout"), ("VDD", "inout"), ("VSS", "inout")):
-        sheet.pin(name, kind)
-
-    # Local RESET buffer
-    inverter(sheet, "1", "RESET", "reset_b", 1, 0.5, "minimum stage")
-    inverter(sheet, "2", "reset_b", "gate", 2, 1, "drives one 4 um gate")
-
-    # Switch to VCM
-    sheet.mos("MN3", "nfet_01v8", "NODE", "gate", "VCM", "VSS", 4, 0.15, 2,
-              "three slices hold TOP, one holds X")
-
-    # Half-size dummy on NODE
-    # The dummy turns on one stage after the switch opens, so it takes back the
-    # charge that the switch dumps on NODE instead of drawing it from VCM.
-    inverter(sheet, "4", "gate", "dummy_gate", 1, 0.5, "delays the dummy past the switch")
-    sheet.mos("MN5", "nfet_01v8", "NODE", "dummy_gate", "NODE", "VSS", 2, 0.15, 1,
-              "half the switch, one channel side each way")
-    return sheet
-
-
-def plate_driver():
-    sheet = Sheet("bottom-plate driver, one 64 Cu slice")
-    for name, kind in (("BP", "inout"), ("D", "in"), ("SAMPLE", "in"), ("VREF", "inout"), ("VDD", "inout"), ("VSS", "inout")):
-        sheet.pin(name, kind)
-
-    # Local enable, delayed only when SAMPLE falls
-    # The drivers must wait until the input switch has turned off slowly, and must let go
-    # at once when tracking starts. These two stages make that break-before-make.
-    inverter(sheet, "1", "SAMPLE", "sample_b", 0.42, 1, "weak pull-up", p_length=1.5)
-    inverter(sheet, "7", "sample_b", "sample_d", 2, 0.42, "weak pull-down", n_length=1.5)
-    inverter(sheet, "8", "sample_d", "enable", 1, 0.5, "minimum stage")
-
-    # High side gate, NAND of D and the enable
-    sheet.mos("MP2", "pfet_01v8", "pgate", "D", "VDD", "VDD", 1, 0.15, 1, "minimum stage")
-    sheet.mos("MP3", "pfet_01v8", "pgate", "enable", "VDD", "VDD", 1, 0.15, 1, "minimum stage")
-    sheet.mos("MN2", "nfet_01v8", "pgate", "D", "nand", "VSS", 1, 0.15, 1, "minimum stage")
-    sheet.mos("MN3", "nfet_01v8", "nand", "enable", "VSS", "VSS", 1, 0.15, 1, "minimum stage")
-
-    # Low side gate, NOR of D and the delayed SAMPLE
-    sheet.mos("MN4", "nfet_01v8", "ngate", "D", "VSS", "VSS", 1, 0.15, 1, "minimum stage")
-    sheet.mos("MN5", "nfet_01v8", "ngate", "sample_d", "VSS", "VSS", 1, 0.15, 1, "minimum stage")
-    sheet.mos("MP4", "pfet_01v8", "nor", "D", "VDD", "VDD", 1, 0.15, 1, "minimum stage")
-    sheet.mos("MP5", "pfet_01v8", "ngate", "sample_d", "nor", "VDD", 1, 0.15, 1, "minimum stage")
-
-    # Output pair with a resistor each
-    # The resistors set most of the output resistance, so every plate settles with about
-    # the same linear time constant whether it moves or holds, and TOP does not overshoot.
-    # They also limit the current while both sides conduct during a change of D.
-    sheet.mos("MP6", "pfet_01v8", "high", "pgate", "VREF", "VDD", 16, 0.15, 4, "wide, since VREF leaves it less gate drive")
-    sheet.mos("MN6", "nfet_01v8", "low", "ngate", "VSS", "VSS", 2, 0.15, 1, "minimum that keeps its resistance low")
-    sheet.resistor("R1", "high", "BP", "VSS", 1.0, "about 2 kohm, 1 ns with 64 Cu at ss, -40 C")
-    sheet.resistor("R2", "low", "BP", "VSS", 1.9, "longer, so a falling plate is no faster than a held one")
-    return sheet
-
-
 def cap_array():
     sheet = Sheet("binary array and calibration DAC")
-    ports = ["TOP", "X"] + [f"B{bit}" for bit in range(9, -1, -1)] + ["BD"] + [f"K{bit}" for bit in range(4, -1, -1)]
+    ports = ["TOP", "X"] + [f"B{bit}" for bit in range(9, -1, -1)] + ["BD"] + [f"K{bit}" for bit in range(4, -1, -1)] + ["VSS"]
     for name in ports:
         sheet.pin(name, "inout")
 
@@ -197,8 +91,7 @@ def main():
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, build in (("input_switch", input_switch), ("reset_switch", reset_switch),
-                        ("plate_driver", plate_driver), ("cap_array", cap_array)):
+    for name, build in (("cap_array", cap_array),):
         path = out / f"{name}.sch"
         path.write_text(build().text())
         print(f"wrote {path}")
