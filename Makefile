@@ -30,6 +30,19 @@ build/rtl/sar_ctrl_synth.v: rtl/sar_ctrl.sv rtl/synth.ys
 	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/rtl/
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -s rtl/synth.ys
 
+# Capacitor array layout, rebuilt on every call because Magic takes about a second
+.PHONY: layout layout_plot
+all check: layout
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/cap_array.gds
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cap_array.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/cap_array.gds || { tail -20 build/layout/magic.log; echo "magic wrote no layout"; exit 1; }
+
+layout_plot: layout
+	$${PYTHON_EXE:-python3} tools/plot_layout.py
+
 # Converter at typical
 sim: netlist rtl
 	signoff sim signoff/oursarcal.toml converter --corner tt
