@@ -14,6 +14,8 @@ class ArrayCapacitance:
     bridge: float         # X to TOP
     calibration: dict     # bit -> capacitance from X to calibration plate
     x_total: float        # everything on X
+    top_parasitic: float = None   # TOP to every net that is not a plate of the array
+    x_parasitic: float = None     # X to every net that is not a plate of the array
 
     @property
     def total(self):
@@ -22,6 +24,11 @@ class ArrayCapacitance:
     def term_lsb(self, bit):
         """Bit-weight error 1024 C_k / C_all - 2^k."""
         return 1024 * self.plates[bit] / self.total - 2 ** bit
+
+    def worst_subset_lsb(self):
+        """Largest absolute sum of the upper bit-weight errors over any set of upper bits."""
+        terms = [self.term_lsb(bit) for bit in UPPER_BITS]
+        return max(sum(t for t in terms if t > 0), -sum(t for t in terms if t < 0))
 
     def step_lsb(self):
         """Converter-input change per calibration code, in LSB."""
@@ -45,10 +52,15 @@ def array_capacitance(capacitors, top, x, plate_net, dummy_net, calibration_net,
 
     plates = {bit: between(top, net) for bit, net in plate_net.items()}
     calibration = {bit: between(x, net) for bit, net in calibration_net.items()}
+    def to_others(node):
+        array_nets = {top, x, dummy_net, *plate_net.values(), *calibration_net.values()}
+        return sum(capacitance(c, mim_area_cap, mim_width_offset_um) for c in capacitors
+                   if node in (c.plus, c.minus) and not {c.plus, c.minus} <= array_nets)
+
     x_total = sum(capacitance(c, mim_area_cap, mim_width_offset_um)
                   for c in capacitors if x in (c.plus, c.minus) and c.plus != c.minus)
     result = ArrayCapacitance(plates, between(top, dummy_net), between(x, top),
-                              calibration, x_total)
+                              calibration, x_total, to_others(top), to_others(x))
     empty = [f"C{bit}" for bit, value in plates.items() if value <= 0]
     empty += [f"K{bit}" for bit, value in calibration.items() if value <= 0]
     if result.bridge <= 0:

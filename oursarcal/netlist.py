@@ -124,6 +124,20 @@ class Netlist:
         self._flatten(lines, {}, "", found, depth=0)
         return found
 
+    def cell_capacitors(self, name):
+        """Every capacitor of one subcircuit, its ports named as in its .subckt line.
+
+        Inner nets, such as the substrate node of an extracted cell, are prefixed with the
+        cell's name.
+        """
+        cell = self.subckts.get(name.lower())
+        if cell is None:
+            raise NetlistError(f"no subcircuit {name} in the netlist")
+        found = []
+        self._flatten(cell.lines, {port: port for port in cell.ports}, f"{cell.name}.", found,
+                      depth=0)
+        return found
+
     def _flatten(self, lines, netmap, prefix, found, depth):
         if depth > 20:
             raise NetlistError("subcircuit nesting too deep")
