@@ -71,3 +71,12 @@ Terms read wrong through d_cosim
 
 CAL_EN changed during a conversion
    converter_skewed switched CAL_EN low with the input change for the fifth conversion, which falls during the fourth conversion's trials. The trials for bits 3 to 0 of code 600 then ran uncorrected, and it read 598. CAL_EN now changes between the fourth conversion's last trial and the fifth's first.
+
+Array layout
+------------
+
+Wide-metal spacing errors around the holes in the VSS plane
+   The met2 plane first had a hole only under each unit that drops to a bit line, sized to that unit's jumper. Magic's full rules then found 10 errors of met2.3a (0.28 um from metal attached to metal wider than 3 um), and 22 once every hole spanned all five bit lines, where the hole-free plane around the dummies counted as wide metal and met the holes of the active units. Every unit, dummies included, now has the same hole, which leaves no met2 wider than 3 um inside the array, and each dummy drops its plate to the plane beside its hole. Magic and the kit's KLayout deck then find no error.
+
+Narrow TOP stripes raised Cp
+   Narrowing the met4 TOP stripes to 0.5 um between units, to cut their area over the plane, raised the extracted Cp of TOP from 211 fF to 226 fF (array bench at tt through ``signoff sim``). The stripe's extra edges add more fringe capacitance to the plane than the removed area saves. The stripes stay 1.5 um wide over their whole length.
