@@ -44,7 +44,7 @@ layout_plot: layout
 	$${PYTHON_EXE:-python3} tools/plot_layout.py
 
 # Converter at typical
-sim: netlist rtl
+sim: netlist rtl layout
 	signoff sim signoff/oursarcal.toml converter --corner tt
 
 # Tests and sign-off

@@ -91,13 +91,10 @@ xresetx x RESET VCM VDD VSS reset_switch
 * Array
 xarray TOP x b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd k4 k3 k2 k1 k0 VSS cap_array
 
-* Estimated wire loads
-* TOP runs about 1 mm of metal 4 strap over the unit array and 150 um to the preamp
-* input, at about 0.17 fF/um to substrate and unrelated metal. The preamp gate is a
-* real device in the comparator, so it is not counted here.
-ctop_wire TOP VSS 200f
-* X stays inside the calibration corner of the array, about 100 um of metal 4. Every
-* femtofarad here lowers the calibration step, so keep it small.
-cx_wire x VSS 20f
+* Estimated wire load
+* The array's own wiring comes from its extraction. TOP then runs about 150 um of metal 4
+* from the array's edge to the preamp input, at about 0.17 fF/um to substrate and unrelated
+* metal. The preamp gate is a real device in the comparator, so it is not counted here.
+ctop_wire TOP VSS 26f
 
 .ends cdac
