@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := input_switch reset_switch plate_driver cap_array preamp latch bias
+CELLS := input_switch reset_switch plate_driver cap_array preamp latch bias bias_amp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -33,6 +33,18 @@ build/rtl/sar_ctrl_synth.v: rtl/sar_ctrl.sv rtl/synth.ys
 # Converter at typical
 sim: netlist rtl
 	signoff sim signoff/oursarcal.toml converter --corner tt
+
+# Comparator offset over 90 mismatch samples at three corners, run outside CI.
+# A corner whose offset misses a row still reports its statistics.
+.PHONY: offset90
+OFFSET_JOBS ?= 2
+offset90: netlist
+	@for corner in tt slow fast; do \
+		echo "comparator_offset at $$corner, 90 samples"; \
+		signoff sim signoff/oursarcal.toml comparator_offset --corner $$corner --samples 90 \
+			-j $(OFFSET_JOBS) --out build/offset90/$$corner | tail -n 3; \
+	done
+	python3 -m oursarcal.offset_stats build/offset90/tt build/offset90/slow build/offset90/fast --samples 90
 
 # Tests and sign-off
 test: netlist rtl

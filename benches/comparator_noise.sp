@@ -9,18 +9,22 @@
 *     1 GHz, which is 1/(2T) for an integration time T of 0.5 ns, divided by the preamp gain
 * The two add in power at TOP and are divided by a = 0.83 (C_T over C_T plus Cp).
 
-* Supply and common mode
+* Supply, reference and common mode
 vsupply vdd 0 {vdd}
+vrefsrc vref 0 {vref}
 vcmsrc vcm 0 {vcm}
 
 * Preamp with the latch in reset as its load
 vsignal inp vcm dc 0 ac 1
-xbias bias vdd 0 bias
+xbias_amp sense vref bias vdd 0 bias_amp
+xbias bias sense vdd 0 bias
 xpreamp inp vcm outp outn bias vdd 0 preamp
 xload outp outn load_latch load_comp vdd 0 latch
 vload_latch load_latch 0 0
 cwire_outp outp 0 10f
 cwire_outn outn 0 10f
+cwire_bias bias 0 5f
+cwire_sense sense 0 3f
 
 * Second latch at its metastable point
 vlatch_cm latch_cm 0 0.6

@@ -4,8 +4,11 @@
 
 .param drive=0
 
-* Supply and common mode
+* Supply, reference and common mode
 vsupply vdd 0 {vdd}
+vrefsrc vref_src 0 {vref}
+rref vref_src vref_l 2
+lref vref_l vref 1n
 vcmsrc vcm_src 0 {vcm}
 rcm vcm_src vcm_l 2
 lcm vcm_l vcm 1n
@@ -25,7 +28,7 @@ xreset top reset vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 p
 vlatch latch_src 0 pulse(0 {vdd} 31.25n 100p 100p 31.15n 62.5n)
 rlatch latch_src latch 100
 
-xdut top vcm latch comp vdd 0 comparator
+xdut top vcm vref latch comp vdd 0 comparator
 
 .option method=gear
 

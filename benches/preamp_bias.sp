@@ -1,7 +1,10 @@
-* preamp tail headroom and current with both inputs at VCM
+* preamp tail headroom, current and gain with both inputs at VCM
 
-* Supply and common mode
+* Supply, reference and common mode
 vsupply vdd 0 {vdd}
+vrefsrc vref_src 0 {vref}
+rref vref_src vref_l 2
+lref vref_l vref 1n
 vcmsrc vcm_src 0 {vcm}
 rcm vcm_src vcm_l 2
 lcm vcm_l vcm 1n
@@ -9,13 +12,16 @@ lcm vcm_l vcm 1n
 * Small differential step on INP for the gain
 vstep inp vcm 0
 
-* Bias, preamp and the latch as its load, held in reset
-xbias bias vdd 0 bias
+* Bias loop, preamp and the latch as its load, held in reset
+xbias_amp sense vref bias vdd 0 bias_amp
+xbias bias sense vdd 0 bias
 xpreamp inp vcm outp outn bias vdd 0 preamp
 xlatch outp outn latch comp vdd 0 latch
 vlatch latch 0 0
 cwire_outp outp 0 10f
 cwire_outn outn 0 10f
+cwire_bias bias 0 5f
+cwire_sense sense 0 3f
 
 .control
 op
@@ -23,14 +29,28 @@ op
 * Start as failed so a missing value cannot pass
 let tail_vsd_v = -1
 let tail_current_ua = -1
+let load_drop_v = -1
 let preamp_gain = -1
+let bias_supply_ua = -1
 
-* Read the tail at the operating point
+* Read the tail and the loads at the operating point
 let tail_vsd_v = v(vdd) - v(xpreamp.source)
 let tail_current_ua = abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
-echo "bias diode at $&v(bias) V, preamp outputs at $&v(outp) V"
+let load_drop_v = (v(outp) + v(outn)) / 2
+let pair_vsd_v = v(xpreamp.source) - load_drop_v
+echo "bias line at $&v(bias) V, SENSE at $&v(sense) V against VREF $&v(vref) V"
+echo "pair Vsd $&pair_vsd_v V"
+
+* Add the supply current of the preamp and bias from their devices. The operating point
+* leaves the SR latch halfway, so the supply source also carries its NOR crowbar current.
+let bias_supply_ua = (abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
++ + abs(@m.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
++ + abs(@m.xbias_amp.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
++ + abs(@m.xbias_amp.xm4.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
+echo "bias_supply_ua = $&bias_supply_ua"
 echo "tail_vsd_v = $&tail_vsd_v"
 echo "tail_current_ua = $&tail_current_ua"
+echo "load_drop_v = $&load_drop_v"
 
 * Sweep INP by +-1 mV for the small-signal gain
 dc vstep -1m 1m 0.5m

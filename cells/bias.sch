@@ -4,33 +4,39 @@ K {}
 V {}
 S {}
 E {}
-T {Preamp bias} 0 -320 0 0 0.4 0.4 {}
-T {Wide lvt diode near weak inversion keeps Vsg low, so the current
-falls less at ss, 1.62 V, -40 C with the resistor at its high corner.
-One fifth of the preamp tail, L = 2 as there.} 300 -280 0 0 0.2 0.2 {}
-T {About 98 kOhm for 12.8 uA at tt (preamp_bias, tt).} 560 -160 0 0 0.2 0.2 {}
-C {devices/opin.sym} 40 -180 0 0 {name=p1 lab=BIAS}
-C {devices/iopin.sym} 40 -140 0 0 {name=p2 lab=VDD}
-C {devices/iopin.sym} 40 -100 0 0 {name=p3 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -160 0 0 {name=M1
-W=80
-L=2
-nf=8
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 280 -160 0 0 {name=p4 lab=BIAS}
-C {devices/lab_pin.sym} 320 -190 0 1 {name=p5 lab=VDD}
-C {devices/lab_pin.sym} 320 -160 0 1 {name=p6 lab=VDD}
-C {devices/lab_pin.sym} 320 -130 0 1 {name=p7 lab=BIAS}
-C {sky130_fd_pr/res_high_po.sym} 500 -160 0 0 {name=R1
-W=1
-L=300
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 500 -190 0 1 {name=p8 lab=BIAS}
-C {devices/lab_pin.sym} 500 -130 0 1 {name=p9 lab=VSS}
-C {devices/lab_pin.sym} 480 -160 0 0 {name=p10 lab=VSS}
+T {Preamp bias} 0 -420 0 0 0.4 0.4 {}
+T {One fifth of the preamp tail, L = 2 as there. Its Vsd, VDD - VREF,
+stays close to the tail's at every corner, so the mirror ratio holds.} 300 -380 0 0 0.2 0.2 {}
+T {Four preamp load units in series (about 80 kOhm). The loop amplifier holds
+SENSE at VREF, so the tail carries 5 VREF / (4 R_unit) and each load drops
+5/8 VREF = 0.75 V at every corner.} 300 -160 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 40 -300 0 0 {name=p1 lab=BIAS}
+C {devices/opin.sym} 40 -260 0 0 {name=p2 lab=SENSE}
+C {devices/iopin.sym} 40 -220 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} 40 -180 0 0 {name=p4 lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M1 W=80 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=p5 lab=BIAS}
+C {devices/lab_pin.sym} 320 -330 0 1 {name=p6 lab=VDD}
+C {devices/lab_pin.sym} 320 -300 0 1 {name=p7 lab=VDD}
+C {devices/lab_pin.sym} 320 -270 0 1 {name=p8 lab=SENSE}
+
+C {sky130_fd_pr/res_high_po.sym} 500 -280 0 0 {name=R1 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 500 -310 0 1 {name=p9 lab=SENSE}
+C {devices/lab_pin.sym} 500 -250 0 1 {name=p10 lab=r1}
+C {devices/lab_pin.sym} 480 -280 0 0 {name=p11 lab=VSS}
+
+C {sky130_fd_pr/res_high_po.sym} 600 -280 0 0 {name=R2 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -310 0 1 {name=p12 lab=r1}
+C {devices/lab_pin.sym} 600 -250 0 1 {name=p13 lab=r2}
+C {devices/lab_pin.sym} 580 -280 0 0 {name=p14 lab=VSS}
+
+C {sky130_fd_pr/res_high_po.sym} 700 -280 0 0 {name=R3 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 -310 0 1 {name=p15 lab=r2}
+C {devices/lab_pin.sym} 700 -250 0 1 {name=p16 lab=r3}
+C {devices/lab_pin.sym} 680 -280 0 0 {name=p17 lab=VSS}
+
+C {sky130_fd_pr/res_high_po.sym} 800 -280 0 0 {name=R4 W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 -310 0 1 {name=p18 lab=r3}
+C {devices/lab_pin.sym} 800 -250 0 1 {name=p19 lab=VSS}
+C {devices/lab_pin.sym} 780 -280 0 0 {name=p20 lab=VSS}

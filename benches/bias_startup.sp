@@ -1,0 +1,55 @@
+* preamp bias start-up from zero
+
+* Supply, reference and common mode ramp together from zero in 1 us.
+* The DC values serve the operating point that the start-up is compared with.
+vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vrefsrc vref_src 0 dc {vref} pwl(0 0 1u {vref})
+rref vref_src vref_l 2
+lref vref_l vref 1n
+vcmsrc vcm_src 0 dc {vcm} pwl(0 0 1u {vcm})
+rcm vcm_src vcm_l 2
+lcm vcm_l vcm 1n
+
+* Bias loop with the preamp and the latch in reset as its load
+xbias_amp sense vref bias vdd 0 bias_amp
+xbias bias sense vdd 0 bias
+xpreamp vcm vcm outp outn bias vdd 0 preamp
+xlatch outp outn latch comp vdd 0 latch
+vlatch latch 0 0
+cwire_outp outp 0 10f
+cwire_outn outn 0 10f
+cwire_bias bias 0 5f
+cwire_sense sense 0 3f
+
+.option method=gear
+
+.control
+* Start as failed so a missing value cannot pass
+let startup_tail_ua = -1
+let startup_share = -1
+
+* Read the tail current at the normal operating point
+op
+let operating_ua = abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+echo "operating point: tail $&operating_ua uA, SENSE $&v(sense) V"
+set operating_ua = "$&operating_ua"
+
+* Ramp everything from zero and read the tail after 10 us
+save @m.xpreamp.xm3.msky130_fd_pr__pfet_01v8_lvt[id] sense bias
+tran 5n 10u uic
+let tail_ua = abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let settled_ua = -1
+let settle_time = -1
+meas tran settled_ua avg tail_ua from=9u to=10u
+meas tran settle_time when tail_ua=0.9*settled_ua rise=1
+let settle_us = settle_time * 1e6
+echo "tail reaches 90% of its settled current at $&settle_us us"
+if (settled_ua gt 0) and ($operating_ua gt 0)
+  let startup_tail_ua = settled_ua
+  let startup_share = settled_ua / $operating_ua
+end
+echo "startup_tail_ua = $&startup_tail_ua"
+echo "startup_share = $&startup_share"
+.endc
+
+.end
