@@ -38,13 +38,17 @@ set operating_ua = "$&operating_ua"
 save @m.xpreamp.xm3.msky130_fd_pr__pfet_01v8_lvt[id] sense bias
 tran 5n 10u uic
 let tail_ua = abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let start_ua = -1
 let settled_ua = -1
 let settle_time = -1
+meas tran start_ua find tail_ua at=10n
 meas tran settled_ua avg tail_ua from=9u to=10u
 meas tran settle_time when tail_ua=0.9*settled_ua rise=1
 let settle_us = settle_time * 1e6
-echo "tail reaches 90% of its settled current at $&settle_us us"
-if (settled_ua gt 0) and ($operating_ua gt 0)
+echo "tail at $&start_ua uA after 10 ns, 90% of its settled current at $&settle_us us"
+
+* A run that did not start from zero shows nothing about start-up: leave it failed
+if (start_ua ge 0) and (start_ua lt 1) and (settled_ua gt 0) and ($operating_ua gt 0)
   let startup_tail_ua = settled_ua
   let startup_share = settled_ua / $operating_ua
 end
