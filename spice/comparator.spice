@@ -2,7 +2,7 @@
 
 .subckt comparator INP INN VREF LATCH COMP VDD VSS
 
-* Bias loop: SENSE held at VREF sets the preamp tail
+* Bias loop, which holds SENSE at VREF
 xbias_amp sense VREF bias VDD VSS bias_amp
 xbias bias sense VDD VSS bias
 
