@@ -7,9 +7,10 @@ E {}
 T {StrongARM latch} 0 -1000 0 0 0.4 0.4 {}
 T {Clock buffer. LATCH comes from a bridge and sees one small gate.} 200 -960 0 0 0.2 0.2 {}
 T {lvt inputs, because the preamp outputs sit at 0.75 V at every corner and
-a regular-Vt pair is nearly off there at 1.62 V, -40 C. 8 um2 each gives
-3.9 mV offset sigma (10.9 mV um), about 0.6 mV at TOP through a preamp
-gain of 9. A 2 um tail switch slows the tail step to keep kickback low.} 200 -700 0 0 0.2 0.2 {}
+a regular-Vt pair is nearly off there at 1.62 V, -40 C. 16 um2 each gives
+2.7 mV offset sigma (10.9 mV um), about 0.4 mV at TOP through a preamp
+gain of 9, and keeps the latch noise at TOP near 0.17 mV at 85 C.
+A 2 um tail switch slows the tail step to keep kickback low.} 200 -700 0 0 0.2 0.2 {}
 T {NOR latch holds COMP while both StrongARM outputs sit low in reset.} 200 -280 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 40 -920 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} 40 -880 0 0 {name=p2 lab=INN}
@@ -57,12 +58,12 @@ C {devices/lab_pin.sym} 820 -670 0 1 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 820 -640 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 820 -610 0 1 {name=l28 lab=tail}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -540 0 0 {name=M8 W=8 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -540 0 0 {name=M8 W=16 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 680 -540 0 0 {name=l29 lab=INP}
 C {devices/lab_pin.sym} 720 -570 0 1 {name=l30 lab=tail}
 C {devices/lab_pin.sym} 720 -540 0 1 {name=l31 lab=tail}
 C {devices/lab_pin.sym} 720 -510 0 1 {name=l32 lab=xn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -540 0 0 {name=M9 W=8 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -540 0 0 {name=M9 W=16 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 880 -540 0 0 {name=l33 lab=INN}
 C {devices/lab_pin.sym} 920 -570 0 1 {name=l34 lab=tail}
 C {devices/lab_pin.sym} 920 -540 0 1 {name=l35 lab=tail}

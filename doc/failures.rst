@@ -82,4 +82,7 @@ Gain below 8 at fast with the bodies on the common source
    With the load drop fixed, the pair alone with an ideal tail current (an exploratory sweep of W = 200 to 800 um and L = 0.5 to 2 um, not kept) reached at most about 7.0 at fast for W = 400 um and L = 1 um. Its Vsg there is only 0.22 V, so its source sits at 0.82 V and the loads can drop no more than about 0.6 V with the pair in saturation, at a gm/Id of 16 and an Early voltage of 2 V. Longer devices reach 8 only near 1600 um2 a device, which puts 3.6 pF of gate on TOP. The bodies now sit on VDD. The body effect lifts the source by about 0.2 V at fast and by less at 1.62 V, where the tail needs its Vsd. The gain is then 10.0, 11.4 and 8.9 (preamp_bias at tt, slow and fast) with 0.28 V of tail Vsd at slow.
 
 No decision at slow with regular-Vt latch inputs
-   With the preamp outputs held at 0.75 V, the regular-Vt latch inputs (W = 4 um, L = 0.5 um) had too little Vsg at ss, 1.62 V. The comparator bench at slow gave no decision at -40 C and a resolve time of 15.7 ns at 85 C. The outputs sat near 0.4 V at slow with the old bias. The latch inputs are now lvt devices of W = 8 um and L = 1 um (3.9 mV offset sigma each, about 0.6 mV at TOP through the preamp). The resolve time at slow is 3.70 ns at -40 C and 2.06 ns at 85 C (comparator, slow).
+   With the preamp outputs held at 0.75 V, the regular-Vt latch inputs (W = 4 um, L = 0.5 um) had too little Vsg at ss, 1.62 V. The comparator bench at slow gave no decision at -40 C and a resolve time of 15.7 ns at 85 C. The outputs sat near 0.4 V at slow with the old bias. lvt inputs of W = 8 um and L = 1 um resolved in 3.70 ns at -40 C and 2.06 ns at 85 C (comparator, slow).
+
+Latch noise above the noise budget
+   With the 8 um lvt latch inputs, comparator_noise gave 0.220 mV at 27 C and 0.256 mV at 85 C at tt, above the plan's 0.25 mV budget. At 85 C the latch gave 0.198 mV at TOP against 0.077 mV from the preamp. Doubling the inputs to W = 16 um gives 0.197 mV and 0.228 mV (comparator_noise, tt) and lowers their offset to 2.7 mV sigma each. The resolve time at slow, -40 C rises from 3.70 ns to 4.89 ns (comparator, slow).
