@@ -59,6 +59,21 @@ offset90: netlist
 	done
 	python3 -m oursarcal.offset_stats build/offset90/tt build/offset90/slow build/offset90/fast --samples 90
 
+# Corner crossings, once outside CI; make -j4 crossings runs four at a time
+CROSSINGS := slow_cold fast_hot_low_supply fast_passives_high slow_passives_low
+CROSSING_BENCHES := preamp_bias bias_loop bias_startup comparator comparator_noise sampling input_kick unit_match
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)-$(corner).txt))
+
+.PHONY: crossings
+crossings: $(CROSSING_RUNS)
+	@grep -h -e '^row' -e 'SIGNOFF' $^ || true
+
+build/crossings/%.txt: netlist rtl layout
+	@mkdir -p build/crossings
+	signoff sim sweeps/crossings.toml $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
+		-j 1 --out build/crossings/$* > $@ 2>&1 || { tail -n 5 $@; rm -f $@; exit 1; }
+	@tail -n 4 $@
+
 # Tests and sign-off
 test: netlist rtl
 	python3 -m pytest -q tests
