@@ -13,10 +13,17 @@ all: netlist rtl
 # Leaf cells
 netlist: $(CELLS:%=build/netlist/%.spice)
 
-build/netlist/%.spice: cells/%.sch
+# xschem writes no parameters on the .subckt line of the cell it netlists, so a cell with
+# parameters takes their defaults from the template of its symbol.
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p build/netlist "$(HOME)/.xschem"
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@if [ -f cells/$*.sym ]; then \
+	  parameters=$$(sed -n 's/^template="name=[^ ]* \(.*\)"}*$$/\1/p' cells/$*.sym); \
+	  test -n "$$parameters" || { echo "cells/$*.sym has no parameters in its template"; exit 1; }; \
+	  sed -i "s/^\.subckt $* .*/& $$parameters/" $@; \
+	fi
 
 # Controller
 rtl: build/rtl/sar_ctrl.vvp build/rtl/sar_ctrl_synth.v
