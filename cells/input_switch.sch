@@ -79,9 +79,9 @@ C {devices/lab_pin.sym} 740 -40 0 1 {name=p41 lab=VSS}
 C {devices/lab_pin.sym} 740 -10 0 1 {name=p42 lab=VSS}
 
 T {Gate ramps} 1100 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 -400 0 0 {name=MP5 W="'max(0.42, units / 114)'" L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {closes the NMOS when tracking starts,
-4.5 um for 512 Cu, 0.42 um at least} 1160 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -400 0 0 {name=MP5 W=0.42 L="'min(16, max(0.5, 230 / units))'" nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {closes the NMOS on a ramp like MP6, so the reset switch
+holds TOP while the plates return to VIN} 1160 -420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1100 -400 0 0 {name=p43 lab=open}
 C {devices/lab_pin.sym} 1140 -430 0 1 {name=p44 lab=VDD}
 C {devices/lab_pin.sym} 1140 -400 0 1 {name=p45 lab=VDD}
@@ -100,9 +100,8 @@ C {devices/lab_pin.sym} 1100 -160 0 0 {name=p51 lab=on}
 C {devices/lab_pin.sym} 1140 -190 0 1 {name=p52 lab=VDD}
 C {devices/lab_pin.sym} 1140 -160 0 1 {name=p53 lab=VDD}
 C {devices/lab_pin.sym} 1140 -130 0 1 {name=p54 lab=gate_p}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 -40 0 0 {name=MN6 W="'max(0.42, units / 228)'" L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {closes the PMOS when tracking starts,
-2.2 um for 512 Cu, 0.42 um at least} 1160 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -40 0 0 {name=MN6 W=0.42 L="'min(16, max(0.5, 700 / units))'" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {closes the PMOS on a ramp like MN5} 1160 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1100 -40 0 0 {name=p55 lab=on}
 C {devices/lab_pin.sym} 1140 -70 0 1 {name=p56 lab=gate_p}
 C {devices/lab_pin.sym} 1140 -40 0 1 {name=p57 lab=VSS}
