@@ -2,8 +2,10 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
+from time import monotonic
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -21,15 +23,34 @@ PERIOD = 62.5e-9
 FIRST_EDGE = 31.25e-9
 RESET_RELEASE = 1.0e-6
 CODES = (51, 511, 512, 972)
-# Levels where the added capacitors move the raw code most
-SKEWED_CODES = (400, 511, 512, 600)
+# Levels where the added capacitors move the raw code most, in both directions: 112 sets C6
+# and C5 (raw code 3 low), 912 sets C9, C8 and C7, whose terms the larger total makes negative
+# (3 high). 511 and 512 keep the major carry.
+SKEWED_CODES = (112, 511, 512, 912)
 READ_ITEMS = 12
+KICK_GUARD = 0.25e-9
+INPUT_DELAY = 4e-9
 READ_WINDOW = 5
 # READ_SEL steps through the items in an order where each step changes one bit. When two
 # inputs of d_cosim change about 5 ps apart, output changes caused by the first are lost, so
 # a step that changes several select bits could read a stale item.
 READ_ORDER = (0, 4, 5, 7, 6, 2, 3, 1, 9, 8, 10, 11)
-SKEW = {9: 3, 6: 1}
+SKEW = {9: 3, 6: 1, 5: 3}
+
+
+
+@dataclass(frozen=True)
+class Settings:
+    """Transient settings of the converter deck."""
+    max_step: float
+    reltol: float = None
+
+
+# The step ceiling is 5 ns, not the 0.5 ns output step, so the quiet stretches between clock
+# edges take few points. Tolerances stay at ngspice's defaults. Codes, terms and TOP at every
+# decision agree with a run at reltol 1e-4 and a 0.1 ns ceiling (--tight, then --compare).
+NORMAL = Settings(max_step=5e-9)
+TIGHT = Settings(max_step=0.1e-9, reltol=1e-4)
 
 # Controller timing in clock cycles, counted from the first rising edge after RST_N rises
 CALIBRATION_CYCLES = 88
@@ -70,8 +91,11 @@ class Plan:
         return edge_time(CALIBRATION_CYCLES + SAMPLING_CYCLE + FRAME * index)
 
     def input_change(self, index):
-        # Change the input mid-cycle, during the previous conversion's trials
-        return self.sampling_instant(index) - (FRAME - 6.5) * PERIOD
+        # Change the input 4 ns after the previous conversion applies its trial for bit 4.
+        # A 1 ns step couples a few millivolts into TOP through the open input switches for a
+        # few nanoseconds, which would move a decision that it met. While tracking, a full-scale
+        # step would lift TOP by several hundred millivolts until the reset switch settles it.
+        return self.sampling_instant(index) - 10 * PERIOD + INPUT_DELAY
 
     def level(self, index):
         codes = SKEWED_CODES if self.skewed else CODES
@@ -120,7 +144,7 @@ def step_points(changes, initial, edge=1e-9):
     return points
 
 
-def write_deck(plan, folder, header, netlist):
+def write_deck(plan, folder, header, netlist, settings=NORMAL):
     vdd = plan.vdd
     input_points = step_points(
         [(plan.input_change(i), plan.level(i)[1]) for i in range(plan.conversions)],
@@ -160,7 +184,9 @@ def write_deck(plan, folder, header, netlist):
         + [f"read_sel{b}" for b in range(4)] \
         + [f"data{b}" for b in range(10)] + [f"rd{b}" for b in range(10)] \
         + [f"cal{b}" for b in range(5)]
+    raw = ["vin", "reset", "latch", "xdut.top", "vcm"]
     tstop = plan.stop_time()
+    options = [f".options reltol={settings.reltol:g}"] if settings.reltol else []
     lines = [
         "* oursarcal converter",
         f".include {header}",
@@ -208,10 +234,16 @@ def write_deck(plan, folder, header, netlist):
         + " dd " + " ".join(f"cal{b}" for b in range(4, -1, -1)) + " latch comp vdd vss sar_adc",
         *skew,
         "",
+        *options,
+        "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 0.5n {tstop * 1e9:.3f}n",
+        "save " + " ".join(dict.fromkeys(saved[1:] + raw))
+        + " vdd#branch vrefsource#branch vcmsource#branch",
+        f"tran 0.5n {tstop * 1e9:.3f}n 0 {settings.max_step * 1e9:g}n",
+        "rusage all",
+        "wrdata converter_raw.txt " + " ".join(f"v({name})" for name in raw),
         "let q_vdd = integ(-i(vdd))",
         "let q_vref = integ(-i(vrefsource))",
         "let q_vcm = integ(-i(vcmsource))",
@@ -312,11 +344,18 @@ def analyse(table, plan):
     probe = edges - 1e-9
     names = ("rst_n", "calibrate", "cal_en", "cal_repeat1", "cal_repeat0",
              "read_sel3", "read_sel2", "read_sel1", "read_sel0", "comp")
-    levels = {name: waveforms.logic(time, table[name], probe, vdd)
-              for name in names if name in table}
-    missing = [name for name in names if name not in levels]
+    missing = [name for name in names if name not in table]
     if missing:
         raise BenchError(f"waveforms lack {', '.join(missing)}")
+    levels = {name: waveforms.logic(time, table[name], probe, vdd)
+              for name in names if name != "comp"}
+
+    # Read COMP only out of reset. The comparator's output latch starts from a transient
+    # operating point and may still sit between the rails during reset, which the controller
+    # ignores.
+    running = levels["rst_n"] == 1
+    levels["comp"] = np.zeros(len(probe), dtype=int)
+    levels["comp"][running] = waveforms.logic(time, table["comp"], probe[running], vdd)
     stimulus = []
     for index in range(len(probe)):
         repeat = 2 * levels["cal_repeat1"][index] + levels["cal_repeat0"][index]
@@ -327,6 +366,64 @@ def analyse(table, plan):
     window = (first, first + 4 * FRAME)
     return Result(codes, errors, terms, residue_sums, readout[10], readout[11], supply,
                   stimulus, window)
+
+
+def input_kick(raw, plan):
+    """Lowest and highest VIN from each sampling instant to the end of its conversion."""
+    raw = normalise(raw)
+    missing = [name for name in ("time", "vin", "reset") if name not in raw]
+    if missing:
+        raise BenchError(f"raw waveforms lack {', '.join(missing)}")
+    time, vin = raw["time"], raw["vin"]
+    falls = waveforms.crossings(time, raw["reset"], plan.vdd / 2, rising=False)
+    rises = waveforms.crossings(time, raw["reset"], plan.vdd / 2, rising=True)
+    lowest, highest = [], []
+    for index in range(plan.conversions):
+        expected = plan.sampling_instant(index)
+        near = falls[np.abs(falls - expected) < 0.25 * PERIOD]
+        if near.size != 1:
+            raise BenchError(f"no single RESET fall near sampling instant {index} "
+                             f"({expected * 1e9:.1f} ns)")
+        ends = rises[rises > near[0]]
+        if ends.size == 0:
+            raise BenchError(f"conversion {index} does not end before the record does")
+        inside = (time >= near[0]) & (time <= ends[0])
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"conversion {index} has no time points")
+        lowest.append(vin[inside].min())
+        highest.append(vin[inside].max())
+    return min(lowest), max(highest)
+
+
+def decision_levels(raw, plan):
+    """TOP - VCM just before every rising LATCH edge, as (time, volts) arrays.
+
+    TOP is read 0.25 ns ahead of the edge, before the latch kicks it back.
+    """
+    raw = normalise(raw)
+    missing = [name for name in ("time", "latch", "xdut.top", "vcm") if name not in raw]
+    if missing:
+        raise BenchError(f"raw waveforms lack {', '.join(missing)}")
+    time = raw["time"]
+    edges = waveforms.crossings(time, raw["latch"], plan.vdd / 2, rising=True)
+    if edges.size == 0:
+        raise BenchError("LATCH never rose")
+    edges = edges[edges > time[0] + KICK_GUARD]
+    level = waveforms.sample(time, raw["xdut.top"] - raw["vcm"], edges - KICK_GUARD)
+    return edges, level
+
+
+def simulator_statistics(log_text):
+    """Accepted time points and transient seconds from ngspice's rusage report."""
+    found = {}
+    for name, key in (("Accepted timepoints", "time_points"),
+                      ("Rejected timepoints", "rejected_points"),
+                      ("Total analysis time (seconds)", "analysis_s")):
+        match = re.search(re.escape(name) + r"\s*=\s*([-+\d.eE]+)", log_text)
+        if not match:
+            raise BenchError(f"ngspice reported no '{name}'")
+        found[key] = float(match.group(1))
+    return found
 
 
 def array_from_netlist(netlist_path, header_path, skewed):
@@ -396,7 +493,13 @@ def figures(result, array, plan):
     return values
 
 
-def run(skewed):
+DECISIONS = "decisions.txt"
+FIGURES = "figures.txt"
+# Figures that a run at other simulator settings must reproduce exactly
+EXACT = re.compile(r"(raw_)?code_\d+|offset_code|base_code|term_\d_lsb")
+
+
+def run(skewed, settings):
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -416,21 +519,36 @@ def run(skewed):
     init = folder / ".spiceinit"
     if not init.exists():
         init.write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    deck = write_deck(plan, folder, header, netlist)
+    deck = write_deck(plan, folder, header, netlist, settings)
     print(f"running ngspice on {deck}", flush=True)
     log = folder / "converter.log"
+    started = monotonic()
     with open(log, "w") as output:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT)
+    elapsed = monotonic() - started
     if status.returncode != 0:
         raise BenchError(f"ngspice failed (exit {status.returncode}); see {log}")
+    statistics = simulator_statistics(log.read_text(errors="replace"))
 
     table = waveforms.read_table(folder / "converter.txt")
     result = analyse(table, plan)
+    raw = waveforms.read_table(folder / "converter_raw.txt")
+    lowest, highest = input_kick(raw, plan)
+    edges, levels = decision_levels(raw, plan)
+    (folder / DECISIONS).write_text("".join(f"{t * 1e9:.4f} {v * 1e3:.5f}\n"
+                                            for t, v in zip(edges, levels)))
 
-    # Report codes and terms
-    for name, value in figures(result, array, plan).items():
+    # Report codes, terms, input kick and run cost
+    values = figures(result, array, plan)
+    values["vin_min_v"] = round(lowest, 4)
+    values["vin_max_v"] = round(highest, 4)
+    values["time_points"] = int(statistics["time_points"])
+    values["rejected_points"] = int(statistics["rejected_points"])
+    values["simulation_s"] = round(elapsed)
+    for name, value in values.items():
         print(f"{name} = {value}")
+    (folder / FIGURES).write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
     if skewed:
         return
 
@@ -443,13 +561,74 @@ def run(skewed):
     print(f"supply_ua = {analog + controller:.2f}")
 
 
+def read_figures(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} not found")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not match:
+            raise BenchError(f"{path}:{number}: not a figure: {line!r}")
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def read_decisions(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} not found")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.shape[0] == 0 or data.shape[1] != 2:
+        raise BenchError(f"{path}: expected two columns of decisions")
+    return data[:, 0], data[:, 1]
+
+
+def compare_runs(first, second):
+    """Differences between two runs of the same deck at different settings.
+
+    Returns the exact figures that differ and the largest change of TOP - VCM at a decision
+    (mV). Decisions are paired in order, and must fall within 1 ns of each other.
+    """
+    figures_a = read_figures(Path(first) / FIGURES)
+    figures_b = read_figures(Path(second) / FIGURES)
+    exact = sorted(name for name in figures_a if EXACT.fullmatch(name))
+    if not exact:
+        raise BenchError(f"{first}: no codes or terms among the figures")
+    differ = [name for name in exact if figures_b.get(name) != figures_a[name]]
+    times_a, levels_a = read_decisions(Path(first) / DECISIONS)
+    times_b, levels_b = read_decisions(Path(second) / DECISIONS)
+    if times_a.size != times_b.size:
+        raise BenchError(f"{times_a.size} decisions against {times_b.size}")
+    shift = np.abs(times_a - times_b).max()
+    if shift > 1.0:
+        raise BenchError(f"decision instants differ by {shift:.3f} ns")
+    return differ, float(np.abs(levels_a - levels_b).max())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="converter on transistors")
     parser.add_argument("--skewed", action="store_true",
-                        help="add 3 Cu to C9 and 1 Cu to C6, run with CAL_EN high then low")
+                        help="add 3 Cu to C9, 1 Cu to C6 and 3 Cu to C5, "
+                             "run with CAL_EN high then low")
+    parser.add_argument("--tight", action="store_true",
+                        help="run at reltol 1e-4 with a 0.1 ns step ceiling")
+    parser.add_argument("--compare", nargs=2, metavar="FOLDER",
+                        help="compare the codes, terms and decision levels of two runs")
     args = parser.parse_args(argv)
     try:
-        run(args.skewed)
+        if args.compare:
+            differ, change = compare_runs(*args.compare)
+            print(f"largest change of TOP at a decision: {change:.4f} mV")
+            if differ:
+                print(f"figures that differ: {', '.join(differ)}")
+                return 1
+            print("codes and terms agree")
+            return 0
+        run(args.skewed, TIGHT if args.tight else NORMAL)
     except (BenchError, NetlistError, waveforms.WaveformError) as error:
         print(f"converter bench failed: {error}", file=sys.stderr)
         return 1

@@ -109,6 +109,17 @@ def test_late_sampling_fails(plan):
         bench.analyse(table, plan)
 
 
+def test_comparator_ignored_in_reset(plan):
+    table = synthetic(plan, [51, 511, 512, 972], READOUT, CURRENTS)
+    table["rst_n"] = np.where(table["time"] < 1e-6, 0.0, VDD)
+    table["comp"] = np.where(table["time"] < 0.5e-6, VDD / 2, 0.0)
+    result = bench.analyse(table, plan)
+    assert result.stimulus[0] == (0, 0, 1, 0, 0, 0)
+    table["comp"] = np.where(table["time"] < 1.5e-6, VDD / 2, 0.0)
+    with pytest.raises(bench.waveforms.WaveformError, match="undecided"):
+        bench.analyse(table, plan)
+
+
 def test_undecided_logic_fails(plan):
     table = synthetic(plan, [51, 511, 512, 972], READOUT, CURRENTS)
     table["data3"] = np.full_like(table["time"], VDD / 2)
@@ -127,6 +138,7 @@ def skewed_array():
     plates = {bit: float(2 ** bit) for bit in range(10)}
     plates[9] += 3
     plates[6] += 1
+    plates[5] += 3
     return ArrayCapacitance(plates, 1.0, 12.0, {bit: float(2 ** bit) for bit in range(5)}, 43.0)
 
 
@@ -158,6 +170,104 @@ def test_raw_error_from_second_half():
     values = bench.figures(make_result([0, 0, 1, 0, 2, 0, -1, -2], terms, skewed), array, skewed)
     assert values["worst_error_lsb"] == 1
     assert values["raw_error_lsb"] == 2
-    assert values["raw_code_400"] == 402
-    assert values["raw_code_600"] == 598
+    assert values["raw_code_112"] == 114
+    assert values["raw_code_912"] == 910
     assert values["code_512"] == 513
+
+
+def raw_record(plan, spikes):
+    """VIN at 0.6 V with triangular spikes given as (time, height), RESET as the controller drives it."""
+    time = np.arange(0.0, plan.stop_time() + 5e-9, STEP)
+    reset = np.full_like(time, VDD)
+    for index in range(plan.conversions):
+        instant = plan.sampling_instant(index)
+        reset[(time >= instant) & (time < instant + 11 * PERIOD)] = 0.0
+    vin = np.full_like(time, 0.6)
+    for at, height in spikes:
+        vin += height * np.clip(1 - np.abs(time - at) / 1e-9, 0, None)
+    return {"time": time, "v(vin)": vin, "v(reset)": reset}
+
+
+@pytest.mark.parametrize("first, second", [(-0.3, -0.1), (-0.1, -0.3)])
+def test_input_kick_lowest_in_either_conversion(plan, first, second):
+    print("finding the input kick inside the conversions")
+    spikes = [(plan.sampling_instant(0) + 20e-9, first),
+              (plan.sampling_instant(2) + 20e-9, second),
+              (plan.sampling_instant(3) + 200e-9, 0.45)]
+    lowest, highest = bench.input_kick(raw_record(plan, spikes), plan)
+    assert lowest == pytest.approx(0.3, abs=1e-6)
+    assert highest == pytest.approx(1.05, abs=1e-6)
+
+
+def test_input_kick_ignores_tracking(plan):
+    # Spikes while tracking, before the sampling instant and after RESET rises
+    spikes = [(plan.sampling_instant(1) - 30e-9, -0.5),
+              (plan.sampling_instant(1) + 12 * PERIOD, 0.9)]
+    lowest, highest = bench.input_kick(raw_record(plan, spikes), plan)
+    assert (lowest, highest) == (pytest.approx(0.6), pytest.approx(0.6))
+
+
+def test_input_kick_needs_every_conversion(plan):
+    record = raw_record(plan, [])
+    record["v(reset)"] = np.full_like(record["time"], VDD)
+    with pytest.raises(bench.BenchError, match="sampling instant 0"):
+        bench.input_kick(record, plan)
+    del record["v(vin)"]
+    with pytest.raises(bench.BenchError, match="vin"):
+        bench.input_kick(record, plan)
+
+
+def test_decision_levels(plan):
+    time = np.arange(0.0, 200e-9, STEP)
+    latch = np.where((time % PERIOD) >= PERIOD / 2, VDD, 0.0)
+    record = {"time": time, "v(latch)": latch, "v(xdut.top)": 0.6 + 1e-3 * time / 1e-9,
+              "v(vcm)": np.full_like(time, 0.6)}
+    edges, levels = bench.decision_levels(record, plan)
+    assert edges[:2] * 1e9 == pytest.approx([31.225, 93.725], abs=1e-3)
+    assert levels[:2] == pytest.approx([30.975e-3, 93.475e-3], abs=1e-6)
+
+
+SIMULATOR_LOG = """Transient timepoints = 23456
+Accepted timepoints = 22000
+Rejected timepoints = 1456
+Total analysis time (seconds) = 301.5
+"""
+
+
+def test_simulator_statistics():
+    found = bench.simulator_statistics("Total iterations = 5\n" + SIMULATOR_LOG)
+    assert found == {"time_points": 22000, "rejected_points": 1456, "analysis_s": 301.5}
+    with pytest.raises(bench.BenchError, match="Accepted timepoints"):
+        bench.simulator_statistics(SIMULATOR_LOG.replace("Accepted", "Taken"))
+
+
+def write_run(folder, codes, levels):
+    folder.mkdir()
+    lines = [f"code_{ideal} = {code}" for ideal, code in zip(bench.CODES, codes)]
+    lines += ["term_9_lsb = 0.25", "offset_code = 15", "vin_min_v = 0.04", "simulation_s = 300"]
+    (folder / bench.FIGURES).write_text("\n".join(lines) + "\n")
+    (folder / bench.DECISIONS).write_text("".join(f"{31.25 + 62.5 * i:.4f} {v:.5f}\n"
+                                                  for i, v in enumerate(levels)))
+
+
+def test_compare_runs(tmp_path):
+    print("comparing a run with its tight-tolerance twin")
+    write_run(tmp_path / "a", [51, 511, 512, 972], [10.0, -3.0, 0.5])
+    write_run(tmp_path / "b", [51, 511, 512, 972], [10.02, -3.05, 0.5])
+    differ, change = bench.compare_runs(tmp_path / "a", tmp_path / "b")
+    assert differ == [] and change == pytest.approx(0.05, abs=1e-9)
+    write_run(tmp_path / "c", [51, 512, 512, 972], [10.0, -3.0, 0.5])
+    differ, change = bench.compare_runs(tmp_path / "a", tmp_path / "c")
+    assert differ == ["code_511"] and change == 0
+
+
+def test_compare_runs_bad_input(tmp_path):
+    write_run(tmp_path / "a", [51, 511, 512, 972], [10.0, -3.0, 0.5])
+    write_run(tmp_path / "b", [51, 511, 512, 972], [10.0, -3.0])
+    with pytest.raises(bench.BenchError, match="decisions"):
+        bench.compare_runs(tmp_path / "a", tmp_path / "b")
+    (tmp_path / "b" / bench.FIGURES).write_text("code_51 is 51\n")
+    with pytest.raises(bench.BenchError, match="not a figure"):
+        bench.compare_runs(tmp_path / "a", tmp_path / "b")
+    with pytest.raises(bench.BenchError, match="not found"):
+        bench.compare_runs(tmp_path / "a", tmp_path / "missing")
