@@ -71,3 +71,18 @@ Terms read wrong through d_cosim
 
 CAL_EN changed during a conversion
    converter_skewed switched CAL_EN low with the input change for the fifth conversion, which falls during the fourth conversion's trials. The trials for bits 3 to 0 of code 600 then ran uncorrected, and it read 598. CAL_EN now changes between the fourth conversion's last trial and the fifth's first.
+
+Switch and driver cells
+-----------------------
+
+VIN kicked below ground on the first trial
+   The input_kick bench at fast (commit 5ec971d cells) took VIN from 0.06 V to -0.36 V about 1.3 ns after SAMPLE fell, and from 1.14 V to 1.29 V for code 972. Once RESET has opened, TOP floats and the bottom plates have almost no capacitance to ground, so the whole channel charge of the input switches leaves through VIN and its 200 ohm source. Their gates fell in about 1 ns, which made 2 mA. The plate drivers also started while the NMOS switches still conducted, because VIN had pulled the switch sources below ground. The switches now open on RESET falling: after a delay of 2 to 4 ns, which lets the reset switch open first, each gate ramps through a current-limited device in proportion to its plate, and every switch is off about 20 ns before SAMPLE falls and the drivers start. input_kick then gives 0.040 V and 1.147 V at fast.
+
+Gate ramps that never ended
+   The first ramped switch gave the MSB gate a 300 ns fall. The cell parameter was called W, and in an expression on a device line ngspice takes W as that device's own width, so the ramp device got L = 16 um instead of 1.4 um. The parameters are now called units and width. The ramp stages had also been driven from the slow delay node itself, which started the ramps late and weakly, so two minimum inverters now square that node up first.
+
+Model bin that fails at the fast corner
+   A 6 um reset dummy (nfet_01v8, L = 0.15 um) stopped ngspice at ff, 85 C with a negative mobility in the kit's bin for W = 5 to 7 um. The TOP reset switch is 16 um wide, so its dummy is 8 um.
+
+Input step on a decision
+   With the skewed levels, converter_skewed read 111 for 112 after calibration. The bench stepped VIN from 0.13 V to 0.60 V mid-cycle during the conversion, which is exactly when LATCH rises. The open input switches' gates are held by their weak ramp devices, so the 1 ns step reached TOP through the switch overlap capacitance and lifted it by 1.9 mV for a few nanoseconds, across the bit 4 decision that was 0.66 mV from its threshold. A band-limited input moves about 250 times slower. The bench now steps VIN 4 ns after the rising edge of that trial, 27 ns before its decision. Stepping it while the converter tracks instead lifted TOP to 1.28 V at slow until the reset switch settled it.
