@@ -87,8 +87,9 @@ C {devices/lab_pin.sym} 1140 -430 0 1 {name=p44 lab=VDD}
 C {devices/lab_pin.sym} 1140 -400 0 1 {name=p45 lab=VDD}
 C {devices/lab_pin.sym} 1140 -370 0 1 {name=p46 lab=gate_n}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -280 0 0 {name=MN5 W=0.42 L="'min(16, max(0.5, 700 / units))'" nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {ramp: W/L in proportion to units, about 100 uA for 512 Cu
-at fast, L = 16 at most on the plates of 32 Cu and below} 1160 -300 0 0 0.2 0.2 {}
+T {ramp: W/L in proportion to units, L = 16 at most on the plates of
+32 Cu and below. The ramp current sets the kick on VIN, 20 mV at fast,
+and the MSB gates are off 42 ns after RESET at slow (input_kick)} 1160 -300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1100 -280 0 0 {name=p47 lab=open}
 C {devices/lab_pin.sym} 1140 -310 0 1 {name=p48 lab=gate_n}
 C {devices/lab_pin.sym} 1140 -280 0 1 {name=p49 lab=VSS}
@@ -109,9 +110,9 @@ C {devices/lab_pin.sym} 1140 -10 0 1 {name=p58 lab=VSS}
 
 T {Transmission gate} 1600 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 -400 0 0 {name=MN7 W="'0.4375 * units'" L=0.35 nf="'max(1, floor(W / 7 + 0.5))'" mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {0.4375 um per Cu in 7 um fingers (224 um for 512 Cu):
-tau 0.34 ns at slow on every plate. lvt keeps the
-gate on near VIN = 0.9 V at ss, -40 C} 1660 -440 0 0 0.2 0.2 {}
+T {0.4375 um per Cu in 7 um fingers (224 um for 512 Cu), so every
+plate has the MSB's tau of 0.32 ns at slow (sampling, slow).
+lvt keeps the gate on near VIN = 0.9 V at ss, -40 C} 1660 -440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1600 -400 0 0 {name=p59 lab=gate_n}
 C {devices/lab_pin.sym} 1640 -430 0 1 {name=p60 lab=VIN}
 C {devices/lab_pin.sym} 1640 -400 0 1 {name=p61 lab=VSS}
