@@ -13,13 +13,15 @@ L 4 -80 60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
 L 4 80 -40 100 -40 {}
 L 4 -100 0 -80 0 {}
-L 4 -100 20 -80 20 {}
+L 4 80 20 100 20 {}
+L 4 -100 40 -80 40 {}
 L 4 0 -80 0 -60 {}
 L 4 0 60 0 80 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=VIN dir=inout}
 B 5 97.5 -42.5 102.5 -37.5 {name=BP dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=SAMPLE dir=in}
-B 5 -102.5 17.5 -97.5 22.5 {name=RESET dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=OPENED dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=HOLD dir=out}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 T {@symname} -40 -15 0 0 0.25 0.25 {}
@@ -27,6 +29,7 @@ T {@name units=@units} -75 -55 0 0 0.2 0.2 {}
 T {VIN} -75 -45 0 0 0.15 0.15 {}
 T {BP} 60 -45 0 0 0.15 0.15 {}
 T {SAMPLE} -75 -5 0 0 0.15 0.15 {}
-T {RESET} -75 15 0 0 0.15 0.15 {}
+T {HOLD} 55 15 0 0 0.15 0.15 {}
+T {OPENED} -75 35 0 0 0.15 0.15 {}
 T {VDD} 5 -55 0 0 0.15 0.15 {}
 T {VSS} 5 45 0 0 0.15 0.15 {}

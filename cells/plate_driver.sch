@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {Bottom-plate driver for one plate of units Cu} 0 -720 0 0 0.4 0.4 {}
-T {Both legs are off while SAMPLE is high. The input switch has already opened on RESET
-falling when SAMPLE falls, so the legs need no delay of their own. Plates below 64 Cu
-get the 64 Cu driver, which makes them settle ahead of the large plates.} 0 -680 0 0 0.2 0.2 {}
+T {Both legs are off while HOLD is high. The plate's input switch drops HOLD once it has
+opened and raises it before it closes again, so the legs never meet a closed switch. Plates
+below 64 Cu get the 64 Cu driver, which makes them settle ahead of the large plates.} 0 -680 0 0 0.2 0.2 {}
 T {In an expression on a device line, W means that device's own width.} 0 -600 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -520 0 0 {name=p1 lab=BP}
 C {devices/ipin.sym} 40 -480 0 0 {name=p2 lab=D}
-C {devices/ipin.sym} 40 -440 0 0 {name=p3 lab=SAMPLE}
+C {devices/ipin.sym} 40 -440 0 0 {name=p3 lab=HOLD}
 C {devices/iopin.sym} 40 -400 0 0 {name=p4 lab=VREF}
 C {devices/iopin.sym} 40 -360 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} 40 -320 0 0 {name=p6 lab=VSS}
@@ -19,13 +19,13 @@ C {devices/iopin.sym} 40 -320 0 0 {name=p6 lab=VSS}
 T {Enable} 300 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -400 0 0 {name=MP1 W="'max(64, units) / 64'" L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {drives the NAND, 1 um per 64 Cu} 360 -420 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 300 -400 0 0 {name=p7 lab=SAMPLE}
+C {devices/lab_pin.sym} 300 -400 0 0 {name=p7 lab=HOLD}
 C {devices/lab_pin.sym} 340 -430 0 1 {name=p8 lab=VDD}
 C {devices/lab_pin.sym} 340 -400 0 1 {name=p9 lab=VDD}
 C {devices/lab_pin.sym} 340 -370 0 1 {name=p10 lab=enable}
 C {sky130_fd_pr/nfet_01v8.sym} 320 -280 0 0 {name=MN1 W="'max(64, units) / 128'" L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {half of MP1} 360 -300 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 300 -280 0 0 {name=p11 lab=SAMPLE}
+C {devices/lab_pin.sym} 300 -280 0 0 {name=p11 lab=HOLD}
 C {devices/lab_pin.sym} 340 -310 0 1 {name=p12 lab=enable}
 C {devices/lab_pin.sym} 340 -280 0 1 {name=p13 lab=VSS}
 C {devices/lab_pin.sym} 340 -250 0 1 {name=p14 lab=VSS}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 740 -70 0 1 {name=p28 lab=nand}
 C {devices/lab_pin.sym} 740 -40 0 1 {name=p29 lab=VSS}
 C {devices/lab_pin.sym} 740 -10 0 1 {name=p30 lab=VSS}
 
-T {Low leg gate: NOR of D and SAMPLE} 1100 -520 0 0 0.3 0.3 {}
+T {Low leg gate: NOR of D and HOLD} 1100 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 -400 0 0 {name=MP4 W="'max(64, units) / 64'" L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {1 um per 64 Cu} 1160 -420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1100 -400 0 0 {name=p31 lab=D}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1140 -400 0 1 {name=p33 lab=VDD}
 C {devices/lab_pin.sym} 1140 -370 0 1 {name=p34 lab=nor}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 -280 0 0 {name=MP5 W="'max(64, units) / 64'" L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {as MP4} 1160 -300 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1100 -280 0 0 {name=p35 lab=SAMPLE}
+C {devices/lab_pin.sym} 1100 -280 0 0 {name=p35 lab=HOLD}
 C {devices/lab_pin.sym} 1140 -310 0 1 {name=p36 lab=nor}
 C {devices/lab_pin.sym} 1140 -280 0 1 {name=p37 lab=VDD}
 C {devices/lab_pin.sym} 1140 -250 0 1 {name=p38 lab=ngate}
@@ -77,8 +77,8 @@ C {devices/lab_pin.sym} 1140 -160 0 1 {name=p41 lab=VSS}
 C {devices/lab_pin.sym} 1140 -130 0 1 {name=p42 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -40 0 0 {name=MN5 W="'max(64, units) / 64'" L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {turns the low leg off at once
-when SAMPLE rises} 1160 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1100 -40 0 0 {name=p43 lab=SAMPLE}
+when HOLD rises} 1160 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1100 -40 0 0 {name=p43 lab=HOLD}
 C {devices/lab_pin.sym} 1140 -70 0 1 {name=p44 lab=ngate}
 C {devices/lab_pin.sym} 1140 -40 0 1 {name=p45 lab=VSS}
 C {devices/lab_pin.sym} 1140 -10 0 1 {name=p46 lab=VSS}

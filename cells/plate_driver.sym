@@ -18,7 +18,7 @@ L 4 0 -80 0 -60 {}
 L 4 0 60 0 80 {}
 B 5 97.5 -2.5 102.5 2.5 {name=BP dir=inout}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=D dir=in}
-B 5 -102.5 17.5 -97.5 22.5 {name=SAMPLE dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=HOLD dir=in}
 B 5 -42.5 -82.5 -37.5 -77.5 {name=VREF dir=inout}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
@@ -26,7 +26,7 @@ T {@symname} -40 -15 0 0 0.25 0.25 {}
 T {@name units=@units} -75 35 0 0 0.2 0.2 {}
 T {BP} 60 -5 0 0 0.15 0.15 {}
 T {D} -75 -25 0 0 0.15 0.15 {}
-T {SAMPLE} -75 15 0 0 0.15 0.15 {}
+T {HOLD} -75 15 0 0 0.15 0.15 {}
 T {VREF} -55 -55 0 0 0.15 0.15 {}
 T {VDD} 5 -55 0 0 0.15 0.15 {}
 T {VSS} 5 45 0 0 0.15 0.15 {}

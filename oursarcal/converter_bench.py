@@ -44,13 +44,16 @@ class Settings:
     """Transient settings of the converter deck."""
     max_step: float
     reltol: float = None
+    method: str = None
 
 
 # The step ceiling is 5 ns, not the 0.5 ns output step, so the quiet stretches between clock
 # edges take few points. Tolerances stay at ngspice's defaults. Codes, terms and TOP at every
 # decision agree with a run at reltol 1e-4 and a 0.1 ns ceiling (--tight, then --compare).
 NORMAL = Settings(max_step=5e-9)
-TIGHT = Settings(max_step=0.1e-9, reltol=1e-4)
+# Trapezoidal integration stops with a timestep too small at a clock edge at reltol 1e-4, so
+# the tight run integrates with Gear.
+TIGHT = Settings(max_step=0.1e-9, reltol=1e-4, method="gear")
 
 # Controller timing in clock cycles, counted from the first rising edge after RST_N rises
 CALIBRATION_CYCLES = 88
@@ -187,6 +190,7 @@ def write_deck(plan, folder, header, netlist, settings=NORMAL):
     raw = ["vin", "reset", "latch", "xdut.top", "vcm"]
     tstop = plan.stop_time()
     options = [f".options reltol={settings.reltol:g}"] if settings.reltol else []
+    options += [f".options method={settings.method}"] if settings.method else []
     lines = [
         "* oursarcal converter",
         f".include {header}",
@@ -615,7 +619,7 @@ def main(argv=None):
                         help="add 3 Cu to C9, 1 Cu to C6 and 3 Cu to C5, "
                              "run with CAL_EN high then low")
     parser.add_argument("--tight", action="store_true",
-                        help="run at reltol 1e-4 with a 0.1 ns step ceiling")
+                        help="run at reltol 1e-4 with a 0.1 ns step ceiling and Gear integration")
     parser.add_argument("--compare", nargs=2, metavar="FOLDER",
                         help="compare the codes, terms and decision levels of two runs")
     args = parser.parse_args(argv)

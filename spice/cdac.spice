@@ -5,37 +5,37 @@
 
 * Input switches
 * Each switch is sized by its plate's units of Cu, so every plate tracks with the same time
-* constant. The switches open on RESET falling and are off before SAMPLE falls a cycle later,
-* when the drivers take the first trial code.
-xinput9 VIN b9 SAMPLE RESET VDD VSS input_switch units=512
-xinput8 VIN b8 SAMPLE RESET VDD VSS input_switch units=256
-xinput7 VIN b7 SAMPLE RESET VDD VSS input_switch units=128
-xinput6 VIN b6 SAMPLE RESET VDD VSS input_switch units=64
-xinput5 VIN b5 SAMPLE RESET VDD VSS input_switch units=32
-xinput4 VIN b4 SAMPLE RESET VDD VSS input_switch units=16
-xinput3 VIN b3 SAMPLE RESET VDD VSS input_switch units=8
-xinput2 VIN b2 SAMPLE RESET VDD VSS input_switch units=4
-xinput1 VIN b1 SAMPLE RESET VDD VSS input_switch units=2
-xinput0 VIN b0 SAMPLE RESET VDD VSS input_switch units=1
-xinputd VIN bd SAMPLE RESET VDD VSS input_switch units=1
+* constant. The drivers are held off until every switch has opened, which the switches sense
+* together on opened.
+xinput9 VIN b9 SAMPLE opened hold9 VDD VSS input_switch units=512
+xinput8 VIN b8 SAMPLE opened hold8 VDD VSS input_switch units=256
+xinput7 VIN b7 SAMPLE opened hold7 VDD VSS input_switch units=128
+xinput6 VIN b6 SAMPLE opened hold6 VDD VSS input_switch units=64
+xinput5 VIN b5 SAMPLE opened hold5 VDD VSS input_switch units=32
+xinput4 VIN b4 SAMPLE opened hold4 VDD VSS input_switch units=16
+xinput3 VIN b3 SAMPLE opened hold3 VDD VSS input_switch units=8
+xinput2 VIN b2 SAMPLE opened hold2 VDD VSS input_switch units=4
+xinput1 VIN b1 SAMPLE opened hold1 VDD VSS input_switch units=2
+xinput0 VIN b0 SAMPLE opened hold0 VDD VSS input_switch units=1
+xinputd VIN bd SAMPLE opened holdd VDD VSS input_switch units=1
 
 * Plate drivers
 * Each driver is sized by its plate's units of Cu. Plates below 64 Cu get the 64 Cu driver and
 * settle first, so they never lag the held plates.
-xdriver9 b9 D9 SAMPLE VREF VDD VSS plate_driver units=512
-xdriver8 b8 D8 SAMPLE VREF VDD VSS plate_driver units=256
-xdriver7 b7 D7 SAMPLE VREF VDD VSS plate_driver units=128
-xdriver6 b6 D6 SAMPLE VREF VDD VSS plate_driver units=64
-xdriver5 b5 D5 SAMPLE VREF VDD VSS plate_driver units=32
-xdriver4 b4 D4 SAMPLE VREF VDD VSS plate_driver units=16
-xdriver3 b3 D3 SAMPLE VREF VDD VSS plate_driver units=8
-xdriver2 b2 D2 SAMPLE VREF VDD VSS plate_driver units=4
-xdriver1 b1 D1 SAMPLE VREF VDD VSS plate_driver units=2
-xdriver0 b0 D0 SAMPLE VREF VDD VSS plate_driver units=1
-xdriverd bd DD SAMPLE VREF VDD VSS plate_driver units=1
+xdriver9 b9 D9 hold9 VREF VDD VSS plate_driver units=512
+xdriver8 b8 D8 hold8 VREF VDD VSS plate_driver units=256
+xdriver7 b7 D7 hold7 VREF VDD VSS plate_driver units=128
+xdriver6 b6 D6 hold6 VREF VDD VSS plate_driver units=64
+xdriver5 b5 D5 hold5 VREF VDD VSS plate_driver units=32
+xdriver4 b4 D4 hold4 VREF VDD VSS plate_driver units=16
+xdriver3 b3 D3 hold3 VREF VDD VSS plate_driver units=8
+xdriver2 b2 D2 hold2 VREF VDD VSS plate_driver units=4
+xdriver1 b1 D1 hold1 VREF VDD VSS plate_driver units=2
+xdriver0 b0 D0 hold0 VREF VDD VSS plate_driver units=1
+xdriverd bd DD holdd VREF VDD VSS plate_driver units=1
 
 * Calibration DAC drivers
-* SAMPLE is tied low, so the calibration plates are driven in every phase.
+* HOLD is tied low, so the calibration plates are driven in every phase.
 xcaldriver4 k4 CAL4 VSS VREF VDD VSS plate_driver units=16
 xcaldriver3 k3 CAL3 VSS VREF VDD VSS plate_driver units=8
 xcaldriver2 k2 CAL2 VSS VREF VDD VSS plate_driver units=4
