@@ -103,8 +103,9 @@ C {devices/lab_pin.sym} 2140 -430 0 1 {name=p48 lab=OPENED}
 C {devices/lab_pin.sym} 2140 -400 0 1 {name=p49 lab=VSS}
 C {devices/lab_pin.sym} 2140 -370 0 1 {name=p50 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 -280 0 0 {name=MP7 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {weak pull-up of a few uA, one in each switch} 2160 -300 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2100 -280 0 0 {name=p51 lab=VSS}
+T {weak pull-up of a few uA, one in each switch, off while
+tracking so that it draws no current against MN7} 2160 -310 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2100 -280 0 0 {name=p51 lab=SAMPLE}
 C {devices/lab_pin.sym} 2140 -310 0 1 {name=p52 lab=VDD}
 C {devices/lab_pin.sym} 2140 -280 0 1 {name=p53 lab=VDD}
 C {devices/lab_pin.sym} 2140 -250 0 1 {name=p54 lab=OPENED}

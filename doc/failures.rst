@@ -76,13 +76,22 @@ Switch and driver cells
 -----------------------
 
 VIN kicked below ground on the first trial
-   The input_kick bench at fast (commit 5ec971d cells) took VIN from 0.06 V to -0.36 V about 1.3 ns after SAMPLE fell, and from 1.14 V to 1.29 V for code 972. Once RESET has opened, TOP floats and the bottom plates have almost no capacitance to ground, so the whole channel charge of the input switches leaves through VIN and its 200 ohm source. Their gates fell in about 1 ns, which made 2 mA. The plate drivers also started while the NMOS switches still conducted, because VIN had pulled the switch sources below ground. The switches now open on RESET falling: after a delay of 2 to 4 ns, which lets the reset switch open first, each gate ramps through a current-limited device in proportion to its plate, and every switch is off about 20 ns before SAMPLE falls and the drivers start. input_kick then gives 0.040 V and 1.147 V at fast.
+   The input_kick bench at fast (commit 5ec971d cells) took VIN from 0.06 V to -0.36 V about 1.3 ns after SAMPLE fell, and from 1.14 V to 1.29 V for code 972. Once RESET has opened, TOP floats and the bottom plates have almost no capacitance to ground, so the whole channel charge of the input switches leaves through VIN and its 200 ohm source. Their gates fell in about 1 ns, which made 2 mA. The plate drivers also started while the NMOS switches still conducted, because VIN had pulled the switch sources below ground. Each switch now ramps its gates through a current limiter in proportion to its plate, and the drivers wait until every switch senses that its NMOS gate is below the lvt threshold. input_kick then gives 0.015 V and 1.155 V at fast.
+
+Switches opened on RESET moved TOP before the first trial
+   A first fix opened the switches on RESET falling, a cycle before SAMPLE, which allowed ramps of 30 ns. The kick fell to 20 mV, but the plates then floated until SAMPLE fell, and the charge left at the end of each ramp shifted them: at slow, b9 fell by 134 mV and TOP by 113 mV before the first trial. The comparator bench reads TOP there as the reset level and missed comparator_resolve with no decision. The switches open on SAMPLE again, with ramps of about 10 ns.
 
 Gate ramps that never ended
-   The first ramped switch gave the MSB gate a 300 ns fall. The cell parameter was called W, and in an expression on a device line ngspice takes W as that device's own width, so the ramp device got L = 16 um instead of 1.4 um. The parameters are now called units and width. The ramp stages had also been driven from the slow delay node itself, which started the ramps late and weakly, so two minimum inverters now square that node up first.
+   The first ramped switch gave the MSB gate a 300 ns fall. The cell parameter was called W, and in an expression on a device line ngspice takes W as that device's own width, so the ramp device got L = 16 um instead of 1.4 um. The parameters are now called units and width. A long ramp device switched at its gate also coupled the edge through its own channel into the small plates' switch gates, which started their ramps from 2.06 V and -0.73 V. The ramps now run through a short switch into a long limiter whose gate is tied to a rail.
+
+Drivers released one after another
+   With one minimum inverter driving each HOLD, the MSB driver started 1 ns after the drivers of the small plates, whose low legs pulled TOP to -0.066 V at slow before b9 rose. The HOLD inverter is now sized with its plate's driver, and TOP stays at 0.086 V or above (input_kick, slow).
 
 Model bin that fails at the fast corner
    A 6 um reset dummy (nfet_01v8, L = 0.15 um) stopped ngspice at ff, 85 C with a negative mobility in the kit's bin for W = 5 to 7 um. The TOP reset switch is 16 um wide, so its dummy is 8 um.
 
 Input step on a decision
-   With the skewed levels, converter_skewed read 111 for 112 after calibration. The bench stepped VIN from 0.13 V to 0.60 V mid-cycle during the conversion, which is exactly when LATCH rises. The open input switches' gates are held by their weak ramp devices, so the 1 ns step reached TOP through the switch overlap capacitance and lifted it by 1.9 mV for a few nanoseconds, across the bit 4 decision that was 0.66 mV from its threshold. A band-limited input moves about 250 times slower. The bench now steps VIN 4 ns after the rising edge of that trial, 27 ns before its decision. Stepping it while the converter tracks instead lifted TOP to 1.28 V at slow until the reset switch settled it.
+   With the skewed levels, converter_skewed read 111 for 112 after calibration. The bench stepped VIN from 0.13 V to 0.60 V mid-cycle during the conversion, which is exactly when LATCH rises. The 1 ns step reached TOP through the overlap capacitance of the open input switches and lifted it by 1.9 mV for a few nanoseconds, across the bit 4 decision that was 0.66 mV from its threshold. A band-limited input moves about 250 times slower. The bench now steps VIN 4 ns after the rising edge of that trial, 27 ns before its decision. Stepping it while the converter tracks instead lifted TOP to 1.28 V at slow until the reset switch settled it.
+
+Tight run stopped at a clock edge
+   The converter bench at reltol 1e-4 stopped with a timestep too small at 2.03 us, a rising clock edge, at tt and slow. The tight run integrates with Gear.
