@@ -5,9 +5,9 @@ import os
 import re
 import subprocess
 import sys
-from time import monotonic
 from dataclasses import dataclass, field
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -36,7 +36,6 @@ READ_WINDOW = 5
 # a step that changes several select bits could read a stale item.
 READ_ORDER = (0, 4, 5, 7, 6, 2, 3, 1, 9, 8, 10, 11)
 SKEW = {9: 3, 6: 1, 5: 3}
-
 
 
 @dataclass(frozen=True)
@@ -418,7 +417,7 @@ def decision_levels(raw, plan):
 
 
 def simulator_statistics(log_text):
-    """Accepted time points and transient seconds from ngspice's rusage report."""
+    """Accepted and rejected time points and analysis seconds from ngspice's rusage report."""
     found = {}
     for name, key in (("Accepted timepoints", "time_points"),
                       ("Rejected timepoints", "rejected_points"),
