@@ -94,4 +94,4 @@ Input step on a decision
    With the skewed levels, converter_skewed read 111 for 112 after calibration. The bench stepped VIN from 0.13 V to 0.60 V mid-cycle during the conversion, which is exactly when LATCH rises. The 1 ns step reached TOP through the overlap capacitance of the open input switches and lifted it by 1.9 mV for a few nanoseconds, across the bit 4 decision that was 0.66 mV from its threshold. A band-limited input moves about 250 times slower. The bench now steps VIN 4 ns after the rising edge of that trial, 27 ns before its decision. Stepping it while the converter tracks instead lifted TOP to 1.28 V at slow until the reset switch settled it.
 
 Tight run stopped at a clock edge
-   The converter bench at reltol 1e-4 stopped with a timestep too small at 2.03 us, a rising clock edge, at tt and slow. The tight run integrates with Gear.
+   The converter bench at reltol 1e-4 and a 0.1 ns step ceiling stopped with a timestep too small at 2.03 us, a rising clock edge, at every corner, with trapezoidal and with Gear integration. The tight run uses Gear and a 0.2 ns ceiling, which passes that edge.

@@ -48,11 +48,11 @@ class Settings:
 
 # The step ceiling is 5 ns, not the 0.5 ns output step, so the quiet stretches between clock
 # edges take few points. Tolerances stay at ngspice's defaults. Codes, terms and TOP at every
-# decision agree with a run at reltol 1e-4 and a 0.1 ns ceiling (--tight, then --compare).
+# decision agree with a run at reltol 1e-4 and a 0.2 ns ceiling (--tight, then --compare).
 NORMAL = Settings(max_step=5e-9)
-# Trapezoidal integration stops with a timestep too small at a clock edge at reltol 1e-4, so
-# the tight run integrates with Gear.
-TIGHT = Settings(max_step=0.1e-9, reltol=1e-4, method="gear")
+# At reltol 1e-4, trapezoidal integration, and Gear with a 0.1 ns ceiling, stop with a timestep
+# too small at the clock edge at 2.03 us, so the tight run uses Gear and 0.2 ns.
+TIGHT = Settings(max_step=0.2e-9, reltol=1e-4, method="gear")
 
 # Controller timing in clock cycles, counted from the first rising edge after RST_N rises
 CALIBRATION_CYCLES = 88
@@ -618,7 +618,7 @@ def main(argv=None):
                         help="add 3 Cu to C9, 1 Cu to C6 and 3 Cu to C5, "
                              "run with CAL_EN high then low")
     parser.add_argument("--tight", action="store_true",
-                        help="run at reltol 1e-4 with a 0.1 ns step ceiling and Gear integration")
+                        help="run at reltol 1e-4 with a 0.2 ns step ceiling and Gear integration")
     parser.add_argument("--compare", nargs=2, metavar="FOLDER",
                         help="compare the codes, terms and decision levels of two runs")
     args = parser.parse_args(argv)
