@@ -47,8 +47,11 @@ class Settings:
 
 
 # The step ceiling is 5 ns, not the 0.5 ns output step, so the quiet stretches between clock
-# edges take few points. Tolerances stay at ngspice's defaults. Codes, terms and TOP at every
-# decision agree with a run at reltol 1e-4 and a 0.2 ns ceiling (--tight, then --compare).
+# edges take few points. Tolerances stay at ngspice's defaults. Against a run at reltol 1e-4
+# and a 0.2 ns ceiling (--tight, then --compare), TOP near the threshold moves by at most
+# 12 uV at any decision, and codes and terms agree at tt and fast. At slow the identical
+# schematic units leave some residue searches within 5 uV of the comparator threshold, so
+# ceilings of 0.5, 1, 2 and 5 ns each settle a different tie: one residue count, a quarter step.
 NORMAL = Settings(max_step=5e-9)
 # At reltol 1e-4, trapezoidal integration, and Gear with a 0.1 ns ceiling, stop with a timestep
 # too small at the clock edge at 2.03 us, so the tight run uses Gear and 0.2 ns.
