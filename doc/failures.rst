@@ -95,3 +95,19 @@ Input step on a decision
 
 Tight run stopped at a clock edge
    The converter bench at reltol 1e-4 and a 0.1 ns step ceiling stopped with a timestep too small at 2.03 us, a rising clock edge, at every corner, with trapezoidal and with Gear integration. The tight run uses Gear and a 0.2 ns ceiling, which passes that edge.
+
+Converter bench over its time budget
+   The converter bench took 13.6 minutes of ngspice at tt on this machine with the cells of commit 5ec971d (58,263 accepted time points, 811 s of analysis), against 6 minutes a corner. Each change was measured on the converter deck at tt, one thread:
+
+   ==================================================  ===========  ==========  ===============
+   Run                                                 Time points  Analysis s  ngspice wall
+   ==================================================  ===========  ==========  ===============
+   slices of commit 5ec971d, 0.5 ns step ceiling          58,263        811      13 min 34 s
+   one cell per plate (commit 4843cdb), 0.5 ns            57,179        262       4 min 26 s
+   the same, 2 ns ceiling                                 44,023        244       4 min 07 s
+   the same, 5 ns ceiling                                 42,147        222       3 min 46 s
+   the same, 5 ns, Gear integration (not kept)            50,169        274       4 min 37 s
+   the same, 5 ns, RST_N released at 0.25 us (not kept)   41,840        225       3 min 49 s
+   ==================================================  ===========  ==========  ===============
+
+   The cost of a time point fell by a factor of 3 with the cells, because the 64 switch and driver slices of about 10 MOS each became 27 cells. The 5 ns ceiling removes the points that the 0.5 ns ceiling forced between clock edges. The final cells (commit b8fd99c) give 43,479, 37,682 and 49,162 points and 3.2, 3.0 and 3.5 minutes of signoff sim at tt, slow and fast, and converter_skewed 4.8, 4.6 and 5.5 minutes.
