@@ -95,3 +95,43 @@ No decision at slow with regular-Vt latch inputs
 
 Latch noise above the noise budget
    With the 8 um lvt latch inputs, comparator_noise gave 0.220 mV at 27 C and 0.256 mV at 85 C at tt, above the plan's 0.25 mV budget. At 85 C the latch gave 0.198 mV at TOP against 0.077 mV from the preamp. Doubling the inputs to W = 16 um gives 0.197 mV and 0.228 mV (comparator_noise, tt) and lowers their offset to 2.7 mV sigma each. The resolve time at slow, -40 C rises from 3.70 ns to 4.89 ns (comparator, slow).
+
+Switch and driver cells
+-----------------------
+
+VIN kicked below ground on the first trial
+   The input_kick bench at fast (commit 5ec971d cells) took VIN from 0.06 V to -0.36 V about 1.3 ns after SAMPLE fell, and from 1.14 V to 1.29 V for code 972. Once RESET has opened, TOP floats and the bottom plates have almost no capacitance to ground, so the whole channel charge of the input switches leaves through VIN and its 200 ohm source. Their gates fell in about 1 ns, which made 2 mA. The plate drivers also started while the NMOS switches still conducted, because VIN had pulled the switch sources below ground. Each switch now ramps its gates through a current limiter in proportion to its plate, and the drivers wait until every switch senses that its NMOS gate is below the lvt threshold. input_kick then gives 0.015 V and 1.155 V at fast.
+
+Switches opened on RESET moved TOP before the first trial
+   A first fix opened the switches on RESET falling, a cycle before SAMPLE, which allowed ramps of 30 ns. The kick fell to 20 mV, but the plates then floated until SAMPLE fell, and the charge left at the end of each ramp shifted them: at slow, b9 fell by 134 mV and TOP by 113 mV before the first trial. The comparator bench reads TOP there as the reset level and missed comparator_resolve with no decision. The switches open on SAMPLE again, with ramps of about 10 ns.
+
+Gate ramps that never ended
+   The first ramped switch gave the MSB gate a 300 ns fall. The cell parameter was called W, and in an expression on a device line ngspice takes W as that device's own width, so the ramp device got L = 16 um instead of 1.4 um. The parameters are now called units and width. A long ramp device switched at its gate also coupled the edge through its own channel into the small plates' switch gates, which started their ramps from 2.06 V and -0.73 V. The ramps now run through a short switch into a long limiter whose gate is tied to a rail.
+
+Drivers released one after another
+   With one minimum inverter driving each HOLD, the MSB driver started 1 ns after the drivers of the small plates, whose low legs pulled TOP to -0.066 V at slow before b9 rose. The HOLD inverter is now sized with its plate's driver, and TOP stays at 0.086 V or above (input_kick, slow).
+
+Model bin that fails at the fast corner
+   A 6 um reset dummy (nfet_01v8, L = 0.15 um) stopped ngspice at ff, 85 C with a negative mobility in the kit's bin for W = 5 to 7 um. The TOP reset switch is 16 um wide, so its dummy is 8 um.
+
+Input step on a decision
+   With the skewed levels, converter_skewed read 111 for 112 after calibration. The bench stepped VIN from 0.13 V to 0.60 V mid-cycle during the conversion, which is exactly when LATCH rises. The 1 ns step reached TOP through the overlap capacitance of the open input switches and lifted it by 1.9 mV for a few nanoseconds, across the bit 4 decision that was 0.66 mV from its threshold. A band-limited input moves about 250 times slower. The bench now steps VIN 4 ns after the rising edge of that trial, 27 ns before its decision. Stepping it while the converter tracks instead lifted TOP to 1.28 V at slow until the reset switch settled it.
+
+Tight run stopped at a clock edge
+   The converter bench at reltol 1e-4 and a 0.1 ns step ceiling stopped with a timestep too small at 2.03 us, a rising clock edge, at every corner, with trapezoidal and with Gear integration. The tight run uses Gear and a 0.2 ns ceiling, which passes that edge.
+
+Converter bench over its time budget
+   The converter bench took 13.6 minutes of ngspice at tt on this machine with the cells of commit 5ec971d (58,263 accepted time points, 811 s of analysis), against 6 minutes a corner. Each change was measured on the converter deck at tt, one thread:
+
+   ==================================================  ===========  ==========  ===============
+   Run                                                 Time points  Analysis s  ngspice wall
+   ==================================================  ===========  ==========  ===============
+   slices of commit 5ec971d, 0.5 ns step ceiling          58,263        811      13 min 34 s
+   one cell per plate (commit 4843cdb), 0.5 ns            57,179        262       4 min 26 s
+   the same, 2 ns ceiling                                 44,023        244       4 min 07 s
+   the same, 5 ns ceiling                                 42,147        222       3 min 46 s
+   the same, 5 ns, Gear integration (not kept)            50,169        274       4 min 37 s
+   the same, 5 ns, RST_N released at 0.25 us (not kept)   41,840        225       3 min 49 s
+   ==================================================  ===========  ==========  ===============
+
+   The cost of a time point fell by a factor of 3 with the cells, because the 64 switch and driver slices of about 10 MOS each became 27 cells. The 5 ns ceiling removes the points that the 0.5 ns ceiling forced between clock edges. The final cells (commit b8fd99c) give 43,479, 37,682 and 49,162 points and 3.2, 3.0 and 3.5 minutes of signoff sim at tt, slow and fast, and converter_skewed 4.8, 4.6 and 5.5 minutes.
