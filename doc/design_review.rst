@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of oursarcal was reviewed before design by reviewers who had no part in it, working from the specification and the plan alone. They worked concrete cases through the plan by hand and with short numerical scripts, and reported only faults they could show. The plan was then fixed. Rows 1 to 10 are the findings of that review. Row 11 is a fault of the plan found while the controller was written. Rows 12 and 13 come from a second reading of the plan and the specification, with no simulation; both cases hold for the plan as written. The table keeps one row per finding with the test or run that covers it today. A test marked *not built* is on the pending list (``signoff/pending``).
+The plan of oursarcal was reviewed before design by reviewers who had no part in it, working from the specification and the plan alone. They worked concrete cases through the plan by hand and with short numerical scripts, and reported only faults they could show. The plan was then fixed. Rows 1 to 10 are the findings of that review. Rows 11 to 17 come from the review after the first converter, which read its netlists, benches and CI results against the plan, and rows 18 and 19 from a second reading of the plan and the specification with no simulation. Every case in rows 11 to 19 held for the plan as written. Row 20 is a fault of the plan found while the controller was written. The table keeps one row per finding with the test or run that covers it today. A test marked *not built* is on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of oursarcal was reviewed before design by reviewers who had no part in
      - Corrections referred to the lower five bits weight the residue of C5 by 16 in the sum over the upper bits. One step of error on R5 moves code 972 by 4 LSB, and 12 to 18% of behavioural arrays exceed 3 LSB.
      - Blocks conversion, model_dnl, model_agreement
      - Terms in the Lee and Hodges form, referred to the whole array (e9 = R9/2, e_k = (R_k - sum of higher terms)/2)
-     - Controller testbench case with known weights (``tb/``); converter and converter_skewed at typical. Corners of the converter and model_dnl: *not built*
+     - Controller testbench case with known weights (``tb/``); converter at tt, slow and fast on the extracted array; converter_skewed at tt. model_dnl: *not built*
    * - 2
      - A residue taken as the difference of two quantised codes errs by up to one step (0.27 LSB), above the 0.25 LSB row. Repeats add nothing in a silent transient.
      - Blocks correction_terms
@@ -30,12 +30,12 @@ The plan of oursarcal was reviewed before design by reviewers who had no part in
    * - 4
      - With identical schematic units every term is zero, so conversion_typical passes with the calibration removed, flipped or doubled.
      - Blocks showing the technique
-     - converter_skewed adds kit capacitors to C9 (3 Cu) and C6 (1 Cu) in the bench, runs with CAL_EN high and then low
-     - converter_skewed rows; the planted controller fault (flipped correction sign) fails skewed_calibrated_error
+     - converter_skewed adds kit capacitors to C9 (3 Cu), C6 (1 Cu) and C5 (3 Cu) in the bench, runs with CAL_EN high and then low
+     - converter_skewed rows; the planted controller fault (flipped correction sign) fails the controller testbench and skewed_calibrated_error
    * - 5
      - A regular-Vt PMOS pair cannot be biased at VCM = 0.6 V at ss, -40 C. Its source would sit above the 1.62 V supply.
      - Blocks comparator_resolve and conversion at slow
-     - pfet_01v8_lvt pair with bodies on the common source, PMOS-input StrongARM, lvt bias diode
+     - pfet_01v8_lvt pair, PMOS-input StrongARM with lvt inputs, tail current set from VREF (row 13)
      - preamp_bias project rows (tail Vsd, tail current at slow); comparator_resolve at both temperature ends
    * - 6
      - A regular-Vt transmission gate has a dead band near VIN = 0.9 V at ss, -40 C, 1.62 V, giving 5 to 21 ns on the MSB plate.
@@ -63,17 +63,56 @@ The plan of oursarcal was reviewed before design by reviewers who had no part in
      - The agreement run of the model uses no noise and the corner's nominal offset
      - model_agreement: *not built*
    * - 11
-     - A three-bit READ_SEL cannot address the eleven readout items (five terms, five residues, offset code).
-     - Blocks the readout
-     - READ_SEL is four bits wide. The base code is readable as a twelfth item.
-     - Controller testbench readout cases; converter bench reads every item
+     - The kit ships two model sets. The older one gives 2.8 %um / sqrt(W L) for a MIM instance (1.96% for a 1.5 um unit), the combined set that is simulated 0.47 %um / sqrt(W L) (0.29%). A budget read from the wrong set is six times off.
+     - Blocks the model's parameters if taken from the wrong set
+     - The combined set is named as the reference. unit_match measures 200 separate units with mismatch on at every corner, and the model takes its sigma from there.
+     - unit_mismatch row (unit_match, three draws at tt, slow and fast, at most 0.36%)
    * - 12
-     - With 0.28% unit mismatch the raw mid-scale DNL has a sigma near 0.09 LSB, so the raw array already meets 0.6 LSB, while the correction step is 0.27 LSB. Rounding at adjacent codes can make the calibrated DNL worse than the raw DNL, and model_dnl would still pass with every term at zero.
-     - Hides a broken calibration in model_dnl
-     - Open. A finer step needs the comparator offset absorbed elsewhere during calibration (for example by the lower main plates), which changes the architecture and will be reviewed as such. The model must report calibrated and raw DNL over the same 200 instances, with a project row requiring the calibrated figure to be the lower.
-     - *not built* (model)
+     - Comparator noise of 0.30 mV is about one calibration step. With one measurement per direction the calibrated DNL p95 is 0.56 LSB over 200 instances, close to the 0.6 LSB limit.
+     - Costs the model_dnl margin
+     - CAL_REPEAT = 8 is the operating condition of the model rows and the datasheet. The comparator noise is now 0.20 to 0.26 mV (row 13).
+     - model_dnl at CAL_REPEAT = 8: *not built*
    * - 13
+     - The base code stays within 1..31 only while the offset is within 15 steps (4.6 mV). The preamp gain was 7.6 at tt, 6.6 at slow and 3.2 at fast, because its load drop followed the supply, so the latch's offset and noise were referred to the input 2.4 times larger at fast.
+     - Costs CAL_FAULT yield
+     - The tail current is set by a loop that holds four load-unit resistors at VREF, so the load drop is a resistor ratio times VREF. The pair bodies sit on VDD so that the pair stays in saturation at fast. The loop has its stability and start-up rows.
+     - preamp_gain (8 to 15 at every corner), bias_loop_phase_margin, bias_startup, preamp_tail_headroom and preamp_tail_current at slow, comparator_offset_window (30 samples, 3 sigma at most 4.6 mV at every corner), 90 samples once in ``make offset90`` (Corner crossings)
+   * - 14
+     - VIN behind 200 ohm reached -0.33 V at fast about 2 ns after the first trial. Once RESET opens, TOP floats, so the whole channel charge of the input switches left through the source as their gates fell in about 1 ns, and the drivers started while the NMOS switches still conducted.
+     - Harms the driving source, forward-biases the switch diffusions
+     - Each input switch ramps its gates through a current limiter sized to its plate. The switches share a sense node that rises only when every NMOS gate is below threshold, and that releases all drivers together.
+     - input_kick bench (one conversion at each end of the range); input_kick_low and input_kick_high from the converter at every corner; top_swing_low and top_swing_high
+   * - 15
+     - The converter bench took 739 to 974 s a corner against 6 minutes, with about 700 MOS devices in 64 switch and driver slices, and a fault reran the 974 s converter_skewed.
+     - Breaks the CI aim, threatens landing on a small machine
+     - One switch and one driver per plate, sized by an instance parameter, and a 5 ns step ceiling checked against a tight-tolerance run. The flipped-correction fault is aimed at the controller testbench.
+     - converter and converter_skewed run times in the CI log (``simulation_s``), CI wall and CPU time in each closing note
+   * - 16
+     - 3 Cu on C9 and 1 Cu on C6 moved the raw codes by 2 LSB, exactly the row's limit, and a flipped correction differed from a right one by a few codes.
+     - Weakens the showing of the technique
+     - 3 Cu added on C5, levels 112, 511, 512 and 912, where the skew moves the raw code most. skewed_raw_error now needs at least 3 LSB.
+     - skewed_raw_error, skewed_calibrated_error, skewed_terms
+   * - 17
+     - model_agreement has no figure until the model exists, so ``make sim`` exits with an error after printing the codes.
+     - First command fails
+     - The agreement figure comes with the model
+     - ``make sim``: *not built* (model)
+   * - 18
+     - At 0.29% units the raw DNL p95 is 0.19 LSB, and a correction rounded to one step of about 0.26 LSB makes it 0.28 LSB (CAL_REPEAT = 8, behavioural). model_dnl passes even with every term at zero. A finer step needs a smaller comparator offset.
+     - The calibration costs DNL on random mismatch, though every limit holds
+     - Open. The calibration is aimed at systematic errors, which the drawn array shows (its bit-weight errors reach 0.13 LSB at tt). The step is kept until a design with offset cancellation and a finer step is reviewed. A project row will require the calibrated DNL p95 to be below the raw one over the same 200 instances on the extracted array.
+     - calibrated_dnl_below_raw: *not built* (model)
+   * - 19
      - An offset of -4.2 LSB puts the null code at 0, so the base 32 - c0 = 32 wraps to 0. Every residue then reads 0 and the part runs uncorrected.
      - Silently disables the calibration
      - The base is limited to 31
      - Controller testbench case at -4.2 LSB offset with non-zero residues
+   * - 20
+     - A three-bit READ_SEL cannot address the eleven readout items (five terms, five residues, offset code).
+     - Blocks the readout
+     - READ_SEL is four bits wide. The base code is readable as a twelfth item.
+     - Controller testbench readout cases; converter bench reads every item
+
+The repairs made after the first converter are rows 11 and 18 (unit mismatch and what the calibration can correct), 13 (preamp gain and comparator offset at every corner), 14 (input kick), 15 (converter bench time) and 16 (converter_skewed margin).
+
+Three of those repairs change blocks of the plan: the preamp's VREF-referred bias loop with the pair bodies on VDD, the lvt latch inputs, and the drivers that wait for every input switch to sense that it has opened. The extracted bridge wiring also moves the calibration step from 0.26 LSB to 0.28 LSB. These changes have not yet had the plan's independent review, which is listed in ``signoff/pending``.
