@@ -3,81 +3,109 @@
 oursarcal is a 10-bit, 1 MS/s successive-approximation ADC for SKY130 that measures and corrects its own capacitor mismatch at power-up. It samples a single-ended input of 0 to 1.2 V on the bottom plates of a binary cap_mim_m3_1 array, compares the top plate against VCM with a resistively loaded preamp and a StrongARM latch, and adds a 5-bit capacitive calibration DAC on the top plate. At start-up the controller measures each of the upper five capacitors against the sum of those below it, in both swap directions, and applies the resulting corrections to every conversion.
 
 ```
- VIN ──[input switch]──┐ bottom plates B9..B0, BD
-                       │   ┌────────────────────┐
- VREF ─[plate driver]──┴──►│ main array 1024 Cu ├──┐ TOP ──[reset switch]── VCM
-                           └────────────────────┘  │
- VREF ─[plate driver]─────►│ cal DAC 31 Cu ├─X─[bridge 12 Cu]─┤
+ VIN ──[input switch, one per plate]──┐ bottom plates B9..B0, BD
+            OPENED, HOLD              │   ┌────────────────────┐
+ VREF ─[plate driver, one per plate]──┴──►│ main array 1024 Cu ├──┐ TOP ──[reset switch]── VCM
+                                          └────────────────────┘  │
+ VREF ─[plate driver]─────►│ cal DAC 31 Cu ├─X─[bridge 12 Cu]─────┤
                                            X──[reset switch]── VCM
-                                                   │
-                          VCM ──►[preamp]──►[StrongARM + SR]──► COMP
-                                    ▲            ▲
-                                 [bias]        LATCH
+                                                                  │
+                                         VCM ──►[preamp]──►[StrongARM + SR]──► COMP
+                                                   ▲            ▲
+                            VREF ──►[bias loop: amplifier, PMOS, res string]   LATCH
   CLK, RST_N, CAL_* ──► sar_ctrl ──► SAMPLE, RESET, D[9:0], DD, CAL[4:0], LATCH
                                  ──► DATA[9:0], VALID, READY, CAL_FAULT, READ_DATA[9:0]
 ```
 
+The plate drivers stay off until every input switch senses that it has opened, so the first trial cannot kick VIN. The drawn array is in `layout/README.md`:
+
+![the capacitor array](doc/cap_array_layout.png)
+
 ## Results
 
-All figures come from the schematic: no block is drawn or extracted yet. Unless a row says otherwise, each comes from one `signoff run signoff/oursarcal.toml` by `.ci/run` on a clean clone of commit 8df9f54 (2026-12-24, 1615 s on 8 cores), and the Run column names the bench and corner. The limits are the specification's; the project's own rows are marked *project*.
+Unless a row says otherwise, each figure comes from `signoff run signoff/oursarcal.toml` in `.ci/run` on a clean clone of commit a1452aa (2026-12-24; `.ci/run` took 6 min 36 s on 8 cores, 1,520 s of CPU). The capacitor array in those runs is the drawn array extracted by Magic; every other cell is simulated from its schematic, which is why signoff's own table labels the runs "schematic". The limits are the specification's; the project's own rows are marked *project*.
 
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| conversion_typical: worst error of the code centres 51, 511, 512 and 972 after calibration | at most 3 LSB | 0 LSB (codes 51, 511, 512, 972) | converter, tt |
-| conversion: the same at every corner | at most 3 LSB | 0 LSB at tt, slow and fast | converter, tt, slow, fast; schematic array, the extracted array is not drawn yet |
-| correction_terms: five read terms against 1024 C_k / C_all - 2^k from the netlist | at most 0.25 LSB | 0.000 LSB (identical schematic units, every term reads 0) | converter, tt |
-| skewed_calibrated_error (*project*): 3 Cu added to C9 and 1 Cu to C6, levels 400, 511, 512, 600 | at most 1 LSB | 0 LSB | converter_skewed, tt |
-| skewed_raw_error (*project*): the same levels with CAL_EN low | at least 2 LSB | 2 LSB (401, 511, 511, 598) | converter_skewed, tt |
-| skewed_terms (*project*) | at most 0.25 LSB | 0.028 LSB (e9 reads +1.024 against +0.996 LSB) | converter_skewed, tt |
-| supply_current: VDD, VREF and VCM over four conversions plus the controller | at most 420 uA | 135.8 uA (VDD 82.1, VREF 5.4, VCM 1.5, controller 46.8) | converter, tt; controller from OpenSTA on the synthesised netlist |
-| comparator_resolve: 0.5 LSB after a full-scale opposite decision | at most 31 ns | 4.73 ns at -40 C, 2.93 ns at 85 C | comparator, slow |
-| comparator_noise: .noise estimate referred to the input | at most 0.4 mV rms | 0.295 mV at 27 C, 0.307 mV at 85 C | comparator_noise, tt |
-| comparator_offset (stretch, reported): 3 sigma of 30 fixed-seed samples | 3.5 mV | 3.88 mV, stretch missed | comparator_offset, tt |
-| preamp_tail_headroom (*project*) | at least 0.15 V | 0.357 V | preamp_bias, slow |
-| preamp_tail_current (*project*) | at least 38.5 uA | 39.3 uA | preamp_bias, slow |
-| sampling_time_constant (*project*): MSB plate, worst over 0 to 1.2 V | at most 0.5 ns | 0.124, 0.338, 0.061 ns | sampling, tt, slow, fast |
-| sampling_distortion (*project*): -0.5 dBFS sine at 490 kHz behind 200 ohm | at most -65 dBc | -68.0, -66.9, -68.9 dBc | sampling, tt, slow, fast |
-| controller_bench, controller_reset, controller_gate | 0 | 0 failures, 0 unknown outputs, 0 failures | Icarus on the RTL and on the synthesised netlist |
-| model_dnl, model_sndr, model_agreement and the stretch rows | see the specification | not built: the model does not exist yet | open in `signoff/pending` |
-| controller_route and the four slack rows | see the specification | not built: no flow script yet | open in `signoff/pending` |
+| Row | Limit | Result | Corner | Run |
+|---|---|---|---|---|
+| conversion_typical: worst error of the code centres 51, 511, 512 and 972 after calibration | at most 3 LSB | 0 LSB | tt | converter, extracted array |
+| conversion: the same at every corner | at most 3 LSB | 0 LSB at each corner (codes 51, 511, 512, 972) | tt, slow, fast | converter, extracted array |
+| correction_terms: five read terms against 1024 C_k / C_all - 2^k from the extracted netlist | at most 0.25 LSB | 0.058 LSB (e9 to e5 read +0.070, +0.105, -0.088, +0.035, +0.018 against +0.128, +0.112, -0.077, -0.005, -0.004) | tt | converter, extracted array |
+| skewed_calibrated_error (*project*): 3 Cu added to C9, 1 Cu to C6 and 3 Cu to C5, levels 112, 511, 512, 912 | at most 1 LSB | 0 LSB | tt | converter_skewed, extracted array |
+| skewed_raw_error (*project*): the same levels with CAL_EN low | at least 3 LSB | 3 LSB (codes 109, 511, 512, 915) | tt | converter_skewed, extracted array |
+| skewed_terms (*project*) | at most 0.25 LSB | 0.076 LSB | tt | converter_skewed, extracted array |
+| supply_current: VDD, VREF and VCM over four conversions plus the controller | at most 420 uA | 161.2 uA (VDD 99.5, VREF 9.9, VCM 1.6, controller 50.2) | tt | converter, extracted array; controller from OpenSTA on the synthesised netlist |
+| input_kick_low (*project*): lowest VIN behind 200 ohm after each sampling instant | at least -0.1 V | 0.015 V (tt 0.025, slow 0.032) | fast | converter, extracted array |
+| input_kick_high (*project*): highest VIN after each sampling instant | at most 1.3 V | 1.151 V (tt 1.150, slow 1.145) | fast | converter, extracted array |
+| top_swing_low, top_swing_high (*project*): TOP during the conversions of 51 and 972 | 0 V to 1.22 V | 0.138 to 1.075 V | slow | input_kick, extracted array |
+| comparator_resolve: 0.5 LSB after a full-scale opposite decision | at most 31 ns | 5.44 ns at -40 C, 2.53 ns at 85 C | slow | comparator, extracted array |
+| comparator_noise: .noise estimate referred to the input | at most 0.4 mV rms | 0.197 mV at 27 C, 0.228 mV at 85 C | tt | comparator_noise, schematic |
+| comparator_offset (stretch, reported): 3 sigma of 30 fixed-seed samples | 3.5 mV | 3.10 mV (mean 0.02 mV, sigma 1.03 mV) | tt | comparator_offset, schematic |
+| comparator_offset_window (*project*): the same at every corner | at most 4.6 mV | 3.10 mV at tt, 3.05 mV at slow (sigma 1.02 mV), 3.57 mV at fast (mean 0.26 mV, sigma 1.10 mV) | tt, slow, fast | comparator_offset, schematic; slow and fast from `signoff run` of a configuration holding this row alone, on the circuits of a1452aa |
+| preamp_gain (*project*) | 8 to 15 | 10.01, 11.36, 8.89 | tt, slow, fast | preamp_bias, schematic |
+| preamp_tail_headroom (*project*) | at least 0.15 V | 0.281 V | slow | preamp_bias, schematic |
+| preamp_tail_current (*project*): 60% of the typical tail current | at least 45.3 uA | 67.5 uA | slow | preamp_bias, schematic |
+| preamp_bias_supply (*project*): preamp, bias cell and loop amplifier | at most 120 uA | 91.7 uA | tt | preamp_bias, schematic |
+| bias_loop_phase_margin (*project*) | at least 45 degrees | 70.4, 65.8, 73.9 degrees | tt, slow, fast | bias_loop, schematic |
+| bias_startup (*project*): tail current 9 to 10 us after the supplies ramp from zero in 1 us, over its operating point | 0.99 to 1.01 | 1.000 at each corner | tt, slow, fast | bias_startup, schematic |
+| sampling_time_constant (*project*): MSB plate, worst over 0 to 1.2 V | at most 0.5 ns | 0.157, 0.402, 0.079 ns | tt, slow, fast | sampling, extracted array |
+| sampling_distortion (*project*): -0.5 dBFS sine at 490 kHz behind 200 ohm | at most -65 dBc | -68.6, -66.0, -69.8 dBc | tt, slow, fast | sampling, extracted array |
+| unit_mismatch (*project*): sigma of 200 separate 1.5 um MIM units | at most 0.36% | 0.293, 0.266, 0.298% (three fixed-seed draws) | tt | unit_match, kit units |
+| controller_bench, controller_reset, controller_gate | 0 | 0 failures, 0 unknown outputs, 0 failures | none | Icarus on the RTL and on the synthesised netlist |
+| array_weight_error (*project*, `signoff/cap_array.toml`): largest sum of the upper bit-weight errors over any subset | at most 2.8 LSB | 0.240 LSB | tt | array bench, extracted array |
+| model_agreement, model_dnl, model_sndr and the model's stretch rows | see the specification | not built: the model does not exist yet | | open in `signoff/pending` |
+| controller_route and the four slack rows | see the specification | not built: no flow script yet | | open in `signoff/pending` |
 
-The planted faults of this stage are caught in the same run: a flipped correction sign in the controller fails skewed_calibrated_error, and crossed latch inputs fail comparator_resolve.
+In the same run `signoff run signoff/cap_array.toml` ends SIGNOFF PASS: the kit's DRC finds no error (4.6 s), LVS matches 1067 devices and 19 ports (1.2 s), and extraction gives 3,888 fF of wiring (1.2 s). `signoff run signoff/oursarcal.toml` ends SIGNOFF OPEN, with every failing item on the pending list.
+
+The planted faults are caught in the same runs: a flipped correction sign in the controller fails controller_bench (7 failures), crossed latch inputs fail comparator_resolve, and a dropped via on one TOP stripe of the array fails LVS.
+
+The comparator_offset bench refers the offset at TOP to the converter input with the planned attenuation of 0.83. The 30-sample sigma can read up to about 1.3 times low; `make offset90` runs 90 samples at each corner outside CI, and doc/crossings.rst records that run (3 sigma about the mean: 3.09 mV at tt, 3.03 mV at slow, 3.72 mV at fast). The same document records `make crossings`, the blocks' short benches at four crossings of the specification's ranges, where every row held.
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, OpenSTA (`sta`), Python 3 with numpy, scipy and pytest, and the `signoff` command, which judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, OpenSTA (`sta`), Magic, netgen, KLayout, Python 3 with numpy, scipy and pytest, and the `signoff` command, which judges every figure against the specification. The project needs `signoff`: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 
-Run the converter at the typical corner (netlists, controller build, calibration and four conversions):
+Run the converter at the typical corner (netlists, controller build, array layout and extraction, calibration and four conversions):
 
     make sim
 
-It prints the four codes, their errors, the offset and base codes, the five read terms and the supply current, then each row of the converter bench. Until the model exists, model_agreement, a row of the converter bench, has no figure, so `signoff sim` and with it `make sim` exit with an error after printing; the row is open in `signoff/pending`. On a clean clone of commit 0b59a33 it took 9 minutes (526 s), the converter on one core.
+It prints the four codes, their errors, the offset and base codes, the five read terms against the extracted array's, the supply current, the lowest and highest VIN after sampling, then each row of the converter bench. Until the model exists, model_agreement, a row of the converter bench, has no figure, so `signoff sim` and with it `make sim` exit with an error after printing; the row is open in `signoff/pending`. In the CI run above, ngspice took 169 s for the converter at tt, on one thread while other benches shared the 8 cores.
 
 Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`.ci/run` installs the Python packages into `build/venv` and then runs `make check`.
+`.ci/run` installs make, patch and git where they are missing, stops with a message if a design tool or the kit is missing, installs the Python packages into `build/venv`, prints `signoff/pending`, and then runs `make check`.
+
+Other targets:
+
+| Target | Does |
+|---|---|
+| `make layout` | draws the capacitor array with Magic into `build/layout/cap_array.gds` |
+| `make layout_plot` | redraws `doc/cap_array_layout.png` from that layout |
+| `make crossings` | the blocks' short benches at four crossings of the specification's ranges, outside CI |
+| `make offset90` | comparator offset over 90 fixed-seed samples at tt, slow and fast, outside CI |
 
 ## Design
 
 | Block | Source | Function |
 |---|---|---|
-| input switch | `cells/input_switch.sch` | lvt transmission gate, L = 0.35 um, repeated per plate |
-| reset switch | `cells/reset_switch.sch` | NMOS from TOP or X to VCM with a half-size dummy |
-| plate driver | `cells/plate_driver.sch` | PMOS to VREF, NMOS to VSS, both off while SAMPLE is high |
-| capacitor array | `cells/cap_array.sch` | C9..C0 = 512..1 Cu, CD = 1 Cu, calibration DAC 16..1 Cu on X, 12 Cu bridge |
-| preamp | `cells/preamp.sch` | pfet_01v8_lvt pair with resistor loads |
-| latch | `cells/latch.sch` | PMOS-input StrongARM with an SR latch |
-| bias | `cells/bias.sch` | res_high_po into an lvt diode |
-| DAC | `spice/cdac.spice` | switches, drivers and array with estimated wire loads |
-| comparator | `spice/comparator.spice` | preamp, latch and bias with wire loads |
+| input switch | `cells/input_switch.sch` | lvt transmission gate of L = 0.35 um, sized by its plate's units (instance parameter `units`); senses that it has opened and releases its plate's driver |
+| plate driver | `cells/plate_driver.sch` | PMOS to VREF and NMOS to VSS, sized by its plate's units, held off until every input switch has opened |
+| reset switch | `cells/reset_switch.sch` | NMOS from TOP or X to VCM with a half-size dummy, width as an instance parameter |
+| capacitor array | `cells/cap_array.sch`, generated by `tools/draw_array_cells.py`; drawn by `layout/cap_array.tcl` | C9..C0 = 512..1 Cu, CD = 1 Cu, calibration DAC 16..1 Cu on X, 12 Cu bridge; common-centroid, 13,787 um2 with its dummy ring |
+| preamp | `cells/preamp.sch` | pfet_01v8_lvt pair of 400 um / 1 um with bodies on VDD, res_high_po loads |
+| latch | `cells/latch.sch` | StrongARM with 16 um lvt PMOS inputs and an SR latch |
+| bias | `cells/bias.sch` | PMOS source into a res_high_po string of the loads' type |
+| bias loop amplifier | `cells/bias_amp.sch` | lvt NMOS pair with a PMOS mirror and a res_high_po tail, which holds the top of the bias string at VREF |
+| DAC | `spice/cdac.spice` | switches, drivers and array, with the wire from the array's edge to the preamp |
+| comparator | `spice/comparator.spice` | bias loop, preamp and latch with estimated wire loads |
 | converter | `spice/sar_adc.spice` | DAC and comparator |
 | controller | `rtl/sar_ctrl.sv` | conversion frame, calibration, correction, readout |
 
-No block holds a feedback amplifier or a self-biased loop: the preamp has resistor loads and no common-mode feedback, and the bias is a poly resistor into a diode, which has one operating point. So no stability or start-up row applies.
+The preamp's tail current is VREF across the bias string, so the load drop, a current times a resistor of the same type, follows VREF and not the supply; that holds the gain between 8.9 and 11.4 over the corners. The loop that sets it is judged by its phase margin and by a start-up run from zero at every corner.
 
-The unit capacitor is a 1.5 um x 1.5 um cap_mim_m3_1 (about 5.45 fF). The calibration step is 1024 C_bridge C_unit / (C_all C_X), about 0.26 LSB, where C_X is the whole capacitance on X.
+The unit capacitor is a 1.5 um x 1.5 um cap_mim_m3_1 (about 5.45 fF). The calibration step is 1024 C_bridge C_unit / (C_all C_X), where C_X is the whole capacitance on X; the converter bench computes it from the extracted array as 0.281 LSB at tt (C_all = 6.016 pF), against about 0.26 LSB on the schematic.
 
 ### Conversion frame
 
@@ -128,19 +156,26 @@ READ_SEL is four bits wide, one more than the three bits in the Ports section of
 
 | Bench | Kind | Figures |
 |---|---|---|
-| converter | command, `oursarcal.converter_bench` | worst_error_lsb, worst_term_error_lsb, supply_ua |
+| converter | command, `oursarcal.converter_bench` | worst_error_lsb, worst_term_error_lsb, supply_ua, vin_min_v, vin_max_v |
 | converter_skewed | command, the same with `--skewed` | worst_error_lsb, worst_term_error_lsb, raw_error_lsb |
+| input_kick | deck, one conversion of 51 and one of 972 without calibration | vin_min_v, vin_max_v, top_min_v, top_max_v |
 | comparator | deck | resolve_ns |
 | comparator_noise | deck | input_noise_mv |
-| comparator_offset | deck, 30 samples | offset_mv |
-| preamp_bias | deck | tail_vsd_v, tail_current_ua |
+| comparator_offset | deck, 30 fixed-seed samples at each corner | offset_mv |
+| preamp_bias | deck | tail_vsd_v, tail_current_ua, preamp_gain, bias_supply_ua |
+| bias_loop | deck, loop broken at the amplifier input | phase_margin_deg, loop_gain_db, unity_gain_mhz |
+| bias_startup | deck, supplies ramped from zero in 1 us | startup_share, startup_tail_ua |
 | sampling | deck with `oursarcal.sampling` | tau_ns, thd_dbc |
+| unit_match | deck of 200 separate kit MIM units, typed out by `tools/write_unit_match.py`, three fixed-seed samples | unit_sigma_pct, unit_mean_ff |
+| array (in `signoff/cap_array.toml`) | command, `oursarcal.array_bench` | worst subset sum of the upper bit-weight errors |
 | controller_bench, controller_reset, controller_gate | command, no corners | failures, unknown_outputs |
 
-The converter bench runs the whole converter on transistors with the controller inside ngspice through d_cosim. VIN is fed through 200 ohm, VREF and VCM through 2 ohm and 1 nH. After calibration it converts the code centres of 51, 511, 512 and 972 and reads the readout items through READ_SEL. It compares each term with 1024 C_k / C_all - 2^k computed from the capacitors of the netlist, where C_k counts every capacitor between TOP and plate k. supply_ua adds the mean currents of VDD, VREF and VCM over the four conversions to the controller's current from OpenSTA, which reads the activity of a gate-level Icarus replay of the same cycles.
+The converter bench runs the whole converter on transistors with the controller inside ngspice through d_cosim. VIN is fed through 200 ohm, VREF and VCM through 2 ohm and 1 nH. After calibration it converts the code centres of 51, 511, 512 and 972 and reads the readout items through READ_SEL. It compares each term with 1024 C_k / C_all - 2^k computed from the capacitors of the netlist, where C_k counts every capacitor between TOP and plate k, and converts it with the calibration step computed from the same netlist. supply_ua adds the mean currents of VDD, VREF and VCM over the four conversions to the controller's current from OpenSTA, which reads the activity of a gate-level Icarus replay of the same cycles. It also prints the lowest and highest VIN from each sampling instant to the end of its conversion, the run's time points and its simulation time.
 
-converter_skewed adds 3 Cu to C9 and 1 Cu to C6 in the bench and converts the code centres of 400, 511, 512 and 600 with CAL_EN high and then low. Those levels are where the added capacitors move the raw code most.
+The converter runs with a 5 ns step ceiling. `python3 -m oursarcal.converter_bench --tight` runs the same deck at reltol 1e-4 with a 0.2 ns ceiling and Gear integration, and `--compare A B` compares the codes, terms and decision levels of two run folders; in the comparison on the schematic array, TOP at a decision moved by at most 12 uV and codes and terms agreed at tt and fast; at slow, where identical schematic units leave some residue searches within 5 uV of the threshold, each step ceiling settled a different tie, one residue count or a quarter step (the comment beside the settings in `oursarcal/converter_bench.py`). That comparison has not been repeated on the extracted array.
+
+converter_skewed adds 3 Cu to C9, 1 Cu to C6 and 3 Cu to C5 in the bench and converts the code centres of 112, 511, 512 and 912 with CAL_EN high and then low. Those levels are where the added capacitors move the raw code most.
 
 ## Open items
 
-Everything not yet built or met is listed with its reason in `signoff/pending`, which CI prints. The design review of the plan is kept in `doc/design_review.rst`, and the failures met during design in `doc/failures.rst`.
+Everything not yet built or met is listed with its reason in `signoff/pending`, which CI prints: the model and its rows (model_agreement, model_dnl, model_sndr, calibrated_dnl_below_raw and the model's planted fault), the controller through the stock OpenROAD flow and its five rows, the datasheet, and the independent review of the blocks that changed from the plan. The design review of the plan is kept in `doc/design_review.rst`, the failures met during design in `doc/failures.rst`, the corner crossings and the 90-sample offset in `doc/crossings.rst`, and the array layout in `layout/README.md`.
