@@ -135,3 +135,9 @@ Converter bench over its time budget
    ==================================================  ===========  ==========  ===============
 
    The cost of a time point fell by a factor of 3 with the cells, because the 64 switch and driver slices of about 10 MOS each became 27 cells. The 5 ns ceiling removes the points that the 0.5 ns ceiling forced between clock edges. The final cells (commit b8fd99c) give 43,479, 37,682 and 49,162 points and 3.2, 3.0 and 3.5 minutes of signoff sim at tt, slow and fast, and converter_skewed 4.8, 4.6 and 5.5 minutes.
+
+Model block runs
+----------------
+
+Block figures rounded to six digits
+   The first block runs of the model printed each figure with ngspice's default six digits, while the deck runs that signoff prepares print ten, so the comparator offset at fast, seed 1, read -3.09301 mV against -3.093012048 mV. Each run folder's ``.spiceinit`` now sets ``numdgt=10``. The unit match at tt, seed 1, the comparator noise at tt, 27 C, the comparator offset at tt, slow and fast, seeds 1 to 10, and the sampling bench at tt, slow and fast then reproduce signoff's figures digit for digit.
