@@ -477,6 +477,38 @@ def controller_current(result, folder):
     return estimate.current_ua
 
 
+def model_agreement(result, array, plan, folder, header, netlist):
+    """Model codes of the bench's levels on the same array, noise off, nominal offset.
+
+    The transistor run has one measurement per direction, so the model does too.
+    """
+    from . import attenuation, block_runs, model
+    measured = attenuation.measure(Path(folder) / "attenuation", header, netlist,
+                                   plan.vdd, plan.vref, plan.vcm)
+    offset = block_runs.comparator_offset(block_runs.Runner(Path(folder) / "blocks", header,
+                                                            netlist))
+    parameters = model.Parameters(
+        array=array, top_devices=attenuation.top_devices(array, measured), vref=plan.vref,
+        temperature=float(environment("SIGNOFF_TEMP")), unit_capacitance=array.plates[0],
+        unit_sigma=0.0, offset_nominal=offset, offset_sigma=0.0, noise=0.0)
+    lsb = plan.vref / 1024
+    levels = [plan.level(index)[1] / lsb for index in range(plan.conversions)]
+    calibrated, calibration = model.agreement_codes(parameters, levels[:4])
+    values = {"attenuation": round(measured, 4), "offset_nominal_mv": round(offset / measured * 1e3, 4)}
+    for index, code in enumerate(calibrated):
+        values[f"model_code_{plan.level(index)[0]}"] = code
+    values["model_error_lsb"] = max(abs(a - b) for a, b in zip(calibrated, result.codes[:4]))
+    values["model_offset_code"] = int(calibration.offset_code[0])
+    step = array.step_lsb()
+    model_terms = ((calibration.terms[0] + 8) >> 4) / 16
+    values["model_term_error_lsb"] = round(max(
+        abs(model_terms[bit - 5] - result.terms[bit]) * step for bit in UPPER_BITS), 4)
+    if plan.conversions > 4:
+        raw, _ = model.agreement_codes(parameters, levels[4:], enabled=False)
+        values["model_raw_error_lsb"] = max(abs(a - b) for a, b in zip(raw, result.codes[4:]))
+    return values
+
+
 def figures(result, array, plan):
     """Printed figures: codes, errors, terms and the worst of each."""
     values = {}
@@ -552,9 +584,12 @@ def run(skewed, settings):
     values["time_points"] = int(statistics["time_points"])
     values["rejected_points"] = int(statistics["rejected_points"])
     values["simulation_s"] = round(elapsed)
+    (folder / FIGURES).write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+
+    # Run the model on the same array
+    values.update(model_agreement(result, array, plan, folder, header, netlist))
     for name, value in values.items():
         print(f"{name} = {value}")
-    (folder / FIGURES).write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
     if skewed:
         return
 
@@ -635,7 +670,7 @@ def main(argv=None):
             print("codes and terms agree")
             return 0
         run(args.skewed, TIGHT if args.tight else NORMAL)
-    except (BenchError, NetlistError, waveforms.WaveformError) as error:
+    except (BenchError, NetlistError, waveforms.WaveformError, RuntimeError, ValueError) as error:
         print(f"converter bench failed: {error}", file=sys.stderr)
         return 1
     return 0
