@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of oursarcal was reviewed before design by reviewers who had no part in it, working from the specification and the plan alone. They worked concrete cases through the plan by hand and with short numerical scripts, and reported only faults they could show. The plan was then fixed. Rows 1 to 10 are the findings of that review. Rows 11 to 17 come from the review after the first converter, which read its netlists, benches and CI results against the plan, and rows 18 and 19 from a second reading of the plan and the specification with no simulation. Every case in rows 11 to 19 held for the plan as written. Row 20 is a fault of the plan found while the controller was written. The table keeps one row per finding with the test or run that covers it today. A test marked *not built* is on the pending list (``signoff/pending``).
+The plan of oursarcal was reviewed before design by reviewers who had no part in it, working from the specification and the plan alone. They worked concrete cases through the plan by hand and with short numerical scripts, and reported only faults they could show. The plan was then fixed. Rows 1 to 10 are the findings of that review. Rows 11 to 17 come from the review after the first converter, which read its netlists, benches and CI results against the plan, and rows 18 and 19 from a second reading of the plan and the specification with no simulation. Every case in rows 11 to 19 held for the plan as written. Row 20 is a fault of the plan found while the controller was written. The table keeps one row per finding with the test or run that covers it today.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of oursarcal was reviewed before design by reviewers who had no part in
      - Corrections referred to the lower five bits weight the residue of C5 by 16 in the sum over the upper bits. One step of error on R5 moves code 972 by 4 LSB, and 12 to 18% of behavioural arrays exceed 3 LSB.
      - Blocks conversion, model_dnl, model_agreement
      - Terms in the Lee and Hodges form, referred to the whole array (e9 = R9/2, e_k = (R_k - sum of higher terms)/2)
-     - Controller testbench case with known weights (``tb/``); converter at tt, slow and fast on the extracted array; converter_skewed at tt. model_dnl: *not built*
+     - Controller testbench case with known weights (``tb/``); converter at tt, slow and fast on the extracted array; converter_skewed at tt; model_dnl at tt, slow and fast; the model's calibration checked against the controller's readout and codes (``tests/test_model.py``)
    * - 2
      - A residue taken as the difference of two quantised codes errs by up to one step (0.27 LSB), above the 0.25 LSB row. Repeats add nothing in a silent transient.
      - Blocks correction_terms
@@ -41,7 +41,7 @@ The plan of oursarcal was reviewed before design by reviewers who had no part in
      - A regular-Vt transmission gate has a dead band near VIN = 0.9 V at ss, -40 C, 1.62 V, giving 5 to 21 ns on the MSB plate.
      - Blocks model_sndr at slow
      - lvt devices sized for a time constant below 0.5 ns over the whole input range
-     - sampling bench project rows at every corner. The model that takes its figures: *not built*
+     - sampling bench project rows at every corner; model_sndr at tt, slow and fast, whose sine is held through the sampling bench's time constants
    * - 7
      - The offset coefficient applies to each device, so the pair gives sqrt(2) times it. Sized per pair, 3 sigma passes the +4.04 LSB side of the calibration range.
      - Costs margin
@@ -51,7 +51,7 @@ The plan of oursarcal was reviewed before design by reviewers who had no part in
      - The range budget left out the sum of terms over the set bits of a conversion.
      - Costs margin
      - Budget on the largest residue plus the largest subset sum of terms. CAL_FAULT is raised on any saturation.
-     - Controller testbench saturation case. Model count of saturated instances: *not built*
+     - Controller testbench saturation case; the model bench's cal_fault_count, with every faulted instance counted as failing model_dnl
    * - 9
      - The plan's CI allowance of 45 minutes exceeded the specification's aim of 30, and its run sequence came to 60 to 83 minutes.
      - Breaks the CI aim
@@ -61,7 +61,7 @@ The plan of oursarcal was reviewed before design by reviewers who had no part in
      - The model's comparator noise dithers the residues into quarter steps while silent transistors give whole steps, so model and transistors disagree.
      - Blocks model_agreement
      - The agreement run of the model uses no noise and the corner's nominal offset
-     - model_agreement: *not built*
+     - model_agreement at tt, slow and fast (converter bench)
    * - 11
      - The kit ships two model sets. The older one gives 2.8 %um / sqrt(W L) for a MIM instance (1.96% for a 1.5 um unit), the combined set that is simulated 0.47 %um / sqrt(W L) (0.29%). A budget read from the wrong set is six times off.
      - Blocks the model's parameters if taken from the wrong set
@@ -71,7 +71,7 @@ The plan of oursarcal was reviewed before design by reviewers who had no part in
      - Comparator noise of 0.30 mV is about one calibration step. With one measurement per direction the calibrated DNL p95 is 0.56 LSB over 200 instances, close to the 0.6 LSB limit.
      - Costs the model_dnl margin
      - CAL_REPEAT = 8 is the operating condition of the model rows and the datasheet. The comparator noise is now 0.20 to 0.26 mV (row 13).
-     - model_dnl at CAL_REPEAT = 8: *not built*
+     - model_dnl at CAL_REPEAT = 8 at tt, slow and fast; the model bench also prints the figures at CAL_REPEAT = 1 (0.705 LSB at fast, Design failures, Model)
    * - 13
      - The base code stays within 1..31 only while the offset is within 15 steps (4.6 mV). The preamp gain was 7.6 at tt, 6.6 at slow and 3.2 at fast, because its load drop followed the supply, so the latch's offset and noise were referred to the input 2.4 times larger at fast.
      - Costs CAL_FAULT yield
@@ -96,12 +96,12 @@ The plan of oursarcal was reviewed before design by reviewers who had no part in
      - model_agreement has no figure until the model exists, so ``make sim`` exits with an error after printing the codes.
      - First command fails
      - The agreement figure comes with the model
-     - ``make sim``: *not built* (model)
+     - ``make sim``, whose converter bench prints model_error_lsb
    * - 18
      - At 0.29% units the raw DNL p95 is 0.19 LSB, and a correction rounded to one step of about 0.26 LSB makes it 0.28 LSB (CAL_REPEAT = 8, behavioural). model_dnl passes even with every term at zero. A finer step needs a smaller comparator offset.
      - The calibration costs DNL on random mismatch, though every limit holds
-     - Open. The calibration is aimed at systematic errors, which the drawn array shows (its bit-weight errors reach 0.13 LSB at tt). The step is kept until a design with offset cancellation and a finer step is reviewed. A project row will require the calibrated DNL p95 to be below the raw one over the same 200 instances on the extracted array.
-     - calibrated_dnl_below_raw: *not built* (model)
+     - Open. The calibration is aimed at systematic errors, which the drawn array shows (its bit-weight errors reach 0.13 LSB at tt). The step is kept until a design with offset cancellation and a finer step is reviewed. A project row requires the calibrated DNL p95 to be below the raw one over the same 200 instances on the extracted array.
+     - calibrated_dnl_below_raw (model bench at tt, slow and fast), unmet at tt and slow and listed as out of reach with three variants (Design failures, Model)
    * - 19
      - An offset of -4.2 LSB puts the null code at 0, so the base 32 - c0 = 32 wraps to 0. Every residue then reads 0 and the part runs uncorrected.
      - Silently disables the calibration

@@ -141,3 +141,23 @@ Model block runs
 
 Block figures rounded to six digits
    The first block runs of the model printed each figure with ngspice's default six digits, while the deck runs that signoff prepares print ten, so the comparator offset at fast, seed 1, read -3.09301 mV against -3.093012048 mV. Each run folder's ``.spiceinit`` now sets ``numdgt=10``. The unit match at tt, seed 1, the comparator noise at tt, 27 C, the comparator offset at tt, slow and fast, seeds 1 to 10, and the sampling bench at tt, slow and fast then reproduce signoff's figures digit for digit.
+
+Model
+-----
+
+Calibrated DNL above the raw DNL
+   The project row calibrated_dnl_below_raw asks for the calibrated DNL p95 to be below the raw one over the same 200 instances, with the extracted array as their nominal. It misses at tt and slow and holds at fast. Three variants were run through the model on the block figures of the model bench runs at tt, slow and fast (cells and array of commit aab477c), with ``tools/calibration_variants.py``:
+
+   ========================================  ========  =====================  =====================
+   Variant                                   Repeats   Calibrated DNL p95      Raw DNL p95
+   ========================================  ========  =====================  =====================
+   12 Cu bridge as drawn (the design)        8         0.491 / 0.457 / 0.532  0.469 / 0.399 / 0.554
+   12 Cu bridge as drawn                     1         0.528 / 0.585 / 0.705  0.469 / 0.399 / 0.554
+   lower plates' wiring equalised            8         0.331 / 0.328 / 0.364  0.310 / 0.270 / 0.357
+   3 Cu bridge, 0.3 mV offset sigma          8         0.288 / 0.268 / 0.337  0.469 / 0.399 / 0.554
+   ========================================  ========  =====================  =====================
+
+   Figures are in LSB at tt / slow / fast. Two causes add up. Each correction is rounded to one step of 0.28 LSB, so adjacent groups of 32 codes can differ by up to one step, which random mismatch alone does not cost. The extracted array also gives the upper plates about 0.045 fF more capacitance to TOP per unit than C0 to C4. The layout script places the lower plates in the centre rows at the ends of the TOP stripes, which is the likely cause, though the extraction was not traced unit by unit. The lower five bits, which the calibration does not reach, are then 0.8% light, and every 32-code boundary widens by about 0.25 LSB in both figures. Equalising that wiring lowers both figures by about 0.15 LSB but leaves the calibrated one above the raw one. Only the finer step meets the row, and it needs a comparator whose offset is cancelled to about 0.3 mV, because the base must stay within 15 steps. The row stays unmet for this design, and the 12 Cu bridge is kept, because the calibration is needed for the systematic errors that converter_skewed and correction_terms show.
+
+Noise at one repeat
+   With one measurement per direction the calibrated DNL p95 reaches 0.705 LSB at fast (model bench, fast), above the 0.6 LSB of model_dnl, because the comparator noise of 0.26 mV at 85 C is about 0.8 of a step at the input. CAL_REPEAT = 8 gives 0.532 LSB and is the operating condition of the datasheet.
