@@ -54,6 +54,21 @@ layout_plot: layout
 sim: netlist rtl layout
 	signoff sim signoff/oursarcal.toml converter --corner tt
 
+# Datasheet plots and results table from the last sign-off run in build/signoff.
+# matplotlib is needed for the plots only, so CI does not install it.
+.PHONY: plots results_table variants
+MODEL_RUN ?= build/signoff/oursarcal/spec/model/tt
+plots: layout_plot
+	$${PYTHON:-python3} tools/plot_model.py --run $(MODEL_RUN)
+
+RUN_NAME ?= $(error set RUN_NAME to the name of the sign-off run, for example RUN_NAME="clean-clone CI of commit abc1234")
+results_table:
+	python3 tools/write_results_table.py --run "$(RUN_NAME)"
+
+# Calibrated and raw DNL of the design variants, from the model runs of each corner
+variants:
+	python3 tools/calibration_variants.py $(foreach corner,tt slow fast,build/signoff/oursarcal/spec/model/$(corner))
+
 # Comparator offset over 90 mismatch samples at three corners, run outside CI.
 # A corner whose offset misses a row still reports its statistics.
 .PHONY: offset90
