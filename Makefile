@@ -6,7 +6,7 @@ CELLS := input_switch reset_switch plate_driver cap_array preamp latch bias bias
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl sim test check clean
+.PHONY: all netlist rtl flow sim test check clean
 
 all: netlist rtl
 
@@ -37,6 +37,19 @@ build/rtl/sar_ctrl_synth.v: rtl/sar_ctrl.sv rtl/synth.ys
 	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/rtl/
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -s rtl/synth.ys
 
+# Controller through the stock flow
+# The flow starts from an empty work folder, so that no result of an older run is reused.
+FLOW_SOURCES := rtl/sar_ctrl.sv flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl
+ROUTED := build/flow/results/sky130hd/sar_ctrl/base
+
+flow: $(ROUTED)/6_final.v
+
+$(ROUTED)/6_final.v: $(FLOW_SOURCES)
+	rm -rf build/flow
+	flow/run_flow.sh build/flow > build/flow.log 2>&1 || { tail -30 build/flow.log; exit 1; }
+	@test -s $@ -a -s $(ROUTED)/6_final.spef || { tail -30 build/flow.log; echo "the flow wrote no routed netlist"; exit 1; }
+	@tail -22 build/flow.log
+
 # Capacitor array layout, rebuilt on every call because Magic takes about a second
 .PHONY: layout layout_plot
 all check: layout
@@ -51,7 +64,7 @@ layout_plot: layout
 	$${PYTHON_EXE:-python3} tools/plot_layout.py
 
 # Converter at typical
-sim: netlist rtl layout
+sim: netlist rtl flow layout
 	signoff sim signoff/oursarcal.toml converter --corner tt
 
 # Comparator offset over 90 mismatch samples at three corners, run outside CI.
@@ -82,7 +95,7 @@ build/crossings/%.txt: netlist rtl layout
 	@tail -n 4 $@
 
 # Tests and sign-off
-test: netlist rtl
+test: netlist rtl flow
 	python3 -m pytest -q tests
 
 check: test

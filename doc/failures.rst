@@ -21,6 +21,22 @@ Isolation cells in the mapped netlist
 Gate-level reset sampled too early
    The gate-level reset check sampled the outputs 1 ns after RST_N fell, too soon with unit delays. It now waits 5 ns.
 
+Adder swap stopped synthesis
+   With SWAP_ARITH_OPERATORS alone, the flow stopped after synthesis, because the swap of adder architectures needs a hierarchical netlist. The flow configuration also sets OPENROAD_HIERARCHICAL, so the routed netlist keeps one module for each adder.
+
+COMP too late for the correction at slow
+   In the stock flow the path from COMP through the correction sum into CAL and CAL_FAULT misses setup at ss_n40C_1v60. COMP is valid 15 ns after LATCH rises at the falling clock edge, which leaves about 15 ns of the cycle, and the five-term sum, its rounding and its saturation take about 20 ns there (to CAL_FAULT, in the third run). Each setting was routed and timed by controller_flow:
+
+   ===  ========================================================================  =================
+   Run  Flow setting                                                              Setup slack, slow
+   ===  ========================================================================  =================
+   1    stock synthesis (ripple full adders), 40% core utilisation                -8.41 ns
+   2    prefix adders chosen by timing (SWAP_ARITH_OPERATORS), no full-adder map  -4.05 ns
+   3    the same at 50% core utilisation and a placement density of 0.75          -3.96 ns
+   ===  ========================================================================  =================
+
+   The flow cannot move COMP past the adders, because it enters the sum at the trial bit and every later stage waits for it. Forming both corrections from the registered code and selecting one with COMP took the same path to a mux: on the synthesised netlist of that change the worst setup slack at slow was +3.09 ns, set by the LATCH enable instead. That change to the controller is still to be made, and the row is open.
+
 Comparator
 ----------
 

@@ -7,12 +7,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .controller_flow import ROUTED_NETLIST
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # Sources and the figure each bench prints
 BENCHES = {
     "bench": (["tb/sar_ctrl_tb.sv", "tb/array_model.sv", "rtl/sar_ctrl.sv"], "failures"),
-    "gate": (["tb/sar_ctrl_tb.sv", "tb/array_model.sv", "build/rtl/sar_ctrl_synth.v"], "failures"),
+    "gate": (["tb/sar_ctrl_tb.sv", "tb/array_model.sv", str(ROUTED_NETLIST.relative_to(ROOT))], "failures"),
     "reset": (["tb/sar_ctrl_reset_tb.sv", "tb/array_model.sv", "rtl/sar_ctrl.sv"], "unknown_outputs"),
     "stimulus": (["tb/sar_ctrl_stimulus_tb.sv", "tb/array_model.sv", "rtl/sar_ctrl.sv"], None),
 }

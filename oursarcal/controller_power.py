@@ -9,8 +9,11 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .controller_flow import ROUTED_NETLIST, ROUTED_PARASITICS
+
 ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "build" / "rtl" / "sar_ctrl_synth.v"
+NETLIST = ROUTED_NETLIST
+PARASITICS = ROUTED_PARASITICS
 TESTBENCH = ROOT / "tb" / "sar_ctrl_power_tb.sv"
 TYPICAL_STIMULUS = ROOT / "tb" / "controller_typical.txt"
 COLUMNS = ["rst_n", "calibrate", "cal_en", "cal_repeat", "read_sel", "comp"]
@@ -118,7 +121,7 @@ def run(command: list[str], folder: Path, what: str) -> str:
 
 def estimate(stimulus_path: Path, window: tuple[int, int] | None = None,
              folder: Path | None = None) -> Estimate:
-    """Simulate the synthesised controller on a stimulus and return its mean current over the window."""
+    """Simulate the routed controller on a stimulus and return its mean current over the window."""
     stimulus = read_stimulus(stimulus_path)
     window = window or stimulus.window
     if window is None:
@@ -128,7 +131,7 @@ def estimate(stimulus_path: Path, window: tuple[int, int] | None = None,
         raise PowerError(f"window {first} to {last} is outside the {len(stimulus.rows)} cycles")
 
     # Check the inputs
-    for path in [NETLIST, TESTBENCH, liberty(), *cell_models()]:
+    for path in [NETLIST, PARASITICS, TESTBENCH, liberty(), *cell_models()]:
         if not path.is_file():
             raise PowerError(f"missing {path}")
 
@@ -142,7 +145,7 @@ def estimate(stimulus_path: Path, window: tuple[int, int] | None = None,
     # Gate-level activity
     program = folder / "sar_ctrl_power.vvp"
     run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program),
-         str(TESTBENCH), str(NETLIST), *map(str, cell_models())], folder, "iverilog on the synthesised netlist")
+         str(TESTBENCH), str(NETLIST), *map(str, cell_models())], folder, "iverilog on the routed netlist")
     log = run(["vvp", "-n", str(program), f"+stimulus={plain}", f"+vcd={vcd}",
                f"+first={first}", f"+last={last}"], folder, f"vvp over cycles {first} to {last}")
     if "run complete" not in log or not vcd.is_file():
@@ -155,7 +158,9 @@ def estimate(stimulus_path: Path, window: tuple[int, int] | None = None,
         f"read_liberty {liberty()}",
         f"read_verilog {NETLIST}",
         "link_design sar_ctrl",
+        f"read_spef {PARASITICS}",
         f"create_clock -name clk -period {PERIOD_NS} [get_ports clk]",
+        "set_propagated_clock [all_clocks]",
         f"set_load {OUTPUT_LOAD_PF} [all_outputs]",
         f"read_vcd -scope sar_ctrl_power_tb/dut {vcd}",
         "report_power -digits 6",

@@ -459,14 +459,14 @@ def term_errors(terms_steps, array):
 
 
 def controller_current(result, folder):
-    """Replay the bench's controller inputs on the synthesised netlist and return its current."""
+    """Replay the bench's controller inputs on the routed netlist and return its current."""
     from . import controller_power
     Path(folder).mkdir(parents=True, exist_ok=True)
     stimulus = Path(folder) / "controller_stimulus.txt"
     lines = [" ".join(controller_power.COLUMNS), "# window %d %d" % result.window]
     lines += [" ".join(str(int(value)) for value in row) for row in result.stimulus]
     stimulus.write_text("\n".join(lines) + "\n")
-    print(f"replaying {len(result.stimulus)} cycles on the synthesised controller", flush=True)
+    print(f"replaying {len(result.stimulus)} cycles on the routed controller", flush=True)
     try:
         estimate = controller_power.estimate(stimulus, result.window, Path(folder) / "controller")
     except controller_power.PowerError as error:

@@ -50,10 +50,14 @@ Unless a row says otherwise, each figure comes from `signoff run signoff/oursarc
 | sampling_time_constant (*project*): MSB plate, worst over 0 to 1.2 V | at most 0.5 ns | 0.157, 0.402, 0.079 ns | tt, slow, fast | sampling, extracted array |
 | sampling_distortion (*project*): -0.5 dBFS sine at 490 kHz behind 200 ohm | at most -65 dBc | -68.6, -66.0, -69.8 dBc | tt, slow, fast | sampling, extracted array |
 | unit_mismatch (*project*): sigma of 200 separate 1.5 um MIM units | at most 0.36% | 0.293, 0.266, 0.298% (three fixed-seed draws) | tt | unit_match, kit units |
-| controller_bench, controller_reset, controller_gate | 0 | 0 failures, 0 unknown outputs, 0 failures | none | Icarus on the RTL and on the synthesised netlist |
+| controller_bench, controller_reset, controller_gate | 0 | 0 failures, 0 unknown outputs, 0 failures | none | Icarus on the RTL and on the synthesised netlist; controller_gate on the routed netlist also gives 0 failures in `signoff sim` |
 | array_weight_error (*project*, `signoff/cap_array.toml`): largest sum of the upper bit-weight errors over any subset | at most 2.8 LSB | 0.240 LSB | tt | array bench, extracted array |
 | model_agreement, model_dnl, model_sndr and the model's stretch rows | see the specification | not built: the model does not exist yet | | open in `signoff/pending` |
-| controller_route and the four slack rows | see the specification | not built: no flow script yet | | open in `signoff/pending` |
+| controller_route: detailed-route DRC and antenna violations | 0 | 0 | none | controller_flow in `signoff sim`, stock OpenROAD flow on sky130_fd_sc_hd |
+| controller_setup_slow, controller_hold_slow | at least 0 ns | setup -3.96 ns (missed, open in `signoff/pending`), hold 0.50 ns | ss_n40C_1v60 | controller_flow in `signoff sim` |
+| controller_setup_fast, controller_hold_fast | at least 0 ns | setup 5.19 ns, hold 0.17 ns | ff_100C_1v95 | controller_flow in `signoff sim` |
+
+The controller's share of supply_current now comes from the routed netlist with its parasitics. On the recorded typical stimulus (`tb/controller_typical.txt`), `python3 -m oursarcal.controller_power` gives 167.0 uA from the routed netlist against 54.4 uA from the synthesised one. The difference is the clock tree (70 uW, which the synthesised netlist lacks) and the combinational logic (156 uW against 22 uW), whose prefix adders and wires switch several times a cycle in the unit-delay replay. The converter bench has not been rerun with it.
 
 In the same run `signoff run signoff/cap_array.toml` ends SIGNOFF PASS: the kit's DRC finds no error (4.6 s), LVS matches 1067 devices and 19 ports (1.2 s), and extraction gives 3,888 fF of wiring (1.2 s). `signoff run signoff/oursarcal.toml` ends SIGNOFF OPEN, with every failing item on the pending list.
 
@@ -63,7 +67,7 @@ The comparator_offset bench refers the offset at TOP to the converter input with
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, OpenSTA (`sta`), Magic, netgen, KLayout, Python 3 with numpy, scipy and pytest, and the `signoff` command, which judges every figure against the specification. The project needs `signoff`: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, OpenSTA (`sta`), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, netgen, KLayout, Python 3 with numpy, scipy and pytest, and the `signoff` command, which judges every figure against the specification. The project needs `signoff`: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 
 Run the converter at the typical corner (netlists, controller build, array layout and extraction, calibration and four conversions):
 
@@ -81,6 +85,7 @@ Other targets:
 
 | Target | Does |
 |---|---|
+| `make flow` | takes the controller through the stock OpenROAD flow into `build/flow` (about 12 minutes on one core); `make sim` and `make test` build it first |
 | `make layout` | draws the capacitor array with Magic into `build/layout/cap_array.gds` |
 | `make layout_plot` | redraws `doc/cap_array_layout.png` from that layout |
 | `make crossings` | the blocks' short benches at four crossings of the specification's ranges, outside CI |
@@ -152,6 +157,22 @@ READ_SEL is four bits wide, one more than the three bits in the Ports section of
 | 10 | offset code c0 |
 | 11 | base code B |
 
+### Controller layout
+
+`make flow` takes `rtl/sar_ctrl.sv` through the stock OpenROAD flow scripts on sky130_fd_sc_hd at 16 MHz, through routing and the final report, with `flow/config.mk` and `flow/constraint.sdc`. Timing is repaired at two Liberty corners, ss_n40C_1v60 for the converter's slow corner and ff_100C_1v95 for its fast one, with a 5% derate on every cell and net delay and a hold margin of 0.1 ns. The core is filled to 50%. The port budgets of the SDC are:
+
+| Ports | Budget | Counted from |
+|---|---|---|
+| COMP | valid 15 ns after LATCH rises, may change at once | LATCH rising at the port |
+| SAMPLE, RESET, D[9:0], DD, CAL[4:0] | settled 25 ns before LATCH rises, held until 15 ns after | LATCH rising at the port |
+| LATCH | enable settled 25 ns before the falling clock edge | CLK falling |
+| RST_N, CALIBRATE, CAL_EN, CAL_REPEAT, READ_SEL | arrive within 20 ns, may change at the edge | mean clock arrival at the registers |
+| DATA, VALID, READY, CAL_FAULT, READ_DATA | leave 20 ns for the user's logic | mean clock arrival at the registers |
+
+RST_N is released in step with CLK, because the controller has no reset synchroniser. Every output drives 5 fF.
+
+The path from COMP through the sum of the correction terms into CAL misses setup at the slow corner by 3.96 ns. The three flow settings tried are listed in Design failures, under Controller.
+
 ## Benches
 
 | Bench | Kind | Figures |
@@ -169,13 +190,16 @@ READ_SEL is four bits wide, one more than the three bits in the Ports section of
 | unit_match | deck of 200 separate kit MIM units, typed out by `tools/write_unit_match.py`, three fixed-seed samples | unit_sigma_pct, unit_mean_ff |
 | array (in `signoff/cap_array.toml`) | command, `oursarcal.array_bench` | worst subset sum of the upper bit-weight errors |
 | controller_bench, controller_reset, controller_gate | command, no corners | failures, unknown_outputs |
+| controller_flow | command, `oursarcal.controller_flow`, no corners | route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
 
-The converter bench runs the whole converter on transistors with the controller inside ngspice through d_cosim. VIN is fed through 200 ohm, VREF and VCM through 2 ohm and 1 nH. After calibration it converts the code centres of 51, 511, 512 and 972 and reads the readout items through READ_SEL. It compares each term with 1024 C_k / C_all - 2^k computed from the capacitors of the netlist, where C_k counts every capacitor between TOP and plate k, and converts it with the calibration step computed from the same netlist. supply_ua adds the mean currents of VDD, VREF and VCM over the four conversions to the controller's current from OpenSTA, which reads the activity of a gate-level Icarus replay of the same cycles. It also prints the lowest and highest VIN from each sampling instant to the end of its conversion, the run's time points and its simulation time.
+The converter bench runs the whole converter on transistors with the controller inside ngspice through d_cosim. VIN is fed through 200 ohm, VREF and VCM through 2 ohm and 1 nH. After calibration it converts the code centres of 51, 511, 512 and 972 and reads the readout items through READ_SEL. It compares each term with 1024 C_k / C_all - 2^k computed from the capacitors of the netlist, where C_k counts every capacitor between TOP and plate k, and converts it with the calibration step computed from the same netlist. supply_ua adds the mean currents of VDD, VREF and VCM over the four conversions to the controller's current from OpenSTA, which reads the routed netlist with its parasitics and the activity of a gate-level Icarus replay of the same cycles. It also prints the lowest and highest VIN from each sampling instant to the end of its conversion, the run's time points and its simulation time.
 
 The converter runs with a 5 ns step ceiling. `python3 -m oursarcal.converter_bench --tight` runs the same deck at reltol 1e-4 with a 0.2 ns ceiling and Gear integration, and `--compare A B` compares the codes, terms and decision levels of two run folders; in the comparison on the schematic array, TOP at a decision moved by at most 12 uV and codes and terms agreed at tt and fast; at slow, where identical schematic units leave some residue searches within 5 uV of the threshold, each step ceiling settled a different tie, one residue count or a quarter step (the comment beside the settings in `oursarcal/converter_bench.py`). That comparison has not been repeated on the extracted array.
 
 converter_skewed adds 3 Cu to C9, 1 Cu to C6 and 3 Cu to C5 in the bench and converts the code centres of 112, 511, 512 and 912 with CAL_EN high and then low. Those levels are where the added capacitors move the raw code most.
 
+controller_flow runs `flow/run_flow.sh` into its run folder and times the routed netlist with its SPEF in OpenSTA, one Liberty corner at a time, with `flow/constraint.sdc`. route_violations counts the detailed router's DRC violations and the antenna violations left after routing, because both are faults of the drawn layout. A flow step that fails or a report line that cannot be read prints a route_violations of 1000000 and slacks of -999 ns, and the bench exits with an error. `python3 -m oursarcal.controller_flow --no-flow --folder build/flow` reads the figures of an earlier run.
+
 ## Open items
 
-Everything not yet built or met is listed with its reason in `signoff/pending`, which CI prints: the model and its rows (model_agreement, model_dnl, model_sndr, calibrated_dnl_below_raw and the model's planted fault), the controller through the stock OpenROAD flow and its five rows, the datasheet, and the independent review of the blocks that changed from the plan. The design review of the plan is kept in `doc/design_review.rst`, the failures met during design in `doc/failures.rst`, the corner crossings and the 90-sample offset in `doc/crossings.rst`, and the array layout in `layout/README.md`.
+Everything not yet built or met is listed with its reason in `signoff/pending`, which CI prints: the model and its rows (model_agreement, model_dnl, model_sndr, calibrated_dnl_below_raw and the model's planted fault), the controller's setup slack at the slow corner, the datasheet, and the independent review of the blocks that changed from the plan. The design review of the plan is kept in `doc/design_review.rst`, the failures met during design in `doc/failures.rst`, the corner crossings and the 90-sample offset in `doc/crossings.rst`, and the array layout in `layout/README.md`.
