@@ -33,9 +33,10 @@ COMP too late for the correction at slow
    1    stock synthesis (ripple full adders), 40% core utilisation                -8.41 ns
    2    prefix adders chosen by timing (SWAP_ARITH_OPERATORS), no full-adder map  -4.05 ns
    3    the same at 50% core utilisation and a placement density of 0.75          -3.96 ns
+   4    setting 3, with the controller changed as below                           +3.16 ns
    ===  ========================================================================  =================
 
-   The flow cannot move COMP past the adders, because it enters the sum at the trial bit and every later stage waits for it. Forming both corrections from the registered code and selecting one with COMP took the same path to a mux: on the synthesised netlist of that change the worst setup slack at slow was +3.09 ns, set by the LATCH enable instead. That change to the controller is still to be made, and the row is open.
+   The flow cannot move COMP past the adders, because it enters the sum at the trial bit and every later stage waits for it. The controller now forms the corrections of both outcomes from the registered code, the trial bit kept and the trial bit cleared, and COMP only selects one of them. In run 4 (``make flow`` on the committed controller) routing left no violation, and the slacks were +3.16 ns setup and 0.47 ns hold at slow, 5.20 ns and 0.17 ns at fast. The flow took 19 min 22 s on one core, 15 min of it in detailed routing, against 12 min 38 s for run 3, because the second correction adds cells.
 
 Comparator
 ----------

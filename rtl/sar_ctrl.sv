@@ -137,9 +137,20 @@ module sar_ctrl (
         return {1'b0, result[4:0]};
     endfunction
 
+    // Form the corrections of both outcomes ahead of COMP
+    // COMP arrives late in the cycle, so it only selects between two sums that start from
+    // the registered code.
+    logic [9:0] kept_code;
+    logic [9:0] cleared_code;
+    logic [5:0] kept_correction;
+    logic [5:0] cleared_correction;
     logic [5:0] next_correction;
 
-    assign next_correction = cal_en ? correction(next_code) : {1'b0, CAL_MID};
+    assign kept_code = d | trial_mask[10:1];
+    assign cleared_code = (d & ~trial_mask[9:0]) | trial_mask[10:1];
+    assign kept_correction = cal_en ? correction(kept_code) : {1'b0, CAL_MID};
+    assign cleared_correction = cal_en ? correction(cleared_code) : {1'b0, CAL_MID};
+    assign next_correction = comp ? cleared_correction : kept_correction;
 
     // Step to the next measurement
     // count is 0 at the start of every calibration, so the null measurement keeps it rather than clearing it.
