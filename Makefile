@@ -72,15 +72,19 @@ sim: netlist rtl flow layout
 .PHONY: plots results_table variants
 MODEL_RUN ?= build/signoff/oursarcal/spec/model/tt
 plots: layout_plot
-	$${PYTHON:-python3} tools/plot_model.py --run $(MODEL_RUN)
+	$${PYTHON:-python3} tools/plot_model.py --run $(MODEL_RUN) \
+		$(if $(filter command line,$(origin RUN_NAME)),--name "$(RUN_NAME)")
 
 RUN_NAME ?= $(error set RUN_NAME to the name of the sign-off run, for example RUN_NAME="clean-clone CI of commit abc1234")
 results_table:
 	python3 tools/write_results_table.py --run "$(RUN_NAME)"
 
-# Calibrated and raw DNL of the design variants, from the model runs of each corner
+# Calibrated and raw DNL of the design variants, from the model runs of each corner.
+# With RUN_NAME set, the attempts' records in doc/attempts are written again.
+VARIANT_RUNS := $(foreach corner,tt slow fast,build/signoff/oursarcal/spec/model/$(corner))
 variants:
-	python3 tools/calibration_variants.py $(foreach corner,tt slow fast,build/signoff/oursarcal/spec/model/$(corner))
+	python3 tools/calibration_variants.py $(VARIANT_RUNS) --seeds 1 2 3 4 \
+		$(if $(filter command line,$(origin RUN_NAME)),--records doc/attempts --run "$(RUN_NAME)")
 
 # Comparator offset over 90 mismatch samples at three corners, run outside CI.
 # A corner whose offset misses a row still reports its statistics.

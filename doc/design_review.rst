@@ -56,7 +56,7 @@ The plan of oursarcal was reviewed before design by reviewers who had no part in
      - The plan's CI allowance of 45 minutes exceeded the specification's aim of 30, and its run sequence came to 60 to 83 minutes.
      - Breaks the CI aim
      - 30 minutes, one repeat in transistor runs, faults aimed at short benches
-     - CI wall time, recorded with each change
+     - CI wall time, recorded with each change. The clean-clone CI of commit 1607cde took 36 min 33 s on 8 cores, above the aim, because the controller goes through the stock flow twice (``make flow`` and controller_flow), about 15 minutes each on one core.
    * - 10
      - The model's comparator noise dithers the residues into quarter steps while silent transistors give whole steps, so model and transistors disagree.
      - Blocks model_agreement
@@ -101,7 +101,7 @@ The plan of oursarcal was reviewed before design by reviewers who had no part in
      - At 0.29% units the raw DNL p95 is 0.19 LSB, and a correction rounded to one step of about 0.26 LSB makes it 0.28 LSB (CAL_REPEAT = 8, behavioural). model_dnl passes even with every term at zero. A finer step needs a smaller comparator offset.
      - The calibration costs DNL on random mismatch, though every limit holds
      - Open. The calibration is aimed at systematic errors, which the drawn array shows (its bit-weight errors reach 0.13 LSB at tt). The step is kept until a design with offset cancellation and a finer step is reviewed. A project row requires the calibrated DNL p95 to be below the raw one over the same 200 instances on the extracted array.
-     - calibrated_dnl_below_raw (model bench at tt, slow and fast), unmet at tt and slow and listed as out of reach with three variants (Design failures, Model)
+     - calibrated_dnl_below_raw (model bench at tt, slow and fast), unmet at tt and slow and listed as out of reach, with the records of three attempts in ``doc/attempts`` (Design failures, Model)
    * - 19
      - An offset of -4.2 LSB puts the null code at 0, so the base 32 - c0 = 32 wraps to 0. Every residue then reads 0 and the part runs uncorrected.
      - Silently disables the calibration

@@ -163,18 +163,22 @@ Model
 -----
 
 Calibrated DNL above the raw DNL
-   The project row calibrated_dnl_below_raw asks for the calibrated DNL p95 to be below the raw one over the same 200 instances, with the extracted array as their nominal. It misses at tt and slow and holds at fast. Three variants were run through the model on the block figures of the model bench runs at tt, slow and fast (cells and array of commit aab477c), with ``tools/calibration_variants.py``:
+   The project row calibrated_dnl_below_raw asks for the calibrated DNL p95 to be below the raw one over the same 200 instances, with the extracted array as their nominal. In the clean-clone CI of commit 1607cde it misses at tt and slow and holds at fast. The variants below were run through the model on the block figures of that run's model bench at tt, slow and fast with ``make variants`` (``tools/calibration_variants.py``, mismatch seeds 1 to 4). The three attempts each have a record in ``doc/attempts``.
 
-   ========================================  ========  =====================  =====================
-   Variant                                   Repeats   Calibrated DNL p95      Raw DNL p95
-   ========================================  ========  =====================  =====================
-   12 Cu bridge as drawn (the design)        8         0.491 / 0.457 / 0.532  0.469 / 0.399 / 0.554
-   12 Cu bridge as drawn                     1         0.528 / 0.585 / 0.705  0.469 / 0.399 / 0.554
-   lower plates' wiring equalised            8         0.331 / 0.328 / 0.364  0.310 / 0.270 / 0.357
-   3 Cu bridge, 0.3 mV offset sigma          8         0.288 / 0.268 / 0.337  0.469 / 0.399 / 0.554
-   ========================================  ========  =====================  =====================
+   ========================================  =======  ======  =====================  =====================  ===============
+   Variant                                   Repeats  Window  Calibrated DNL p95     Raw DNL p95            CAL_FAULT
+   ========================================  =======  ======  =====================  =====================  ===============
+   12 Cu bridge as drawn (the design)        8        4.96    0.491 / 0.457 / 0.532  0.469 / 0.399 / 0.554  0
+   12 Cu bridge as drawn                     1        4.96    0.528 / 0.585 / 0.705  0.469 / 0.399 / 0.554  0
+   1: lower plates' wiring equalised         8        4.96    0.331 / 0.328 / 0.364  0.310 / 0.270 / 0.357  0
+   2: 8 Cu bridge                            8        3.65    0.406 / 0.376 / 0.457  0.469 / 0.399 / 0.554  0 to 1 a seed
+   3: 6 Cu bridge                            8        2.89    0.372 / 0.341 / 0.429  0.469 / 0.399 / 0.554  1 to 4 a seed
+   3 Cu bridge, 0.3 mV offset sigma          8        1.57    0.288 / 0.268 / 0.337  0.469 / 0.399 / 0.554  0
+   ========================================  =======  ======  =====================  =====================  ===============
 
-   Figures are in LSB at tt / slow / fast. Two causes add up. Each correction is rounded to one step of 0.28 LSB, so adjacent groups of 32 codes can differ by up to one step, which random mismatch alone does not cost. The extracted array also gives the upper plates about 0.045 fF more capacitance to TOP per unit than C0 to C4. The layout script places the lower plates in the centre rows at the ends of the TOP stripes, which is the likely cause, though the extraction was not traced unit by unit. The lower five bits, which the calibration does not reach, are then 0.8% light, and every 32-code boundary widens by about 0.25 LSB in both figures. Equalising that wiring lowers both figures by about 0.15 LSB but leaves the calibrated one above the raw one. Only the finer step meets the row, and it needs a comparator whose offset is cancelled to about 0.3 mV, because the base must stay within 15 steps. The row stays unmet for this design, and the 12 Cu bridge is kept, because the calibration is needed for the systematic errors that converter_skewed and correction_terms show.
+   DNL figures are in LSB at tt / slow / fast for seed 1. The window is the input offset in mV at tt that moves the null code by 15 steps, which is as far as it can go before the base leaves 1..31. Two causes add up. Each correction is rounded to one step of 0.28 LSB, so adjacent groups of 32 codes can differ by up to one step, which random mismatch alone does not cost. The extracted array also gives the upper plates about 0.045 fF more capacitance to TOP per unit than C0 to C4. The layout script places the lower plates in the centre rows at the ends of the TOP stripes, which is the likely cause, though the extraction was not traced unit by unit. The lower five bits, which the calibration does not reach, are then 0.8% light, and every 32-code boundary widens by about 0.25 LSB in both figures.
+
+   Attempt 1 equalises that wiring. Both figures fall by about 0.15 LSB, but the calibrated one stays above the raw one at every seed at tt and slow. Attempts 2 and 3 make the step finer with a smaller bridge. The 8 Cu bridge misses at slow with seed 3 (by 0.001 LSB) and its window of 3.65 mV is below the comparator's offset, whose mean plus 3 sigma in the model bench's own samples is 3.66, 3.57 and 3.87 mV at tt, slow and fast, so instances with CAL_FAULT appear. The 6 Cu bridge meets the row at every seed, but its window of 2.89 mV is inside the offset's 3 sigma at every corner, and 1 to 4 instances in 200 end with CAL_FAULT. The finer step therefore needs a comparator whose offset is cancelled to about 0.3 mV, which this design does not have. The row stays unmet, and the 12 Cu bridge is kept, because the calibration is needed for the systematic errors that converter_skewed and correction_terms show.
 
 Noise at one repeat
-   With one measurement per direction the calibrated DNL p95 reaches 0.705 LSB at fast (model bench, fast), above the 0.6 LSB of model_dnl, because the comparator noise of 0.26 mV at 85 C is about 0.8 of a step at the input. CAL_REPEAT = 8 gives 0.532 LSB and is the operating condition of the datasheet.
+   With one measurement per direction the calibrated DNL p95 reaches 0.705 LSB at fast (model bench at fast in the clean-clone CI of commit 1607cde), above the 0.6 LSB of model_dnl, because the comparator noise of 0.26 mV at 85 C is about 0.8 of a step at the input. CAL_REPEAT = 8 gives 0.532 LSB and is the operating condition of the datasheet.

@@ -48,12 +48,17 @@ def parameters_from(array, measured_attenuation, blocks, vref, temperature):
     ).check()
 
 
+def with_bridge(parameters, units):
+    """The same converter with a bridge of another number of units."""
+    array = parameters.array
+    bridge = array.bridge * units / parameters.bridge_units
+    resized = replace(array, bridge=bridge, x_total=array.x_total - array.bridge + bridge)
+    return replace(parameters, array=resized, bridge_units=units)
+
+
 def finer_step(parameters, measured_attenuation):
     """The same converter with a 3 Cu bridge and a smaller comparator offset."""
-    array = parameters.array
-    bridge = array.bridge * FINER_BRIDGE_UNITS / model.BRIDGE_UNITS
-    finer = replace(array, bridge=bridge, x_total=array.x_total - array.bridge + bridge)
-    return replace(parameters, array=finer, bridge_units=FINER_BRIDGE_UNITS,
+    return replace(with_bridge(parameters, FINER_BRIDGE_UNITS),
                    offset_sigma=FINER_OFFSET_SIGMA * measured_attenuation)
 
 

@@ -73,3 +73,15 @@ def test_incomplete_record_fails():
     del record["array"]["plates"]
     with pytest.raises(model.ModelError, match="incomplete"):
         model.from_record(record)
+
+
+def test_smaller_bridge_makes_the_step_finer():
+    coarse = parameters()
+    halved = model_bench.with_bridge(coarse, 6)
+    step = model.build(coarse, 1, mismatch=False).step.sum() / 31
+    fine = model.build(halved, 1, mismatch=False).step.sum() / 31
+    # X loses 6 of its 47 units, so the step falls to 6/12 x 47/41 of its value
+    assert 0.54 < fine / step < 0.61
+    assert halved.bridge_units == 6
+    assert halved.offset_sigma == coarse.offset_sigma
+    assert halved.array.x_total == pytest.approx(coarse.array.x_total - coarse.array.bridge / 2)

@@ -21,6 +21,7 @@ def main():
     parser.add_argument("--run", type=Path, default=DEFAULT_RUN,
                         help="model bench run folder holding model.json")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--name", help="name of the run, printed on the plots (default: the folder)")
     args = parser.parse_args()
 
     import matplotlib
@@ -34,7 +35,8 @@ def main():
         return 1
     record = json.loads(record_path.read_text())
     parameters = model.from_record(record["parameters"])
-    run_name = f"{args.run.relative_to(ROOT) if args.run.is_relative_to(ROOT) else args.run}"
+    folder = args.run.relative_to(ROOT) if args.run.is_relative_to(ROOT) else args.run
+    run_name = f"{args.name}, model bench at {folder.name}" if args.name else f"{folder}"
     print(f"plots from {run_name}: corner {record['corner']}, {record['instances']} instances, "
           f"seed {record['seed']}, CAL_REPEAT = {record['repeats']}")
     result = model.simulate(parameters, record["repeats"], record["instances"], record["seed"])

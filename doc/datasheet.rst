@@ -1,0 +1,444 @@
+oursarcal datasheet
+===================
+
+oursarcal is a 10-bit, 1 MS/s successive-approximation ADC for SKY130 that measures and corrects its own capacitor mismatch at power-up. It samples a single-ended input of 0 V to VREF on the bottom plates of a binary array of 1.5 um cap_mim_m3_1 units, compares the top plate (TOP) with VCM through a resistively loaded preamp and a StrongARM latch, and corrects each trial through a 5-bit capacitive calibration DAC that is coupled to TOP by a 12-unit bridge. The controller is synthesisable SystemVerilog (``rtl/sar_ctrl.sv``).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply VDD
+     - 1.62 V to 1.98 V, one supply for the analog blocks, the drivers and the controller
+   * - Temperature
+     - -40 C to 85 C
+   * - VREF
+     - 1.2 V, the full scale (1 LSB = 1.172 mV)
+   * - VCM
+     - 0.6 V
+   * - Clock CLK
+     - 16 MHz, 16 cycles a conversion, 1 MS/s
+   * - Input VIN
+     - 0 V to VREF, from a source of 200 ohm or less
+   * - CAL_REPEAT
+     - 8 measurements per residue direction (``CAL_REPEAT[1:0] = 3``), the condition of every model figure below unless it says otherwise
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - Supply and ground
+   * - VREF
+     - input
+     - Plate driver high level and full scale
+   * - VCM
+     - input
+     - Reset level of TOP and of the calibration node X, comparator reference
+   * - VIN
+     - input
+     - Analog input
+   * - CLK
+     - input
+     - Conversion clock
+   * - RST_N
+     - input
+     - Asynchronous reset, active low. The calibration starts when it is released.
+   * - CALIBRATE
+     - input
+     - A pulse repeats the calibration after the current conversion
+   * - CAL_EN
+     - input
+     - High: corrections applied. Low: the calibration code is held at 16 (raw conversion).
+   * - CAL_REPEAT[1:0]
+     - input
+     - 1, 2, 4 or 8 measurements per residue direction (0 to 3)
+   * - READ_SEL[3:0]
+     - input
+     - Selects the readout item
+   * - DATA[9:0], VALID
+     - output
+     - Result, with VALID high for one cycle
+   * - READY
+     - output
+     - High once the calibration is done
+   * - CAL_FAULT
+     - output
+     - A calibration search or a correction code saturated
+   * - READ_DATA[9:0]
+     - output
+     - The item that READ_SEL selects
+
+The analog core (``spice/sar_adc.spice``) and the controller connect through SAMPLE, RESET, D[9:0], DD, CAL[4:0], LATCH and COMP. Each of these lines drives a transistor gate in the analog blocks.
+
+Conversion
+----------
+
+A conversion takes 16 clock cycles. The DAC settles in the first half of each trial cycle and the latch decides in the second half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Action
+   * - 15, 0 to 3
+     - Tracking: SAMPLE and RESET high, calibration code at 16
+   * - 4, rising edge
+     - RESET falls, which is the sampling instant
+   * - 5 to 14
+     - Trials for bits 9 to 0. The rising edge applies the trial code with its calibration code, LATCH is high in the second half.
+   * - 15, rising edge
+     - DATA and VALID are registered and tracking restarts
+
+Each trial's calibration code is 16 - round(S), where S is the sum of the correction terms of the upper bits set in the trial code, in calibration steps of about 0.28 LSB. The code is saturated to 0..31, and CAL_FAULT is raised when that happens. The comparator offset is not corrected, so it appears as an offset of the transfer curve.
+
+Calibration
+-----------
+
+After RST_N is released, and after the current conversion when CALIBRATE is pulsed, the controller makes one null measurement and then, for k = 9 down to 5, measures Ck against the sum of the capacitors below it in both swap directions. Each measurement takes 8 cycles, and each direction is repeated CAL_REPEAT times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CAL_REPEAT
+     - Cycles
+     - Time at 16 MHz
+   * - 1
+     - 88
+     - 5.5 us
+   * - 8
+     - 648
+     - 40.5 us
+
+READY rises when the calibration ends. The null measurement gives the offset code c0, and the residue searches start from the base code 32 - c0 (31 when c0 is 0), which centres them whatever the offset. CAL_FAULT is set when a search ends at 0 or 31 or a correction saturates, and is cleared by the next calibration. The correction terms are e9 = R9 / 2 and e_k = (R_k - e(k+1) - ... - e9) / 2, with R_k the residue in steps. The five lower bits are not corrected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - READ_SEL
+     - READ_DATA
+   * - 0 to 4
+     - Terms e5 to e9 in 1/16 step, two's complement
+   * - 5 to 9
+     - Residue sums of C5 to C9 (sum of c_down - c_up), two's complement
+   * - 10
+     - Offset code c0
+   * - 11
+     - Base code
+
+You can read the terms at any time while READY is high. A term in LSB is its reading divided by 16 and multiplied by the calibration step.
+
+Start-up
+--------
+
+Hold RST_N low while the supplies, VREF, VCM and CLK come up, then release it in step with CLK, at most 20 ns after a rising edge, because the controller has no reset synchroniser. The calibration starts at once, and READY rises when it ends. DATA is valid on every VALID pulse after that. Pulse CALIBRATE to measure the array again, for example after a large change of temperature or supply. The new terms apply from the first conversion after READY rises again. Change CAL_EN only between conversions, so that every trial of a conversion uses the same setting.
+
+Corners
+-------
+
+Every figure below comes from one of three corners of process, supply and temperature. VREF is 1.2 V and VCM 0.6 V at each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - fast
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+Results
+-------
+
+The table holds every row of the specification and the project's own rows, with the worst figure at each corner. A row that the specification names at one corner only is left empty at the others. The column "From" says what was simulated: the Python model, the transistors with the drawn and extracted capacitor array, the schematic of a block alone, or the routed controller. Only the capacitor array is drawn, so every other analog block is simulated from its schematic with estimated wire loads.
+
+.. include:: results.rst
+
+The stretch rows are printed and gate nothing. model_dnl_stretch (0.4 LSB) is missed at every corner. calibrated_dnl_below_raw is missed at tt and slow, as explained under Limitations.
+
+DC levels
+---------
+
+The converter bench calibrates the whole converter on transistors and then converts four DC levels at the centres of their codes, applied through 200 ohm. The controller runs inside ngspice through d_cosim. The model, run on the same capacitances with the noise off and the comparator's nominal offset, gives the same codes and the same offset code at every corner (model_agreement).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 51
+     - Code 511
+     - Code 512
+     - Code 972
+     - Offset code
+     - Base code
+     - Step
+     - C_all
+   * - tt
+     - 51
+     - 511
+     - 512
+     - 972
+     - 15
+     - 17
+     - 0.281 LSB
+     - 6.016 pF
+   * - slow
+     - 51
+     - 511
+     - 512
+     - 972
+     - 15
+     - 17
+     - 0.281 LSB
+     - 7.394 pF
+   * - fast
+     - 51
+     - 511
+     - 512
+     - 972
+     - 16
+     - 16
+     - 0.281 LSB
+     - 4.848 pF
+
+Source: converter bench in the clean-clone CI of commit 1607cde, transistors with the extracted array. The step and C_all are computed from the extracted netlist at each corner.
+
+The correction terms read through READ_DATA, converted to LSB with the step, are compared below with the terms that the extracted capacitances give (1024 C_k / C_all - 2^k). The correction_terms row judges them at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt, read
+     - tt, netlist
+     - slow, read
+     - slow, netlist
+     - fast, read
+     - fast, netlist
+   * - e9
+     - +0.070
+     - +0.128
+     - +0.070
+     - +0.104
+     - +0.070
+     - +0.159
+   * - e8
+     - +0.105
+     - +0.112
+     - +0.035
+     - +0.091
+     - +0.176
+     - +0.139
+   * - e7
+     - -0.088
+     - -0.077
+     - -0.053
+     - -0.062
+     - -0.053
+     - -0.095
+   * - e6
+     - +0.035
+     - -0.005
+     - +0.053
+     - -0.004
+     - -0.018
+     - -0.007
+   * - e5
+     - +0.018
+     - -0.004
+     - +0.018
+     - -0.004
+     - -0.018
+     - -0.006
+
+Terms are in LSB. Source: the same converter bench runs. READ_DATA resolves a term to 1/16 of a step (0.018 LSB), but each residue is found to a whole step. The transistor benches measure once per direction, because ngspice's devices make no noise in a transient and a repeat would return the same code. Every read term is within a third of a step (0.09 LSB) of its netlist value.
+
+Linearity before and after calibration
+--------------------------------------
+
+The model bench simulates the blocks at each corner (unit capacitor sigma, attenuation, calibration step, comparator offset and noise, input switch time constant), builds 200 fixed-seed converters (seed 1) around the extracted array, calibrates each as ``rtl/sar_ctrl.sv`` does, and finds every code transition with CAL_EN high and low. DNL and INL are the worst over the codes of each instance, and the table gives the value that 95% of instances stay at or below. An instance with CAL_FAULT counts as failing. The SNDR is the median over the instances for a -0.5 dBFS sine at 490.967 kHz, bin 2011 of a coherent 4096-sample record at 1 MS/s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, p95 of 200 instances
+     - tt
+     - slow
+     - fast
+   * - DNL, raw (CAL_EN low)
+     - 0.469
+     - 0.399
+     - 0.554
+   * - DNL, calibrated, CAL_REPEAT = 8
+     - 0.491
+     - 0.457
+     - 0.532
+   * - DNL, calibrated, CAL_REPEAT = 1
+     - 0.528
+     - 0.585
+     - 0.705
+   * - INL, raw
+     - 0.313
+     - 0.265
+     - 0.373
+   * - INL, calibrated, CAL_REPEAT = 8
+     - 0.458
+     - 0.427
+     - 0.488
+   * - INL, calibrated, CAL_REPEAT = 1
+     - 0.493
+     - 0.455
+     - 0.557
+   * - SNDR median, raw
+     - 60.15 dB
+     - 59.54 dB
+     - 59.51 dB
+   * - SNDR median, calibrated, CAL_REPEAT = 8
+     - 60.01 dB
+     - 59.40 dB
+     - 59.48 dB
+   * - SNDR median, calibrated, CAL_REPEAT = 1
+     - 59.89 dB
+     - 59.28 dB
+     - 59.33 dB
+   * - Instances with CAL_FAULT (8 and 1)
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+
+DNL and INL are in LSB. Source: model bench in the clean-clone CI of commit 1607cde. Its block runs gave these parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - Unit capacitor sigma
+     - 0.293%
+     - 0.277%
+     - 0.311%
+   * - Attenuation a at TOP
+     - 0.852
+     - 0.872
+     - 0.826
+   * - Calibration step
+     - 0.282 LSB
+     - 0.282 LSB
+     - 0.283 LSB
+   * - Comparator offset sigma at the input, 10 fixed-seed samples
+     - 1.20 mV
+     - 1.17 mV
+     - 1.24 mV
+   * - Comparator noise at the input (.noise estimate)
+     - 0.192 mV
+     - 0.209 mV
+     - 0.260 mV
+   * - Input switch time constant, worst
+     - 0.157 ns
+     - 0.402 ns
+     - 0.079 ns
+
+The plot shows the instance at the median calibrated DNL at tt. The calibration moves the 32-code boundaries of the upper five bits, and the lower five bits keep their raw errors.
+
+.. image:: model_linearity.png
+
+.. image:: model_spectrum.png
+
+``tools/plot_model.py`` draws both plots from a model bench run and prints the run's name on them.
+
+Supply current
+--------------
+
+The converter bench averages the currents of VDD, VREF and VCM over its four conversions. The controller's current comes from OpenSTA on the routed netlist with its parasitics, with the switching activity of a gate-level replay of the same 169 cycles. supply_current is judged at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD, analog
+     - VREF
+     - VCM
+     - Controller
+     - Total
+   * - tt
+     - 99.5 uA
+     - 9.9 uA
+     - 1.6 uA
+     - 138.0 uA
+     - 249.0 uA
+   * - slow
+     - 87.5 uA
+     - 10.8 uA
+     - 2.0 uA
+     - 137.9 uA
+     - 238.1 uA
+   * - fast
+     - 120.4 uA
+     - 9.2 uA
+     - 1.3 uA
+     - 148.8 uA
+     - 279.7 uA
+
+Source: converter bench in the clean-clone CI of commit 1607cde. OpenSTA reads the controller with the tt_025C_1v80 Liberty file at every corner, so the controller's figure changes with the activity of each corner's run and not with its process, supply or temperature.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Contents
+   * - Capacitor array
+     - 106.8 um x 129.2 um, 13,787 um2
+     - 1,067 active and 154 dummy cap_mim_m3_1 units of 1.5 um
+   * - Controller
+     - 211.2 um x 211.2 um, 44,586 um2
+     - 3,726 sky130_fd_sc_hd cells, 108 of them flip-flops, 25,403 um2 of cells
+   * - Switches, drivers, comparator and bias
+     - not drawn
+     -
+
+Source: the array from ``make layout`` and its extraction, the controller from ``make flow``, both in the clean-clone CI of commit 1607cde.
+
+.. image:: cap_array_layout.png
+
+``tools/plot_layout.py`` draws the array plot from the GDS that ``make layout`` writes.
+
+Limitations
+-----------
+
+The calibration corrects the weights of C9 to C5 only. On random mismatch it costs DNL, because each correction is rounded to a step of 0.28 LSB and the lower five bits, which stay uncorrected, are about 0.8% light in the extracted array. The calibrated DNL p95 is therefore above the raw one at tt and slow (0.491 against 0.469 LSB and 0.457 against 0.399 LSB), while it is below at fast (0.532 against 0.554 LSB). A finer step would need a comparator whose offset is cancelled. Where the array has a systematic error, the calibration removes it, which the skewed array of converter_skewed shows (raw error 3 LSB, calibrated 0 LSB).
+
+Use CAL_REPEAT = 8. With one measurement per direction, comparator noise raises the calibrated DNL p95 to 0.705 LSB at fast, above the 0.6 LSB of model_dnl.
+
+The comparator offset is not corrected, so it shifts the transfer curve. Its 3 sigma at the input is 3.10, 3.05 and 3.57 mV at tt, slow and fast (comparator_offset, 30 samples), up to about 3 LSB. The offset code (READ_SEL = 10) tells you its sign and size in steps.
+
+The comparator noise is an estimate from .noise, because ngspice's devices make no noise in a transient.

@@ -23,24 +23,28 @@ The plate drivers stay off until every input switch senses that it has opened, s
 
 ## Results
 
-Unless a row says otherwise, each figure comes from `signoff run signoff/oursarcal.toml` in `.ci/run` on a clean clone of commit a1452aa (2026-12-24; `.ci/run` took 6 min 36 s on 8 cores, 1,520 s of CPU). The capacitor array in those runs is the drawn array extracted by Magic; every other cell is simulated from its schematic, which is why signoff's own table labels the runs "schematic". The limits are the specification's; the project's own rows are marked *project*.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing of a conversion and of the calibration, every row at every corner, the DC codes, DNL and INL before and after calibration, the spectrum, the supply current and the area. Unless a row says otherwise, each figure here comes from `signoff run signoff/oursarcal.toml` in `.ci/run` on a clean clone of commit 1607cde (2026-12-24; `.ci/run` took 36 min 33 s on 8 cores, 4,515 s of CPU, and ended SIGNOFF OPEN with only calibrated_dnl_below_raw failing). The capacitor array in those runs is the drawn array extracted by Magic; every other analog cell is simulated from its schematic, which is why signoff's own table labels the runs "schematic". The limits are the specification's; the project's own rows are marked *project*.
 
 | Row | Limit | Result | Corner | Run |
 |---|---|---|---|---|
 | conversion_typical: worst error of the code centres 51, 511, 512 and 972 after calibration | at most 3 LSB | 0 LSB | tt | converter, extracted array |
 | conversion: the same at every corner | at most 3 LSB | 0 LSB at each corner (codes 51, 511, 512, 972) | tt, slow, fast | converter, extracted array |
 | correction_terms: five read terms against 1024 C_k / C_all - 2^k from the extracted netlist | at most 0.25 LSB | 0.058 LSB (e9 to e5 read +0.070, +0.105, -0.088, +0.035, +0.018 against +0.128, +0.112, -0.077, -0.005, -0.004) | tt | converter, extracted array |
+| model_agreement: model against transistors on the four calibrated codes | at most 1 LSB | 0 LSB (offset code 15, 15, 16 in both) | tt, slow, fast | converter, model on the same extracted capacitances |
+| model_dnl: calibrated DNL p95 of 200 instances, CAL_REPEAT = 8 | at most 0.6 LSB | 0.491, 0.457, 0.532 LSB (stretch 0.4 LSB missed) | tt, slow, fast | model |
+| model_sndr: median SNDR of 200 instances, -0.5 dBFS at 490.967 kHz, bin 2011 of 4096 | at least 55 dB | 60.01, 59.40, 59.48 dB (stretch 57 dB met) | tt, slow, fast | model |
+| calibrated_dnl_below_raw (*project*): raw DNL p95 minus calibrated DNL p95 | at least 0 LSB | -0.022, -0.057, +0.022 LSB (missed at tt and slow, out of reach, see Open items) | tt, slow, fast | model |
 | skewed_calibrated_error (*project*): 3 Cu added to C9, 1 Cu to C6 and 3 Cu to C5, levels 112, 511, 512, 912 | at most 1 LSB | 0 LSB | tt | converter_skewed, extracted array |
 | skewed_raw_error (*project*): the same levels with CAL_EN low | at least 3 LSB | 3 LSB (codes 109, 511, 512, 915) | tt | converter_skewed, extracted array |
 | skewed_terms (*project*) | at most 0.25 LSB | 0.076 LSB | tt | converter_skewed, extracted array |
-| supply_current: VDD, VREF and VCM over four conversions plus the controller | at most 420 uA | 161.2 uA (VDD 99.5, VREF 9.9, VCM 1.6, controller 50.2) | tt | converter, extracted array; controller from OpenSTA on the synthesised netlist |
+| supply_current: VDD, VREF and VCM over four conversions plus the controller | at most 420 uA | 249.0 uA (VDD 99.5, VREF 9.9, VCM 1.6, controller 138.0) | tt | converter, extracted array; controller from OpenSTA on the routed netlist |
 | input_kick_low (*project*): lowest VIN behind 200 ohm after each sampling instant | at least -0.1 V | 0.015 V (tt 0.025, slow 0.032) | fast | converter, extracted array |
 | input_kick_high (*project*): highest VIN after each sampling instant | at most 1.3 V | 1.151 V (tt 1.150, slow 1.145) | fast | converter, extracted array |
 | top_swing_low, top_swing_high (*project*): TOP during the conversions of 51 and 972 | 0 V to 1.22 V | 0.138 to 1.075 V | slow | input_kick, extracted array |
 | comparator_resolve: 0.5 LSB after a full-scale opposite decision | at most 31 ns | 5.44 ns at -40 C, 2.53 ns at 85 C | slow | comparator, extracted array |
 | comparator_noise: .noise estimate referred to the input | at most 0.4 mV rms | 0.197 mV at 27 C, 0.228 mV at 85 C | tt | comparator_noise, schematic |
-| comparator_offset (stretch, reported): 3 sigma of 30 fixed-seed samples | 3.5 mV | 3.10 mV (mean 0.02 mV, sigma 1.03 mV) | tt | comparator_offset, schematic |
-| comparator_offset_window (*project*): the same at every corner | at most 4.6 mV | 3.10 mV at tt, 3.05 mV at slow (sigma 1.02 mV), 3.57 mV at fast (mean 0.26 mV, sigma 1.10 mV) | tt, slow, fast | comparator_offset, schematic; slow and fast from `signoff run` of a configuration holding this row alone, on the circuits of a1452aa |
+| comparator_offset (stretch, reported): 3 sigma of 30 fixed-seed samples | 3.5 mV | 3.10 mV | tt | comparator_offset, schematic |
+| comparator_offset_window (*project*): the same at every corner | at most 4.6 mV | 3.10, 3.05, 3.57 mV | tt, slow, fast | comparator_offset, schematic |
 | preamp_gain (*project*) | 8 to 15 | 10.01, 11.36, 8.89 | tt, slow, fast | preamp_bias, schematic |
 | preamp_tail_headroom (*project*) | at least 0.15 V | 0.281 V | slow | preamp_bias, schematic |
 | preamp_tail_current (*project*): 60% of the typical tail current | at least 45.3 uA | 67.5 uA | slow | preamp_bias, schematic |
@@ -50,20 +54,16 @@ Unless a row says otherwise, each figure comes from `signoff run signoff/oursarc
 | sampling_time_constant (*project*): MSB plate, worst over 0 to 1.2 V | at most 0.5 ns | 0.157, 0.402, 0.079 ns | tt, slow, fast | sampling, extracted array |
 | sampling_distortion (*project*): -0.5 dBFS sine at 490 kHz behind 200 ohm | at most -65 dBc | -68.6, -66.0, -69.8 dBc | tt, slow, fast | sampling, extracted array |
 | unit_mismatch (*project*): sigma of 200 separate 1.5 um MIM units | at most 0.36% | 0.293, 0.266, 0.298% (three fixed-seed draws) | tt | unit_match, kit units |
-| controller_bench, controller_reset, controller_gate | 0 | 0 failures, 0 unknown outputs, 0 failures | none | Icarus on the RTL and on the synthesised netlist; controller_gate on the routed netlist also gives 0 failures in `signoff sim` |
+| controller_bench, controller_reset | 0 | 0 failures, 0 unknown outputs | none | Icarus on the RTL |
+| controller_gate | 0 | 0 failures | none | Icarus on the routed netlist |
+| controller_route: detailed-route DRC and antenna violations | 0 | 0 | none | controller_flow, stock OpenROAD flow on sky130_fd_sc_hd |
+| controller_setup_slow, controller_hold_slow | at least 0 ns | setup 3.16 ns, hold 0.47 ns | ss_n40C_1v60 | controller_flow |
+| controller_setup_fast, controller_hold_fast | at least 0 ns | setup 5.20 ns, hold 0.17 ns | ff_100C_1v95 | controller_flow |
 | array_weight_error (*project*, `signoff/cap_array.toml`): largest sum of the upper bit-weight errors over any subset | at most 2.8 LSB | 0.240 LSB | tt | array bench, extracted array |
-| model_agreement, model_dnl, model_sndr and the model's stretch rows | see the specification | not built: the model does not exist yet | | open in `signoff/pending` |
-| controller_route: detailed-route DRC and antenna violations | 0 | 0 | none | controller_flow in `signoff sim`, stock OpenROAD flow on sky130_fd_sc_hd |
-| controller_setup_slow, controller_hold_slow | at least 0 ns | setup -3.96 ns (missed, open in `signoff/pending`), hold 0.50 ns | ss_n40C_1v60 | controller_flow in `signoff sim` |
-| controller_setup_fast, controller_hold_fast | at least 0 ns | setup 5.19 ns, hold 0.17 ns | ff_100C_1v95 | controller_flow in `signoff sim` |
 
-The controller's share of supply_current now comes from the routed netlist with its parasitics. On the recorded typical stimulus (`tb/controller_typical.txt`), `python3 -m oursarcal.controller_power` gives 167.0 uA from the routed netlist against 54.4 uA from the synthesised one. The difference is the clock tree (70 uW, which the synthesised netlist lacks) and the combinational logic (156 uW against 22 uW), whose prefix adders and wires switch several times a cycle in the unit-delay replay. The converter bench has not been rerun with it.
+In the same run `signoff run signoff/cap_array.toml` ends SIGNOFF PASS: the kit's DRC finds no error, LVS matches the 1067 devices and 19 ports, and Magic extracts the array with its wiring. The planted faults are caught in the same runs: a flipped correction sign in the controller fails controller_bench (7 failures), crossed latch inputs fail comparator_resolve, preamp loads a quarter of their length lower the model's SNDR to 52.1 dB at slow (model_sndr), and a dropped via on one TOP stripe of the array fails LVS.
 
-In the same run `signoff run signoff/cap_array.toml` ends SIGNOFF PASS: the kit's DRC finds no error (4.6 s), LVS matches 1067 devices and 19 ports (1.2 s), and extraction gives 3,888 fF of wiring (1.2 s). `signoff run signoff/oursarcal.toml` ends SIGNOFF OPEN, with every failing item on the pending list.
-
-The planted faults are caught in the same runs: a flipped correction sign in the controller fails controller_bench (7 failures), crossed latch inputs fail comparator_resolve, and a dropped via on one TOP stripe of the array fails LVS.
-
-The comparator_offset bench refers the offset at TOP to the converter input with the planned attenuation of 0.83. The 30-sample sigma can read up to about 1.3 times low; `make offset90` runs 90 samples at each corner outside CI, and doc/crossings.rst records that run (3 sigma about the mean: 3.09 mV at tt, 3.03 mV at slow, 3.72 mV at fast). The same document records `make crossings`, the blocks' short benches at four crossings of the specification's ranges, where every row held.
+The comparator_offset bench refers the offset at TOP to the converter input with the planned attenuation of 0.83, while the model bench measures 0.83 to 0.87. The 30-sample sigma can read up to about 1.3 times low; `make offset90` runs 90 samples at each corner outside CI, and doc/crossings.rst records that run (3 sigma about the mean: 3.09 mV at tt, 3.03 mV at slow, 3.72 mV at fast). The same document records `make crossings`, the blocks' short benches at four crossings of the specification's ranges, where every row held.
 
 ## Getting started
 
@@ -73,23 +73,26 @@ Run the converter at the typical corner (netlists, controller build, array layou
 
     make sim
 
-It prints the four codes, their errors, the offset and base codes, the five read terms against the extracted array's, the supply current, the lowest and highest VIN after sampling, then each row of the converter bench. Until the model exists, model_agreement, a row of the converter bench, has no figure, so `signoff sim` and with it `make sim` exit with an error after printing; the row is open in `signoff/pending`. In the CI run above, ngspice took 169 s for the converter at tt, on one thread while other benches shared the 8 cores.
+It prints the four codes, their errors, the offset and base codes, the five read terms against the extracted array's, the model's codes on the same capacitances, the supply current, the lowest and highest VIN after sampling, then each row of the converter bench. In the CI run above, ngspice took 175 s for the converter at tt, on one thread while other benches shared the 8 cores.
 
 Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`.ci/run` installs make, patch and git where they are missing, stops with a message if a design tool or the kit is missing, installs the Python packages into `build/venv`, prints `signoff/pending`, and then runs `make check`.
+`.ci/run` installs make, patch and git where they are missing, stops with a message if a design tool or the kit is missing, installs the Python packages into `build/venv`, prints `signoff/pending`, and then runs `make check`. The controller goes through the stock flow twice in a CI run, once in `make flow` and once in the controller_flow bench, about 15 minutes each on one core, so CI takes longer than the specification's aim of 30 minutes (36 min 33 s on 8 cores in the run above).
 
 Other targets:
 
 | Target | Does |
 |---|---|
-| `make flow` | takes the controller through the stock OpenROAD flow into `build/flow` (about 12 minutes on one core); `make sim` and `make test` build it first |
+| `make flow` | takes the controller through the stock OpenROAD flow into `build/flow` (about 15 minutes on one core); `make sim` and `make test` build it first |
 | `make layout` | draws the capacitor array with Magic into `build/layout/cap_array.gds` |
 | `make layout_plot` | redraws `doc/cap_array_layout.png` from that layout |
 | `make crossings` | the blocks' short benches at four crossings of the specification's ranges, outside CI |
 | `make offset90` | comparator offset over 90 fixed-seed samples at tt, slow and fast, outside CI |
+| `make plots RUN_NAME=...` | redraws the datasheet's DNL, INL and spectrum plots from the last model bench run at tt (needs matplotlib) |
+| `make results_table RUN_NAME=...` | writes `doc/results.rst`, the datasheet's results table, from the last sign-off run |
+| `make variants` | calibrated and raw DNL of the design variants in Design failures, from the last model bench runs; with `RUN_NAME` it also rewrites the records in `doc/attempts` |
 
 ## Design
 
@@ -107,6 +110,7 @@ Other targets:
 | comparator | `spice/comparator.spice` | bias loop, preamp and latch with estimated wire loads |
 | converter | `spice/sar_adc.spice` | DAC and comparator |
 | controller | `rtl/sar_ctrl.sv` | conversion frame, calibration, correction, readout |
+| model | `oursarcal/model.py` | array network with unit mismatch and Cp, comparator offset and noise, sampling switch, the controller's calibration and correction, DNL, INL and SNDR |
 
 The preamp's tail current is VREF across the bias string, so the load drop, a current times a resistor of the same type, follows VREF and not the supply; that holds the gain between 8.9 and 11.4 over the corners. The loop that sets it is judged by its phase margin and by a start-up run from zero at every corner.
 
@@ -171,14 +175,15 @@ READ_SEL is four bits wide, one more than the three bits in the Ports section of
 
 RST_N is released in step with CLK, because the controller has no reset synchroniser. Every output drives 5 fF.
 
-The path from COMP through the sum of the correction terms into CAL misses setup at the slow corner by 3.96 ns. The three flow settings tried are listed in Design failures, under Controller.
+COMP arrives 15 ns after LATCH rises, so the controller forms the corrections of both outcomes of a trial from the registered code, and COMP only selects one of them. Setup then holds at the slow corner with 3.16 ns to spare. The settings and changes tried before are listed in Design failures, under Controller. The routed controller is 211.2 um square (44,586 um2) and holds 3,726 cells, 108 of them flip-flops.
 
 ## Benches
 
 | Bench | Kind | Figures |
 |---|---|---|
-| converter | command, `oursarcal.converter_bench` | worst_error_lsb, worst_term_error_lsb, supply_ua, vin_min_v, vin_max_v |
+| converter | command, `oursarcal.converter_bench` | worst_error_lsb, worst_term_error_lsb, model_error_lsb, supply_ua, vin_min_v, vin_max_v |
 | converter_skewed | command, the same with `--skewed` | worst_error_lsb, worst_term_error_lsb, raw_error_lsb |
+| model | command, `oursarcal.model_bench`, with block runs of its own | dnl_p95_lsb, sndr_median_db, raw_dnl_p95_lsb, dnl_below_raw_lsb, inl_p95_lsb, cal_fault_count, the same at CAL_REPEAT = 1, and the parameters it measured |
 | input_kick | deck, one conversion of 51 and one of 972 without calibration | vin_min_v, vin_max_v, top_min_v, top_max_v |
 | comparator | deck | resolve_ns |
 | comparator_noise | deck | input_noise_mv |
@@ -198,8 +203,10 @@ The converter runs with a 5 ns step ceiling. `python3 -m oursarcal.converter_ben
 
 converter_skewed adds 3 Cu to C9, 1 Cu to C6 and 3 Cu to C5 in the bench and converts the code centres of 112, 511, 512 and 912 with CAL_EN high and then low. Those levels are where the added capacitors move the raw code most.
 
+The model bench reads the array's capacitances from the extracted netlist and measures, at its corner, the attenuation at TOP with an AC run, the unit sigma and mean from 200 kit units, the comparator's input noise with .noise (an estimate, because ngspice's devices are silent in a transient), its nominal offset and its offset sigma from 10 fixed-seed samples, and the input switch's time constant over the input range. The model then draws 200 fixed-seed instances (seed 1), calibrates each as the controller does at CAL_REPEAT = 8 and again at 1, finds every code transition with CAL_EN high and low, and converts a -0.5 dBFS sine at 490.967 kHz, bin 2011 of a coherent 4096-sample record. An instance that ends with CAL_FAULT counts as failing DNL and INL. The converter bench runs the same model on its own extracted capacitances with the noise off and the comparator's nominal offset, and model_error_lsb is the largest difference from the transistors' codes.
+
 controller_flow runs `flow/run_flow.sh` into its run folder and times the routed netlist with its SPEF in OpenSTA, one Liberty corner at a time, with `flow/constraint.sdc`. route_violations counts the detailed router's DRC violations and the antenna violations left after routing, because both are faults of the drawn layout. A flow step that fails or a report line that cannot be read prints a route_violations of 1000000 and slacks of -999 ns, and the bench exits with an error. `python3 -m oursarcal.controller_flow --no-flow --folder build/flow` reads the figures of an earlier run.
 
 ## Open items
 
-Everything not yet built or met is listed with its reason in `signoff/pending`, which CI prints: the model and its rows (model_agreement, model_dnl, model_sndr, calibrated_dnl_below_raw and the model's planted fault), the controller's setup slack at the slow corner, the datasheet, and the independent review of the blocks that changed from the plan. The design review of the plan is kept in `doc/design_review.rst`, the failures met during design in `doc/failures.rst`, the corner crossings and the 90-sample offset in `doc/crossings.rst`, and the array layout in `layout/README.md`.
+Everything not met is listed with its reason in `signoff/pending`, which CI prints. calibrated_dnl_below_raw, a project row, is missed at tt and slow and is out of reach with this comparator: the records of the three attempts are in `doc/attempts`, and Design failures, under Model, gives the analysis. The blocks that changed from the plan have not yet had the plan's independent review, which is the other open item. The design review of the plan is kept in `doc/design_review.rst`, the failures met during design in `doc/failures.rst`, the corner crossings and the 90-sample offset in `doc/crossings.rst`, and the array layout in `layout/README.md`.
