@@ -2,14 +2,13 @@
 
 import argparse
 import json
-import os
 import sys
 from dataclasses import replace
 from pathlib import Path
 from time import monotonic
 
 from . import attenuation, block_runs, model
-from .converter_bench import array_from_netlist
+from .converter_bench import BenchError, array_from_netlist, environment
 from .netlist import NetlistError
 
 INSTANCES = 200
@@ -19,17 +18,6 @@ SEED = 1
 # the input, which needs offset cancellation in the comparator
 FINER_BRIDGE_UNITS = 3
 FINER_OFFSET_SIGMA = 0.3e-3
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 def parameters_from(array, measured_attenuation, blocks, vref, temperature):
