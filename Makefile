@@ -2,20 +2,49 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := input_switch reset_switch plate_driver cap_array preamp latch bias bias_amp
+CELLS := input_switch reset_switch plate_driver cap_array preamp coupling_caps latch bias bias_amp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl flow sim test check clean
+.PHONY: all preflight venv netlist rtl flow sim test check clean
 
 all: netlist rtl
+
+# Tools and kit
+# Every target that runs a tool waits for this check, so a missing tool stops the build
+# within seconds rather than after the flow.
+TOOLS := ngspice xschem iverilog vvp yosys sta openroad magic netgen klayout signoff patch python3
+
+preflight:
+	@missing=""; for tool in $(TOOLS); do command -v $$tool >/dev/null 2>&1 || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then echo "missing tools:$$missing"; exit 1; fi
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing: FLOW_HOME must name the OpenROAD flow scripts (now '$(FLOW_HOME)')"; exit 1; }
+	@test -d "$(PDK_ROOT)/sky130A/libs.tech/combined" || { echo "missing: the sky130A kit under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
+	@$(SYSTEM_PYTHON) -c 'import venv, ensurepip' 2>/dev/null || { echo "missing: the venv and ensurepip modules of $(SYSTEM_PYTHON)"; exit 1; }
+
+# Python environment
+# The benches and tests run python3 from build/venv, which holds the packages the project imports.
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV := $(abspath build/venv)
+PYTHON_PACKAGES := numpy scipy pytest
+export PATH := $(VENV)/bin:$(PATH)
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: pyproject.toml | preflight
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES) \
+		|| { echo "could not install the Python packages $(PYTHON_PACKAGES) into $(VENV)"; exit 1; }
+	$(VENV)/bin/python -c 'import numpy, scipy, pytest'
+	@touch $@
 
 # Leaf cells
 netlist: $(CELLS:%=build/netlist/%.spice)
 
 # xschem writes no parameters on the .subckt line of the cell it netlists, so a cell with
 # parameters takes their defaults from the template of its symbol.
-build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) | preflight
 	@mkdir -p build/netlist "$(HOME)/.xschem"
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
@@ -28,25 +57,28 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 # Controller
 rtl: build/rtl/sar_ctrl.vvp build/rtl/sar_ctrl_synth.v
 
-build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
+build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv | preflight
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-build/rtl/sar_ctrl_synth.v: rtl/sar_ctrl.sv rtl/synth.ys
+build/rtl/sar_ctrl_synth.v: rtl/sar_ctrl.sv rtl/synth.ys | preflight
 	@mkdir -p build/rtl
 	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/rtl/
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -s rtl/synth.ys
 
 # Controller through the stock flow
-# The flow starts from an empty work folder, so that no result of an older run is reused.
+# The flow starts from an empty work folder, so that no result of an older run is reused. It
+# runs while nothing else does, so it takes every core; the controller_flow bench keeps one.
 FLOW_SOURCES := rtl/sar_ctrl.sv flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl
 ROUTED := build/flow/results/sky130hd/sar_ctrl/base
+FLOW_CORES ?= $(shell nproc)
 
 flow: $(ROUTED)/6_final.v
 
-$(ROUTED)/6_final.v: $(FLOW_SOURCES)
+$(ROUTED)/6_final.v: $(FLOW_SOURCES) | preflight
 	rm -rf build/flow
-	flow/run_flow.sh build/flow > build/flow.log 2>&1 || { tail -30 build/flow.log; exit 1; }
+	@echo "flow: the controller through the stock flow on $(FLOW_CORES) cores, log in build/flow.log"
+	NUM_CORES=$(FLOW_CORES) flow/run_flow.sh build/flow > build/flow.log 2>&1 || { tail -30 build/flow.log; exit 1; }
 	@test -s $@ -a -s $(ROUTED)/6_final.spef || { tail -30 build/flow.log; echo "the flow wrote no routed netlist"; exit 1; }
 	@tail -22 build/flow.log
 
@@ -54,7 +86,7 @@ $(ROUTED)/6_final.v: $(FLOW_SOURCES)
 .PHONY: layout layout_plot
 all check: layout
 
-layout:
+layout: | preflight
 	@mkdir -p build/layout
 	rm -f build/layout/cap_array.gds
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cap_array.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
@@ -64,7 +96,7 @@ layout_plot: layout
 	$${PYTHON_EXE:-python3} tools/plot_layout.py
 
 # Converter at typical
-sim: netlist rtl flow layout
+sim: preflight venv netlist rtl flow layout
 	signoff sim signoff/oursarcal.toml converter --corner tt
 
 # Datasheet plots and results table from the last sign-off run in build/signoff.
@@ -76,13 +108,13 @@ plots: layout_plot
 		$(if $(filter command line,$(origin RUN_NAME)),--name "$(RUN_NAME)")
 
 RUN_NAME ?= $(error set RUN_NAME to the name of the sign-off run, for example RUN_NAME="clean-clone CI of commit abc1234")
-results_table:
+results_table: venv
 	python3 tools/write_results_table.py --run "$(RUN_NAME)"
 
 # Calibrated and raw DNL of the design variants, from the model runs of each corner.
 # With RUN_NAME set, the attempts' records in doc/attempts are written again.
 VARIANT_RUNS := $(foreach corner,tt slow fast,build/signoff/oursarcal/spec/model/$(corner))
-variants:
+variants: venv
 	python3 tools/calibration_variants.py $(VARIANT_RUNS) --seeds 1 2 3 4 \
 		$(if $(filter command line,$(origin RUN_NAME)),--records doc/attempts --run "$(RUN_NAME)")
 
@@ -90,7 +122,7 @@ variants:
 # A corner whose offset misses a row still reports its statistics.
 .PHONY: offset90
 OFFSET_JOBS ?= 2
-offset90: netlist
+offset90: preflight venv netlist
 	@for corner in tt slow fast; do \
 		echo "comparator_offset at $$corner, 90 samples"; \
 		signoff sim signoff/oursarcal.toml comparator_offset --corner $$corner --samples 90 \
@@ -107,17 +139,17 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHE
 crossings: $(CROSSING_RUNS)
 	@grep -h -e '^row' -e 'SIGNOFF' $^ || true
 
-build/crossings/%.txt: netlist rtl layout
+build/crossings/%.txt: venv netlist rtl layout
 	@mkdir -p build/crossings
 	signoff sim sweeps/crossings.toml $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
 		-j 1 --out build/crossings/$* > $@ 2>&1 || { tail -n 5 $@; rm -f $@; exit 1; }
 	@tail -n 4 $@
 
 # Tests and sign-off
-test: netlist rtl flow
+test: preflight venv netlist rtl flow
 	python3 -m pytest -q tests
 
-check: test
+check: preflight venv test
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

@@ -16,15 +16,23 @@ lbreak sense amp_in 1e9
 cinject amp_in inject 1
 vinject inject 0 dc 0 ac 1
 
-* Bias loop with the preamp and the latch in reset as its load
+* Bias loop with its load: the preamp, the coupling
+* capacitors and the latch, held in reset with its inputs stored at VCM
 xbias_amp amp_in vref bias vdd 0 bias_amp
-xbias bias sense vdd 0 bias
-xpreamp vcm vcm outp outn bias vdd 0 preamp
-xlatch outp outn latch comp vdd 0 latch
+xbias bias sense nbias vdd 0 bias
+xpreamp vcm vcm outp outn bias nbias vdd 0 preamp
+xcoupling outp outn latp latn coupling_caps
+xlatch latp latn reset vcm latch comp vdd 0 latch
+vreset reset 0 {vdd}
 vlatch latch 0 0
 cwire_outp outp 0 10f
 cwire_outn outn 0 10f
+cplate_outp outp 0 5f
+cplate_outn outn 0 5f
+cwire_latp latp 0 4f
+cwire_latn latn 0 4f
 cwire_bias bias 0 5f
+cwire_nbias nbias 0 5f
 cwire_sense sense 0 3f
 
 .control

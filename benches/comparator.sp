@@ -22,9 +22,14 @@ vinsrc vin_src 0 pwl(0 {vref/2+shift+lsb/2} 500n {vref/2+shift+lsb/2} 501n {vref
 rin vin_src vin 200
 
 * Control lines with 100 ps edges, each behind 100 ohm like a bridge output
-vsample sample_src 0 pwl(0 {hi} 375n {hi} 375.1n 0 500n 0 500.1n {hi} 875n {hi} 875.1n 0)
+* Each frame starts in cycle 15 and holds RESET high for four cycles, as the controller does.
+* RESET falls at the edge that starts cycle 3 (250 ns into the frame), the sampling instant, and
+* SAMPLE falls with the first trial at the next edge. The first trial is decided in the second
+* half of cycle 5, the second trial is applied at the edge of cycle 6 and decided in its second
+* half, 468.75 ns into the frame.
+vsample sample_src 0 pwl(0 {hi} 312.5n {hi} 312.6n 0 500n 0 500.1n {hi} 812.5n {hi} 812.6n 0)
 rsample sample_src sample 100
-vreset reset_src 0 pwl(0 {hi} 312.5n {hi} 312.6n 0 500n 0 500.1n {hi} 812.5n {hi} 812.6n 0)
+vreset reset_src 0 pwl(0 {hi} 250n {hi} 250.1n 0 500n 0 500.1n {hi} 750n {hi} 750.1n 0)
 rreset reset_src reset 100
 vlatch latch_src 0 pwl(0 0 406.25n 0 406.35n {hi} 437.5n {hi} 437.6n 0
 + 468.75n 0 468.85n {hi} 500n {hi} 500.1n 0
@@ -33,11 +38,11 @@ vlatch latch_src 0 pwl(0 0 406.25n 0 406.35n {hi} 437.5n {hi} 437.6n 0
 rlatch latch_src latch 100
 
 * MSB: high for the full-scale and mid-scale trials of the first frame, mid-scale only in the second
-vd9 d9_src 0 pwl(0 0 375n 0 375.1n {hi} 500n {hi} 500.1n 0 937.5n 0 937.6n {hi})
+vd9 d9_src 0 pwl(0 0 312.5n 0 312.6n {hi} 500n {hi} 500.1n 0 937.5n 0 937.6n {hi})
 rd9 d9_src d9 100
 
 * Lower bits: high only for the full-scale trial of the first frame
-vlow low_src 0 pwl(0 0 375n 0 375.1n {hi} 437.5n {hi} 437.6n 0)
+vlow low_src 0 pwl(0 0 312.5n 0 312.6n {hi} 437.5n {hi} 437.6n 0)
 rlow8 low_src d8 100
 rlow7 low_src d7 100
 rlow6 low_src d6 100
@@ -71,11 +76,11 @@ let top_full = 0
 let vref_full = 0
 let vin_sampled = 0
 let vcm_level = 0
-meas tran top_reset find v(xdut.top) at=370n
-meas tran vcm_level find v(vcm) at=370n
+meas tran top_reset find v(xdut.top) at=310n
+meas tran vcm_level find v(vcm) at=310n
 meas tran top_full find v(xdut.top) at=436n
 meas tran vref_full find v(vref) at=436n
-meas tran vin_sampled find v(vin) at=300n
+meas tran vin_sampled find v(vin) at=240n
 let attenuation = (top_full - top_reset) / (vref_full * 1023 / 1024 - vin_sampled)
 let shift_in = (top_reset - vcm_level) / attenuation
 echo "TOP shift at reset: $&top_reset V against VCM $&vcm_level V, attenuation $&attenuation"

@@ -1,36 +1,46 @@
-* comparator input noise estimate from .noise
+* comparator input noise estimate from .noise, with the stored noise
+
+.include $ROOT/spice/sar_adc.spice
+.include $ROOT/spice/cdac.spice
+.include $ROOT/spice/comparator.spice
 
 * The comparator is clocked and ngspice devices are silent in transient, so the figure is
-* an estimate from two .noise runs, referred to the converter input:
-*   preamp: output noise of OUTP - OUTN integrated from 1 kHz to 10 GHz, divided by the
-*     low-frequency gain, with the latch in reset as its load
-*   latch: input-referred white noise density of the latch at its metastable point (LATCH
-*     high, inputs at the preamp output common mode), over an equivalent bandwidth of
-*     1 GHz, which is 1/(2T) for an integration time T of 0.5 ns, divided by the preamp gain
-* The two add in power at TOP and are divided by a = 0.83 (C_T over C_T plus Cp).
+* an estimate from .noise runs, each integrated from 1 kHz to 10 GHz and referred to TOP:
+*   preamp: noise on the latch inputs with RESET low, where they float on the coupling
+*     capacitors, divided by the gain A k from TOP to them. Flicker noise below a few MHz,
+*     which the storage cancels, is kept, so this part reads high.
+*   stored: with RESET high, the noise that the storage switches freeze when they open. The
+*     latch inputs carry the switch kT/C, and the preamp outputs carry the preamp noise,
+*     which reaches the latch inputs times k. The two are independent, so they add in
+*     power, and are divided by A k.
+*   latch: input-referred white noise density of a second latch at its metastable point
+*     (LATCH high, inputs at VCM), over an equivalent bandwidth of 1 GHz, which is 1/(2T)
+*     for an integration time T of 0.5 ns, divided by A k.
+* The three add in power at TOP and are divided by the attenuation that an AC run measures
+* on the converter's own DAC and comparator: every plate on VREF, both reset switches open.
 
 * Supply, reference and common mode
 vsupply vdd 0 {vdd}
 vrefsrc vref 0 {vref}
 vcmsrc vcm 0 {vcm}
 
-* Preamp with the latch in reset as its load
+* Comparator with its input on a test source, LATCH low
 vsignal inp vcm dc 0 ac 1
-xbias_amp sense vref bias vdd 0 bias_amp
-xbias bias sense vdd 0 bias
-xpreamp inp vcm outp outn bias vdd 0 preamp
-xload outp outn load_latch load_comp vdd 0 latch
-vload_latch load_latch 0 0
-cwire_outp outp 0 10f
-cwire_outn outn 0 10f
-cwire_bias bias 0 5f
-cwire_sense sense 0 3f
+vreset reset 0 0
+xdut inp vcm vcm vref reset 0 comp vdd 0 comparator
 
 * Second latch at its metastable point
-vlatch_cm latch_cm 0 0.6
-vlatch_signal latch_inp latch_cm dc 0 ac 1
-xlatch latch_inp latch_cm latch_clock latch_comp vdd 0 latch
+vlatch_signal latch_inp vcm dc 0 ac 1
+xlatch latch_inp vcm 0 vcm latch_clock latch_comp vdd 0 latch
 vlatch_clock latch_clock 0 {vdd}
+
+* Converter for the attenuation, as in the model bench: plates high, calibration plates
+* low, switches open. 1 Gohm from TOP and X to VCM sets their operating point and loads
+* about 7 pF by 3e-5 at 1 MHz. Its own VREF carries the AC signal.
+vref_ac vref_dac 0 dc {vref} ac 1
+xadc 0 vref_dac vcm 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 adc_comp vdd 0 sar_adc
+rtop xadc.top vcm 1g
+rx xadc.xcdac.x vcm 1g
 
 * Sparse 1.3 rather than KLU, which breaks .noise
 .option sparse
@@ -38,31 +48,57 @@ vlatch_clock latch_clock 0 {vdd}
 .control
 * Start as failed so a missing value cannot pass
 let input_noise_mv = 1000
+set attenuation = 0
 set split = 1
-set preamp_out = 0
+set preamp_latch = 0
 set load_resistor = 0
 set gain = 1
+set gain_out = 1
+set stored_out = 0
+set stored_latch = 0
 set latch_density = 0
 
-* Put the latch inputs at the preamp output common mode
-op
-let common_mode = v(outp)
-set common_mode = "$&common_mode"
-alter vlatch_cm dc = $common_mode
+* Measure the attenuation at TOP
+ac lin 1 1meg 1meg
+let attenuation = mag(v(xadc.top))
+set attenuation = "$&attenuation"
+print attenuation
+
+* Check the second latch at its metastable point
 op
 let split = abs(v(xlatch.outp) - v(xlatch.outn))
 set split = "$&split"
-echo "preamp output common mode $common_mode V, latch outputs $&v(xlatch.outp) V and $&v(xlatch.outn) V"
+let supply = v(vdd)
+set supply = "$&supply"
+echo "preamp outputs at $&v(xdut.outp) V, latch outputs $&v(xlatch.outp) V and $&v(xlatch.outn) V"
 
-* Integrate the preamp output noise and read its gain at 1 kHz
-noise v(outp,outn) vsignal dec 20 1k 10G 1
-let preamp_out = onoise_total
-let load_resistor = onoise_total_r.xpreamp.xr1.rbody
-set preamp_out = "$&preamp_out"
+* Integrate the noise on the floating latch inputs and read A k at 1 kHz
+noise v(xdut.latp,xdut.latn) vsignal dec 20 1k 10G 1
+let preamp_latch = onoise_total
+let load_resistor = onoise_total_r.xdut.xpreamp.xr1.rbody
+set preamp_latch = "$&preamp_latch"
 set load_resistor = "$&load_resistor"
 setplot previous
 let gain = onoise_spectrum[0] / inoise_spectrum[0]
 set gain = "$&gain"
+
+* Read the preamp gain A at 1 kHz, for k
+noise v(xdut.outp,xdut.outn) vsignal dec 20 1k 10G 1
+setplot previous
+let gain_out = onoise_spectrum[0] / inoise_spectrum[0]
+set gain_out = "$&gain_out"
+
+* Integrate what the storage holds while RESET is high
+alter vreset dc = $supply
+noise v(xdut.outp,xdut.outn) vsignal dec 20 1k 10G 1
+let stored_out = onoise_total
+set stored_out = "$&stored_out"
+setplot previous
+noise v(xdut.latp,xdut.latn) vsignal dec 20 1k 10G 1
+let stored_latch = onoise_total
+set stored_latch = "$&stored_latch"
+setplot previous
+alter vreset dc = 0
 
 * Read the latch white noise density at 1 GHz
 noise v(xlatch.outp,xlatch.outn) vlatch_signal dec 20 1k 10G
@@ -73,24 +109,27 @@ set latch_density = "$&latch_density"
 set density_frequency = "$&density_frequency"
 
 * Combine at TOP and refer to the converter input
-let attenuation = 0.83
 let bandwidth = 1e9
-let preamp_top = $preamp_out / $gain
+let coupling = $gain / $gain_out
+let preamp_top = $preamp_latch / $gain
+let stored_top = sqrt($stored_latch^2 + (coupling * $stored_out)^2) / $gain
 let latch_top = $latch_density * sqrt(bandwidth) / $gain
-let top_noise = sqrt(preamp_top^2 + latch_top^2)
+let top_noise = sqrt(preamp_top^2 + stored_top^2 + latch_top^2)
 let preamp_top_mv = preamp_top * 1e3
+let stored_top_mv = stored_top * 1e3
 let latch_top_mv = latch_top * 1e3
 let load_resistor_mv = $load_resistor * 1e3
-echo "preamp gain $gain, latch density read at $density_frequency Hz"
-echo "at TOP: preamp $&preamp_top_mv mV, latch $&latch_top_mv mV"
-echo "one load resistor gives $&load_resistor_mv mV rms at the preamp output"
+echo "preamp gain $gain_out, A k $gain, k $&coupling, latch density read at $density_frequency Hz"
+echo "at TOP: preamp $&preamp_top_mv mV, stored $&stored_top_mv mV, latch $&latch_top_mv mV"
+echo "one load resistor gives $&load_resistor_mv mV rms at the latch inputs"
 
-* Fail on a latch that left its metastable point or on silent load resistors
+* Fail on a latch that left its metastable point, on silent load resistors or on a
+* missing attenuation
 let input_noise_mv = 1000
-if ($split lt 1m) and ($load_resistor gt 0)
-  let input_noise_mv = top_noise / attenuation * 1e3
+if ($split lt 1m) and ($load_resistor gt 0) and ($attenuation gt 0.5) and ($attenuation lt 1)
+  let input_noise_mv = top_noise / $attenuation * 1e3
 else
-  echo "latch not metastable or load resistors without noise"
+  echo "latch not metastable, load resistors without noise or no attenuation"
 end
 print input_noise_mv
 .endc

@@ -1,4 +1,4 @@
-* comparator input offset by binary search
+* comparator input offset by binary search, with the offset stored
 
 .include $ROOT/spice/comparator.spice
 
@@ -14,31 +14,32 @@ rcm vcm_src vcm_l 2
 lcm vcm_l vcm 1n
 
 * TOP as the array presents it: one kit MIM of the total array capacitance (about 5.6 pF)
-* driven from its bottom plate, the array's estimated wire load, and a reset switch to VCM
+* driven from its bottom plate, the array's estimated wire load, and the converter's own
+* TOP reset switch, so that the storage switches open ahead of it as they do there
 vdrive drive_src 0 pwl(0 0 62.5n 0 62.6n {drive})
 rdrive drive_src bottom 100
 xarray top bottom sky130_fd_pr__cap_mim_m3_1 W=52 L=52 MF=1 m=1
 ctopwire top 0 200f
 vreset reset_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 rreset reset_src reset 100
-xreset top reset vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xreset top reset vcm vdd 0 reset_switch width=16
 
-* Two decisions, the second one on the searched input
+* Two decisions after the offset is stored, the second one on the searched input
 vlatch latch_src 0 pulse(0 {vdd} 31.25n 100p 100p 31.15n 62.5n)
 rlatch latch_src latch 100
 
-xdut top vcm vref latch comp vdd 0 comparator
+xdut top vcm vcm vref reset latch comp vdd 0 comparator
 
 .option method=gear
 
 .control
-save comp top vcm vdd
+save comp top vcm vdd xdut.latp xdut.latn
 
-* Search the bottom-plate step that puts TOP on the threshold, 40 mV wide in 10 halvings.
+* Search the bottom-plate step that puts TOP on the threshold, 10 mV wide in 10 halvings.
+* Each run starts from the operating point with RESET high, so the offset is stored in full.
 * The mismatch draw stays the same across alterparam and reset.
-let low = -20m
-let high = 20m
+let low = -5m
+let high = 5m
 let step = 0
 let failed = 0
 while step lt 10
@@ -61,20 +62,25 @@ while step lt 10
   let step = step + 1
 end
 
-* Read TOP against VCM just before the last decision, and refer it to the converter
-* input with the planned attenuation a = 0.83 (C_T over C_T plus Cp)
-let attenuation = 0.83
-let top_offset = 1
+* Read TOP against VCM just before the last decision, and the latch's own input offset: the
+* differential voltage on the latch inputs that the search leaves there
+let top_level = 1
 let vcm_level = 0
-meas tran top_offset find v(top) at=93n
+let latch_level = 1
+let latch_input = v(xdut.latp) - v(xdut.latn)
+meas tran top_level find v(top) at=93n
 meas tran vcm_level find v(vcm) at=93n
-let offset_mv = 1000
-if (failed eq 0) and (low gt -19m) and (high lt 19m)
-  let offset_mv = (top_offset - vcm_level) / attenuation * 1e3
+meas tran latch_level find latch_input at=93n
+let top_offset_mv = 1000
+let latch_offset_mv = 1000
+if (failed eq 0) and (low gt -4.9m) and (high lt 4.9m)
+  let top_offset_mv = (top_level - vcm_level) * 1e3
+  let latch_offset_mv = latch_level * 1e3
 else
   echo "search failed or ran into the range limit"
 end
-print offset_mv
+print top_offset_mv
+print latch_offset_mv
 .endc
 
 .end

@@ -9,12 +9,15 @@
 .param half=31.25n
 .param edge=0.1n
 
-* Frame A converts code 51 and frame B code 972. RESET falls one cycle before the first
-* trial, and SAMPLE falls with the first trial code, as the controller drives them.
-.param ra=250n
+* Frame A converts code 51 and frame B code 972. RESET falls a cycle before SAMPLE, SAMPLE
+* falls with the first trial code a cycle before the first LATCH cycle, and each later trial
+* takes one cycle, as the controller drives them.
+.param ra=187.5n
+.param sa=250n
 .param ta=312.5n
 .param ea=937.5n
-.param rb=1187.5n
+.param rb=1125n
+.param sb=1187.5n
 .param tb=1250n
 .param eb=1875n
 
@@ -34,8 +37,8 @@ vinsrc vin_src 0 pwl(0 {low} {ta+5*period+4n} {low} {ta+5*period+5n} {high})
 rin vin_src vin 200
 
 * Sampling controls with 100 ps edges, each behind 100 ohm like a bridge output
-vsample sample_src 0 pwl(0 {hi} {ta} {hi} {ta+edge} 0 {ea} 0 {ea+edge} {hi}
-+ {tb} {hi} {tb+edge} 0 {eb} 0 {eb+edge} {hi})
+vsample sample_src 0 pwl(0 {hi} {sa} {hi} {sa+edge} 0 {ea} 0 {ea+edge} {hi}
++ {sb} {hi} {sb+edge} 0 {eb} 0 {eb+edge} {hi})
 rsample sample_src sample 100
 vreset reset_src 0 pwl(0 {hi} {ra} {hi} {ra+edge} 0 {ea} 0 {ea+edge} {hi}
 + {rb} {hi} {rb+edge} 0 {eb} 0 {eb+edge} {hi})
@@ -48,8 +51,8 @@ rlatch latch_src latch 100
 * Trial codes of an ideal search. Code 51 keeps bits 5, 4, 1 and 0; code 972 keeps bits
 * 9, 8, 7, 6, 3 and 2. Each bit rises at its own trial and falls at the next one if it is
 * dropped, or at the end of the frame.
-vd9 d9_src 0 pwl(0 0 {ta} 0 {ta+edge} {hi} {ta+period} {hi} {ta+period+edge} 0
-+ {tb} 0 {tb+edge} {hi} {eb} {hi} {eb+edge} 0)
+vd9 d9_src 0 pwl(0 0 {sa} 0 {sa+edge} {hi} {ta+period} {hi} {ta+period+edge} 0
++ {sb} 0 {sb+edge} {hi} {eb} {hi} {eb+edge} 0)
 vd8 d8_src 0 pwl(0 0 {ta+period} 0 {ta+period+edge} {hi} {ta+2*period} {hi} {ta+2*period+edge} 0
 + {tb+period} 0 {tb+period+edge} {hi} {eb} {hi} {eb+edge} 0)
 vd7 d7_src 0 pwl(0 0 {ta+2*period} 0 {ta+2*period+edge} {hi} {ta+3*period} {hi} {ta+3*period+edge} 0
@@ -114,10 +117,10 @@ let x_low_b = -10
 let x_high_b = 10
 
 * Extremes from each sampling instant to the end of its conversion
-meas tran low_min min v(vin) from=250n to=937.5n
-meas tran low_max max v(vin) from=250n to=937.5n
-meas tran high_min min v(vin) from=1187.5n to=1875n
-meas tran high_max max v(vin) from=1187.5n to=1875n
+meas tran low_min min v(vin) from=187.5n to=937.5n
+meas tran low_max max v(vin) from=187.5n to=937.5n
+meas tran high_min min v(vin) from=1125n to=1875n
+meas tran high_max max v(vin) from=1125n to=1875n
 echo "code 51: VIN from $&low_min to $&low_max V"
 echo "code 972: VIN from $&high_min to $&high_max V"
 let vin_min_v = low_min
@@ -131,14 +134,14 @@ end
 print vin_min_v vin_max_v
 
 * TOP and X over the same windows
-meas tran top_low_a min v(xdut.top) from=250n to=937.5n
-meas tran top_high_a max v(xdut.top) from=250n to=937.5n
-meas tran top_low_b min v(xdut.top) from=1187.5n to=1875n
-meas tran top_high_b max v(xdut.top) from=1187.5n to=1875n
-meas tran x_low_a min v(xdut.xcdac.x) from=250n to=937.5n
-meas tran x_high_a max v(xdut.xcdac.x) from=250n to=937.5n
-meas tran x_low_b min v(xdut.xcdac.x) from=1187.5n to=1875n
-meas tran x_high_b max v(xdut.xcdac.x) from=1187.5n to=1875n
+meas tran top_low_a min v(xdut.top) from=187.5n to=937.5n
+meas tran top_high_a max v(xdut.top) from=187.5n to=937.5n
+meas tran top_low_b min v(xdut.top) from=1125n to=1875n
+meas tran top_high_b max v(xdut.top) from=1125n to=1875n
+meas tran x_low_a min v(xdut.xcdac.x) from=187.5n to=937.5n
+meas tran x_high_a max v(xdut.xcdac.x) from=187.5n to=937.5n
+meas tran x_low_b min v(xdut.xcdac.x) from=1125n to=1875n
+meas tran x_high_b max v(xdut.xcdac.x) from=1125n to=1875n
 let top_min_v = top_low_a
 if top_low_b lt top_low_a
   let top_min_v = top_low_b

@@ -12,15 +12,23 @@ lcm vcm_l vcm 1n
 * Small differential step on INP for the gain
 vstep inp vcm 0
 
-* Bias loop, preamp and the latch as its load, held in reset
+* Bias loop, preamp and its load: the coupling capacitors and
+* the latch, held in reset with its inputs stored at VCM
 xbias_amp sense vref bias vdd 0 bias_amp
-xbias bias sense vdd 0 bias
-xpreamp inp vcm outp outn bias vdd 0 preamp
-xlatch outp outn latch comp vdd 0 latch
+xbias bias sense nbias vdd 0 bias
+xpreamp inp vcm outp outn bias nbias vdd 0 preamp
+xcoupling outp outn latp latn coupling_caps
+xlatch latp latn reset vcm latch comp vdd 0 latch
+vreset reset 0 {vdd}
 vlatch latch 0 0
 cwire_outp outp 0 10f
 cwire_outn outn 0 10f
+cplate_outp outp 0 5f
+cplate_outn outn 0 5f
+cwire_latp latp 0 4f
+cwire_latn latn 0 4f
 cwire_bias bias 0 5f
+cwire_nbias nbias 0 5f
 cwire_sense sense 0 3f
 
 .control
@@ -45,6 +53,7 @@ echo "pair Vsd $&pair_vsd_v V"
 * leaves the SR latch halfway, so the supply source also carries its NOR crowbar current.
 let bias_supply_ua = (abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
 + + abs(@m.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
++ + abs(@m.xbias.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
 + + abs(@m.xbias_amp.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
 + + abs(@m.xbias_amp.xm4.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
 echo "bias_supply_ua = $&bias_supply_ua"

@@ -7,13 +7,15 @@ E {}
 T {Preamp bias} 0 -420 0 0 0.4 0.4 {}
 T {One fifth of the preamp tail, L = 2 as there. Its Vsd, VDD - VREF,
 stays close to the tail's at every corner, so the mirror ratio holds.} 300 -380 0 0 0.2 0.2 {}
-T {Four preamp load units in series (about 80 kOhm). The loop amplifier holds
-SENSE at VREF, so the tail carries 5 VREF / (4 R_unit) and each load drops
-5/8 VREF = 0.75 V at every corner.} 300 -160 0 0 0.2 0.2 {}
+T {Four resistor units in series (about 80 kOhm). The loop amplifier holds
+SENSE at VREF, so the tail carries 5 VREF / (4 R_unit). Each preamp load is
+4/3 of a unit and carries three quarters of its side's current, so it drops
+close to 5/8 VREF (0.68 to 0.72 V) at every corner.} 300 -160 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 40 -300 0 0 {name=p1 lab=BIAS}
 C {devices/opin.sym} 40 -260 0 0 {name=p2 lab=SENSE}
-C {devices/iopin.sym} 40 -220 0 0 {name=p3 lab=VDD}
-C {devices/iopin.sym} 40 -180 0 0 {name=p4 lab=VSS}
+C {devices/opin.sym} 40 -220 0 0 {name=p29 lab=NBIAS}
+C {devices/iopin.sym} 40 -180 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} 40 -140 0 0 {name=p4 lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M1 W=80 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=p5 lab=BIAS}
@@ -40,3 +42,17 @@ C {sky130_fd_pr/res_high_po.sym} 800 -280 0 0 {name=R4 W=1 L=60 model=res_high_p
 C {devices/lab_pin.sym} 800 -310 0 1 {name=p18 lab=r3}
 C {devices/lab_pin.sym} 800 -250 0 1 {name=p19 lab=VSS}
 C {devices/lab_pin.sym} 780 -280 0 0 {name=p20 lab=VSS}
+
+T {Bleed bias} 1000 -420 0 0 0.3 0.3 {}
+T {A twentieth of the preamp tail, L = 2 and 10 um fingers as there} 1040 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 -300 0 0 {name=M2 W=20 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -300 0 0 {name=p21 lab=BIAS}
+C {devices/lab_pin.sym} 1040 -330 0 1 {name=p22 lab=VDD}
+C {devices/lab_pin.sym} 1040 -300 0 1 {name=p23 lab=VDD}
+C {devices/lab_pin.sym} 1040 -270 0 1 {name=p24 lab=NBIAS}
+T {Diode for the preamp bleed sinks, L = 2 as they are} 1040 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -140 0 0 {name=M3 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -140 0 0 {name=p25 lab=NBIAS}
+C {devices/lab_pin.sym} 1040 -170 0 1 {name=p26 lab=NBIAS}
+C {devices/lab_pin.sym} 1040 -140 0 1 {name=p27 lab=VSS}
+C {devices/lab_pin.sym} 1040 -110 0 1 {name=p28 lab=VSS}

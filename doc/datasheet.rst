@@ -90,34 +90,41 @@ A conversion takes 16 clock cycles. The DAC settles in the first half of each tr
 
    * - Cycle
      - Action
-   * - 15, 0 to 3
-     - Tracking: SAMPLE and RESET high, calibration code at 16
-   * - 4, rising edge
+   * - 15, 0 to 2
+     - Tracking: SAMPLE and RESET high, calibration code at 16, the comparator stores its offset
+   * - 3, rising edge
      - RESET falls, which is the sampling instant
+   * - 4, rising edge
+     - SAMPLE falls with the trial code of bit 9 and its calibration code
    * - 5 to 14
-     - Trials for bits 9 to 0. The rising edge applies the trial code with its calibration code, LATCH is high in the second half.
+     - LATCH is high in the second half and decides bits 9 to 0. The rising edges of cycles 6 to 14 apply the trial codes of bits 8 to 0 with their calibration codes.
    * - 15, rising edge
      - DATA and VALID are registered and tracking restarts
 
-Each trial's calibration code is 16 - round(S), where S is the sum of the correction terms of the upper bits set in the trial code, in calibration steps of about 0.28 LSB. The code is saturated to 0..31, and CAL_FAULT is raised when that happens. The comparator offset is not corrected, so it appears as an offset of the transfer curve.
+The plate drivers wait about 14 ns after SAMPLE falls for the input switches to open, which is why the first trial is applied a cycle ahead of its decision.
+
+Each trial's calibration code is 16 - round(S), where S is the sum of the correction terms of the upper bits set in the trial code, in calibration steps of about 0.28 LSB. The code is saturated to 0..31, and CAL_FAULT is raised when that happens. The comparator's offset is stored on its coupling capacitors every time RESET is high, so what appears as an offset of the transfer curve is the small remainder that the storage leaves and the charge that the TOP reset switch injects.
 
 Calibration
 -----------
 
-After RST_N is released, and after the current conversion when CALIBRATE is pulsed, the controller makes one null measurement and then, for k = 9 down to 5, measures Ck against the sum of the capacitors below it in both swap directions. Each measurement takes 8 cycles, and each direction is repeated CAL_REPEAT times.
+After RST_N is released, and after the current conversion when CALIBRATE is pulsed, the controller makes one null measurement and then, for k = 9 down to 5, measures Ck against the sum of the capacitors below it in both swap directions. Each measurement takes 8 cycles, with RESET high for the first two, and each direction is repeated CAL_REPEAT times. The first measurement of each capacitor, and a null that follows a conversion, hold RESET for one more cycle, because the plates have just moved and the comparator's stored offset needs that cycle to settle. A CALIBRATE pulse that arrives during a calibration is kept, and another calibration follows at once.
 
 .. list-table::
    :header-rows: 1
 
    * - CAL_REPEAT
-     - Cycles
+     - Cycles after reset
+     - Cycles after a conversion
      - Time at 16 MHz
    * - 1
-     - 88
-     - 5.5 us
+     - 93
+     - 94
+     - 5.8 us
    * - 8
-     - 648
-     - 40.5 us
+     - 653
+     - 654
+     - 40.8 us
 
 READY rises when the calibration ends. The null measurement gives the offset code c0, and the residue searches start from the base code 32 - c0 (31 when c0 is 0), which centres them whatever the offset. CAL_FAULT is set when a search ends at 0 or 31 or a correction saturates, and is cleared by the next calibration. The correction terms are e9 = R9 / 2 and e_k = (R_k - e(k+1) - ... - e9) / 2, with R_k the residue in steps. The five lower bits are not corrected.
 

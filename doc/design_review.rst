@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan of oursarcal was reviewed before design by reviewers who had no part in it, working from the specification and the plan alone. They worked concrete cases through the plan by hand and with short numerical scripts, and reported only faults they could show. The plan was then fixed. Rows 1 to 10 are the findings of that review. Rows 11 to 17 come from the review after the first converter, which read its netlists, benches and CI results against the plan, and rows 18 and 19 from a second reading of the plan and the specification with no simulation. Every case in rows 11 to 19 held for the plan as written. Row 20 is a fault of the plan found while the controller was written. The table keeps one row per finding with the test or run that covers it today.
+The plan of oursarcal was reviewed before design by reviewers who had no part in it, working from the specification and the plan alone. They worked concrete cases through the plan by hand and with short numerical scripts, and reported only faults they could show. The plan was then fixed. Rows 1 to 10 are the findings of that review. Rows 11 to 17 come from the review after the first converter, which read its netlists, benches and CI results against the plan, and rows 18 and 19 from a second reading of the plan and the specification with no simulation. Every case in rows 11 to 19 held for the plan as written.
+
+Rows 20 to 24 come from the review of the plan's second release and of the blocks that changed in the first (the VREF-referred bias loop, the lvt latch inputs, the drivers released once every input switch has opened, and the 0.28 LSB step of the extracted array). Rows 25 and 26 come from reading the waveforms and the model of the first release's clean-clone CI. Rows 27 to 33 come from a second independent review of the same changes and plan, by a reviewer who had no part in either. It ran ngspice on the kit's combined models (a plate driver leg, a reset switch's leakage, and a stand-in preamp sized to the plan for rows 30 and 31), numpy draws of the array, and hand calculation. Row 34 is a fault of the plan found while the controller was written. The table keeps one row per finding with the test or run that covers it today.
 
 .. list-table::
    :header-rows: 1
@@ -108,6 +110,76 @@ The plan of oursarcal was reviewed before design by reviewers who had no part in
      - The base is limited to 31
      - Controller testbench case at -4.2 LSB offset with non-zero residues
    * - 20
+     - The release 1 plate driver cannot swing a calibration plate to VCM. Its regular-Vt PMOS high leg has 0.6 V of Vsg with the body on VDD, so a 100 fF plate is still near 0 V 25 ns after D rises at tt and slow.
+     - Blocks the fine step at every corner
+     - The high leg to VCM is an NMOS or a transmission gate, selected from the taken mode (row 28)
+     - Not built yet: the fine step is listed in ``signoff/pending`` (fine_calibration_step)
+   * - 21
+     - An offset of 1.0 mV at 3 sigma is out of reach with the release 1 latch behind coupling capacitors. The latch alone has 3.3 to 4.1 mV sigma, and through the preamp gain, the coupling ratio and the attenuation that leaves 1.2 to 1.7 mV at 3 sigma at the input.
+     - Blocks the plan's offset row
+     - Offset storage on coupling capacitors of 0.47 pF a side, with a budget of 1.5 mV at 3 sigma at every corner. The preamp gain is raised by a quarter with bleed sinks and the latch pair is three times larger (48/1 um), because the preamp is at its headroom at fast and larger coupling capacitors settle too slowly in a calibration reset (Design failures, Comparator offset storage)
+     - comparator_offset_window (30 fixed-seed samples at tt, slow and fast, referred with the attenuation measured at each corner, with the latch's own offset printed beside it); ``make offset90``; the model bench's offset block runs and its CAL_FAULT count
+   * - 22
+     - A skew inside the fine reach cannot tell a working calibration from a half-working one, because the raw error of a level is the sum of its terms, at most 2.2 LSB in fine mode, and terms applied at half weight stay inside a 1 LSB code row.
+     - Weakens the only transistor proof of the operating mode
+     - A fine skew judged on the read terms with a tolerance that a factor of 2 fails, and the coarse skew kept (row 27)
+     - Not built yet: listed in ``signoff/pending`` (fine_calibration_step)
+   * - 23
+     - A CALIBRATE pulse during a calibration is lost, because the request is kept only while converting.
+     - Silent wrong mode once CAL_FINE exists
+     - The request is kept in both phases, and a calibration that ends with one pending starts the next at once
+     - Controller testbench cases: CALIBRATE during the start-up calibration, during a requested calibration and on its last edge (Design failures, Controller)
+   * - 24
+     - The fine reach was checked against the subset sum of terms, not against the largest residue, which at the older model set's 1.96% units reaches 2.04 LSB (p99.9) against a fine reach of 2.11 LSB.
+     - Costs CAL_FAULT yield
+     - The older set's case runs in coarse mode
+     - Not built yet: listed in ``signoff/pending`` (older_set_matching)
+   * - 25
+     - The first trial is not settled at its decision at slow, because SAMPLE falls with it and the drivers wait about 14 ns for the input switches to open.
+     - Costs DNL at the mid-scale transition at slow, which the model does not see
+     - RESET falls a cycle earlier, and SAMPLE falls with the first trial code a cycle before its decision, so the first trial has more settling time than the others
+     - dac_settling at slow (project row, TOP at each decision near the threshold against its settled value); controller testbench frame checks (Design failures, Controller)
+   * - 26
+     - The model refers the comparator noise to the input without the attenuation, so it is about 15% low.
+     - Model optimistic by about 0.3 dB of SNDR
+     - The noise is divided by each instance's attenuation, as the offset is
+     - ``tests/test_model.py`` (a known attenuation of about 0.7, which a missing division fails); the SNDR shift is recorded in Design failures, Model
+   * - 27
+     - The read terms are computed during calibration, so a fine skew judged on them cannot see fine terms applied with the coarse step. With e9 at 6 fine steps the code error is 0.84 LSB, inside a 1 LSB code row.
+     - Would leave the planted fault of the fine step's logic uncaught
+     - Toggle CAL_FINE after READY and during a calibration in the controller testbench, and check that the step select follows only the taken bit; a code row, if any, on terms that sum to at least 10 fine steps
+     - Not built yet: listed in ``signoff/pending`` (fine_calibration_step)
+   * - 28
+     - An NMOS high leg on a rail switched between VREF and VCM does not pass VREF. At ss, -40 C, 1.62 V a 4 um leg charged 87 fF to 0.882 V in 25 ns and 0.953 V in 400 ns, so the coarse step is 20 to 27% short.
+     - Blocks coarse mode, converter_skewed and the older set's case
+     - Keep the release 1 PMOS leg to VREF and add an NMOS leg to VCM, each enabled from the taken mode
+     - Not built yet: listed in ``signoff/pending`` (fine_calibration_step)
+   * - 29
+     - If the drivers were released before the first trial code is loaded, they would drive the plates to the previous result. Two samples of a full-scale sine 1.13 V apart would take TOP to -0.36 V, where the reset switch leaks enough to move the sample by about 6 LSB at ff, 85 C.
+     - Would cost SNDR on silicon, which no row would see
+     - D takes the first trial code at the edge where SAMPLE falls, and HOLD keeps the drivers off until the switches have opened, so they are released only onto that code
+     - Controller testbench (D idle until SAMPLE falls, then the first trial code held to its decision); input_kick and top_swing rows with 972 after 51 at every corner
+   * - 30
+     - Four times the latch pair behind 2.8 pF of coupling misses the resolve budget at the present preamp current: at ss, -40 C the latch input has the wrong sign 31 ns after a full-scale opposite trial.
+     - Blocks the 15 ns resolve budget
+     - Both routes in part: a preamp gain a quarter higher and a latch pair three times larger behind 0.47 pF, whose settling the same case at slow does not limit. The resolve time at slow is 12.5 ns at -40 C and 7.9 ns at 85 C
+     - comparator_resolve at slow, -40 C and 85 C, through the coupling
+   * - 31
+     - A calibration measurement holds RESET for only two cycles, and at each change of k the plates move at the start of that reset, so the stored offset may not settle.
+     - Costs margin on correction_terms
+     - The controller holds RESET one more cycle at the first measurement of each capacitor and at a null that follows a conversion, where the plates have just moved. In a study deck of the converter's DAC and comparator at slow, the stored error of the first reset of C9 falls from 1.12 mV to 0.021 mV at the preamp output at -40 C (0.079 to 0.0015 LSB at the input) and from 1.09 to 0.029 mV at 85 C
+     - Controller testbench calibration lengths (93 cycles from reset, 94 after a conversion, at one repeat); correction_terms at tt
+   * - 32
+     - In coarse mode X moves 28 mV a code from the base, so an offset near the edge of the coarse window and a large residue together take X below ground or above VDD - 0.4 V.
+     - Costs margin in coarse mode
+     - None needed: within the stored offset's budget X stays within 0.14 to 1.06 V
+     - comparator_offset_window (30 samples at tt, slow and fast); input_kick prints X's extremes
+   * - 33
+     - Two stock-flow runs on one core in series put CI above 30 minutes.
+     - Misses the CI aim
+     - The build runs the flow on every core of the machine, while the controller_flow bench keeps one core beside the other benches
+     - CI wall and CPU time, recorded with each change
+   * - 34
      - A three-bit READ_SEL cannot address the eleven readout items (five terms, five residues, offset code).
      - Blocks the readout
      - READ_SEL is four bits wide. The base code is readable as a twelfth item.
@@ -115,4 +187,4 @@ The plan of oursarcal was reviewed before design by reviewers who had no part in
 
 The repairs made after the first converter are rows 11 and 18 (unit mismatch and what the calibration can correct), 13 (preamp gain and comparator offset at every corner), 14 (input kick), 15 (converter bench time) and 16 (converter_skewed margin).
 
-Three of those repairs change blocks of the plan: the preamp's VREF-referred bias loop with the pair bodies on VDD, the lvt latch inputs, and the drivers that wait for every input switch to sense that it has opened. The extracted bridge wiring also moves the calibration step from 0.26 LSB to 0.28 LSB. These changes have not yet had the plan's independent review, which is listed in ``signoff/pending``.
+The second review also checked, without a fault: the matching of a unit in the combined models (0.285%), the array statistics behind the plan's figures at 0.29% and 1.96% units, the calibration step (12/43 = 0.279 LSB, independent of Cp), the Lee and Hodges arithmetic and the readout widths, the reach of the residues in fine mode, TOP and X during a conversion, the preamp's tail headroom at slow (0.28 V), the release 1 PMOS leg to VCM, the stored noise, the SNDR budget, the storage switches' leakage and injection, the supply that the new switches add, and the kickback at the floating latch inputs. It did not check the converter bench's CPU time, the input switch's distortion or the bias loop's stability, which rows already cover. CAL_REPEAT is taken at the end of the null measurement of each calibration, as CAL_FINE will be at its start, so a change during a calibration cannot scale a term.

@@ -38,6 +38,15 @@ COMP too late for the correction at slow
 
    The flow cannot move COMP past the adders, because it enters the sum at the trial bit and every later stage waits for it. The controller now forms the corrections of both outcomes from the registered code, the trial bit kept and the trial bit cleared, and COMP only selects one of them. In run 4 (``make flow`` on the committed controller) routing left no violation, and the slacks were +3.16 ns setup and 0.47 ns hold at slow, 5.20 ns and 0.17 ns at fast. The flow took 19 min 22 s on one core, 15 min of it in detailed routing, against 12 min 38 s for run 3, because the second correction adds cells.
 
+CALIBRATE dropped during a calibration
+   A CALIBRATE pulse that arrived while a calibration ran was lost, because the request flag was set only while the controller converted. A host that pulsed CALIBRATE soon after reset got one calibration instead of two. The flag is now set in both phases, and a calibration that ends with a request pending starts the next one at once. Three cases of the controller testbench cover it: a pulse during the start-up calibration, one during a requested calibration, and one on the last edge of a calibration (177, 176 and 176 cycles to READY, where the release 1 controller gave 89, 88 and 88).
+
+First trial decided before TOP settled
+   SAMPLE fell with the first trial, and the plate drivers then waited about 14 ns for the input switches to open, so the first trial had about 17 ns to settle where every later trial has 31 ns. With the release 1 frame, the dac_settling bench at slow (signoff sim on the release 1 comparator) puts TOP 0.083 LSB from its settled value at the first decision of code 511, where TOP lies 0.5 LSB from the threshold. RESET now falls a cycle earlier, SAMPLE falls with the first trial code a cycle before the first LATCH cycle, and the same bench reads 0.000 LSB there. The drivers are released onto the first trial code, never onto an idle or earlier code, because D takes that code at the edge where SAMPLE falls. The track phase shrinks from five cycles to four (250 ns), about 600 time constants of the slowest input switch at slow.
+
+Settling far from the threshold
+   The dac_settling bench at slow also puts TOP 0.61 LSB from its settled value at the second decision of code 511, whose trial lies 255.5 LSB below the input. When TOP swings a few hundred millivolts below VCM, one device of the preamp pair takes the whole tail current and the pair's common source slews through the 400 um gates, which pulls TOP for a few tens of nanoseconds. A settling error can turn a decision only when it exceeds the distance between the trial level and the input, so the project row dac_settling takes the decisions whose trial lies within 16 LSB of the input, and the bench prints every decision's error beside it.
+
 Comparator
 ----------
 
@@ -97,6 +106,41 @@ Wide-metal spacing errors around the holes in the VSS plane
 
 Narrow TOP stripes raised Cp
    Narrowing the met4 TOP stripes to 0.5 um between units, to cut their area over the plane, raised the extracted Cp of TOP from 211 fF to 226 fF (array bench at tt through ``signoff sim``). The stripe's extra edges add more fringe capacitance to the plane than the removed area saves. The stripes stay 1.5 um wide over their whole length.
+
+Comparator offset storage
+-------------------------
+
+The figures below come from ngspice runs on the schematic cells with the extracted array (``signoff sim`` of the benches, and study decks built from their run folders), 30 fixed-seed samples where a 3 sigma is given.
+
+Storage switches driven by the latch's clear phase
+   In the first storage netlist every offset search ran into its range limit. The new latch port RESET has the name of the latch's own clear node, and SPICE names ignore case, so the converter's RESET drove the StrongARM's clear phase. The internal node is now called ``discharge``.
+
+Release 1 latch behind the coupling capacitors
+   With the release 1 latch, 0.67 pF of coupling and the release 1 preamp, the residual offset at 3 sigma was 1.52, 1.41 and 2.57 mV at tt, slow and fast (attenuation taken as 0.85). The latch's own offset at fast is 6.1 mV sigma, not the 3.5 mV that the plan took. Its inputs now sit at VCM, so its pair runs with about 1 V of overdrive, the floating inputs amplify the pair's threshold mismatch by 1.34 through kickback onto the coupling node, and the 2/0.15 um cross-coupled PMOS add 4.3 mV. The coupling ratio came out at 0.94, above the plan's 0.85.
+
+Preamp gain capped at fast
+   A tail mirror of 6 instead of 5 (0.90 V of load drop) gave a gain of 10.9, 12.9 and 7.1, lower at fast, because the pair's Vsd falls to 0.18 V there and its output resistance collapses. An 800/1 um pair raised gm/Id only from 16.8 to 17.7 and doubled the preamp's input capacitance, and shorter pairs gave 7.2 and 8.5. NMOS bleed sinks now carry a quarter of each side's current, and the loads are 4/3 of a bias unit, so the drop stays near 5/8 VREF while the gain rises by a quarter, to 12.3, 13.8 and 11.1 (preamp_bias at tt, slow and fast).
+
+Coupling capacitors too large for a calibration reset
+   A calibration measurement holds RESET for two cycles, and at each change of capacitor the plates move at the start of that reset. In a study deck at slow with a 512 Cu plate stepped at the start of a 125 ns reset, the stored error at the latch inputs was 1.32 mV with 0.67 pF (0.12 LSB at the input), 0.40 mV with 0.53 pF and 0.08 mV with 0.41 pF. The coupling capacitors are 0.47 pF a side (four 7.5 um units), and the latch was made quieter instead of raising the coupling ratio. Its input pair is 48/1 um, three times the release 1 area.
+
+Latch tail switch too weak at slow
+   A 0.5/1 um tail switch with the 48/1 um pair resolved in 28.3 ns at slow, -40 C, against 31 ns, because 8 uA had to charge the tail and the pair's sources for 20 ns before the pair turned on. The tail switch is 1/0.5 um, which gives 12.5 ns at -40 C and 7.9 ns at 85 C (comparator, slow).
+
+Latch changes that did not lower the offset at fast
+   These were tried on the sensitivity of the latch decision to a gate shift of each device at the nominal fast corner: clearing the internal nodes one stage before the tail turns on, cross-coupled PMOS of 4/0.5 um or in hvt, a 32/0.5 um pair of the same area, and a four times larger pair at L = 2 um (too slow, two of 30 samples failed). Cross-coupled PMOS of 8/0.15 um gained 0.05 mV for 1 ns more resolve time, so they stay at 4/0.15 um.
+
+Converter DAC in the offset deck
+   With the converter's DAC beside the comparator in the offset deck, for an AC attenuation in the same deck, one sample took 86 s instead of 4.6 s. comparator_offset is now a command bench that runs the model bench's AC attenuation deck on the sample's own header and then the search deck on the comparator alone, about 9 s a sample.
+
+Stored offset disturbed at the first measurement of a capacitor
+   The same study deck at slow, with the converter's own DAC and comparator and the calibration's plate and RESET pattern, left 1.12 mV stored at the preamp output after the first reset of C9 (0.079 LSB at the input at -40 C, 0.091 LSB at 85 C) and 0.28 to 0.40 mV after the first reset of C8. A reset without a plate change left under 0.001 LSB. The storage time constant is 16.6 ns, and the preamp output swings 0.63 V when the 512 Cu plate moves. The controller now holds RESET one more cycle at the first measurement of each capacitor and at a null that follows a conversion, and the study deck then leaves 0.021 and 0.029 mV (0.0015 and 0.0024 LSB) after the first reset of C9.
+
+Planted load fault no longer caught
+   Preamp loads a quarter of their length leave a gain of 3.9, and with the 48/1 um latch pair, which makes 1.29 mV rms at its inputs where the 16/1 um pair made 1.51 mV, the model's SNDR stays at 56.19, 55.88 and 55.52 dB at tt, slow and fast, above its 55 dB row. The fault stays planted as a listed miss in ``signoff/pending``. A second load fault, loads drawn 8 um long instead of 80 um (gain 1.6 at tt), brings the SNDR to 50.81 dB at slow and is caught.
+
+Resolve fault runs voided
+   The first runs of the planted resolve faults were voided rather than failed, because a wrong decision leaves COMP without the crossing that the deck's measures look for, and a run whose measure fails is dropped. The comparator bench lists those measures as allowed to fail, so the deck's own failing resolve time of 1000 ns is judged.
 
 Preamp bias
 -----------
@@ -179,6 +223,9 @@ Calibrated DNL above the raw DNL
    DNL figures are in LSB at tt / slow / fast for seed 1. The window is the input offset in mV at tt that moves the null code by 15 steps, which is as far as it can go before the base leaves 1..31. Two causes add up. Each correction is rounded to one step of 0.28 LSB, so adjacent groups of 32 codes can differ by up to one step, which random mismatch alone does not cost. The extracted array also gives the upper plates about 0.045 fF more capacitance to TOP per unit than C0 to C4. The layout script places the lower plates in the centre rows at the ends of the TOP stripes, which is the likely cause, though the extraction was not traced unit by unit. The lower five bits, which the calibration does not reach, are then 0.8% light, and every 32-code boundary widens by about 0.25 LSB in both figures.
 
    Attempt 1 equalises that wiring. Both figures fall by about 0.15 LSB, but the calibrated one stays above the raw one at every seed at tt and slow. Attempts 2 and 3 make the step finer with a smaller bridge. The 8 Cu bridge misses at slow with seed 3 (by 0.001 LSB) and its window of 3.65 mV is below the comparator's offset, whose mean plus 3 sigma in the model bench's own samples is 3.66, 3.57 and 3.87 mV at tt, slow and fast, so instances with CAL_FAULT appear. The 6 Cu bridge meets the row at every seed, but its window of 2.89 mV is inside the offset's 3 sigma at every corner, and 1 to 4 instances in 200 end with CAL_FAULT. The finer step therefore needs a comparator whose offset is cancelled to about 0.3 mV, which this design does not have. The row stays unmet, and the 12 Cu bridge is kept, because the calibration is needed for the systematic errors that converter_skewed and correction_terms show.
+
+Comparator noise referred without the attenuation
+   The model divided the comparator's offset at TOP by the attenuation but took its noise at TOP as if it were at the input, so the noise was about 15% low (0.140 LSB against 0.164 LSB at the input at tt). The noise is now referred as the offset is, instance by instance, and a model test with an attenuation of about 0.7 fails when the division is left out. On the block figures of the model bench on the release 1 comparator (signoff sim of commit 670217c at each corner), the median SNDR moves from 60.009, 59.402 and 59.475 dB to 59.733, 59.138 and 58.981 dB at tt, slow and fast, and the calibrated DNL p95 from 0.4906, 0.4565 and 0.5322 LSB to 0.4936, 0.4575 and 0.5419 LSB.
 
 Noise at one repeat
    With one measurement per direction the calibrated DNL p95 reaches 0.705 LSB at fast (model bench at fast in the clean-clone CI of commit 1607cde), above the 0.6 LSB of model_dnl, because the comparator noise of 0.26 mV at 85 C is about 0.8 of a step at the input. CAL_REPEAT = 8 gives 0.532 LSB and is the operating condition of the datasheet.

@@ -1,6 +1,6 @@
 #!/bin/sh
 # Controller through the stock OpenROAD flow
-# Usage: flow/run_flow.sh [WORK_FOLDER]   (default build/flow)
+# Usage: [NUM_CORES=N] flow/run_flow.sh [WORK_FOLDER]   (default build/flow, one core)
 
 set -e
 
@@ -13,9 +13,10 @@ work=$(cd "$work" && pwd)
 : "${PDK_ROOT:=/opt/pdk}"
 export PDK_ROOT
 
-# Run on one core from the work folder
+# Run from the work folder, on one core unless NUM_CORES says otherwise
 # Yosys's abc can hang where TMPDIR is long, so the flow's temporary files go to /tmp.
-echo "flow: sar_ctrl on sky130hd into $work"
+cores=${NUM_CORES:-1}
+echo "flow: sar_ctrl on sky130hd into $work on $cores cores"
 cd "$work"
 TMPDIR=/tmp make --no-print-directory -f "$FLOW_HOME/Makefile" \
-    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 finish
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" finish

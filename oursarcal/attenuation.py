@@ -16,8 +16,9 @@ class AttenuationError(RuntimeError):
 def write_deck(folder, header, netlist, vdd, vref, vcm):
     """AC deck of the converter with every plate on VREF and the reset switches open.
 
-    TOP and X float once the reset switches open, so 1 Gohm from each to VCM sets their
-    operating point. At 1 MHz it loads about 7 pF by 3e-5.
+    TOP and X float once the reset switches open, and so do the latch inputs once the
+    storage switches open, so 1 Gohm from each to VCM sets their operating point. At 1 MHz it
+    loads about 7 pF by 3e-5.
     """
     plates = " ".join(["vdd"] * 11)
     lines = [
@@ -37,6 +38,8 @@ def write_deck(folder, header, netlist, vdd, vref, vcm):
         "xdut vin vref vcm 0 0 " + plates + " 0 0 0 0 0 0 comp vdd vss sar_adc",
         "rtop xdut.top vcm 1g",
         "rx xdut.xcdac.x vcm 1g",
+        "rlatp xdut.xcomparator.latp vcm 1g",
+        "rlatn xdut.xcomparator.latn vcm 1g",
         "",
         ".control",
         f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",

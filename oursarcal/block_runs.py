@@ -13,7 +13,7 @@ from time import monotonic
 
 import numpy as np
 
-from . import sampling
+from . import attenuation, sampling
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -29,11 +29,13 @@ SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numd
 
 # Values that the decks print when their simulation or search failed
 FAILED = {"unit_sigma_pct": 100.0, "unit_mean_ff": -1.0, "input_noise_mv": 1000.0,
-          "offset_mv": 1000.0}
+          "top_offset_mv": 1000.0, "latch_offset_mv": 1000.0}
+
+# Attenuation that a run may print, from C_T over C_T plus Cp
+ATTENUATION_RANGE = (0.5, 1.0)
 
 MISMATCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+[ \t]*$", re.I | re.M)
 SEED = re.compile(r"^\.option\s+seed\s*=\s*\S+[ \t]*$", re.I | re.M)
-ATTENUATION = re.compile(r"^\s*let\s+attenuation\s*=\s*(\S+)\s*$", re.M)
 # ngspice exits 0 after most errors, so its log is searched as well
 NGSPICE_ERROR = re.compile(r"error|failed|fatal|abort|timestep too small|singular matrix"
                            r"|not available|no such", re.I)
@@ -59,12 +61,16 @@ class BlockFigures:
 
 # Deck preparation
 def corner_header(text, mismatch, seed=None, origin="header"):
-    """The corner header with mismatch switched on or off and, if given, another seed."""
+    """The corner header with mismatch switched on or off and, if given, another seed.
+
+    With mismatch None the header keeps its own switch, as signoff set it for a sample.
+    """
     for pattern, what in ((MISMATCH, "MC_MM_SWITCH"), (SEED, ".option seed")):
         count = len(pattern.findall(text))
         if count != 1:
             raise BlockRunError(f"{origin}: {count} {what} lines, expected exactly one")
-    text = MISMATCH.sub(f".param MC_MM_SWITCH={1 if mismatch else 0}", text)
+    if mismatch is not None:
+        text = MISMATCH.sub(f".param MC_MM_SWITCH={1 if mismatch else 0}", text)
     if seed is not None:
         text = SEED.sub(f".option seed={int(seed)}", text)
     return text
@@ -79,19 +85,11 @@ def prepare(deck_text, header_text, netlist, origin="deck"):
     return "\n".join([lines[0], header_text.rstrip("\n"), f".include {netlist}", *body]) + "\n"
 
 
-def deck_attenuation(deck_text, origin="deck"):
-    """The attenuation from TOP to the converter input that a deck divides by."""
-    found = set(ATTENUATION.findall(deck_text))
-    if len(found) != 1:
-        raise BlockRunError(f"{origin}: expected one 'let attenuation = ...' line, "
-                            f"found {len(found)} values")
-    word = found.pop()
-    try:
-        value = float(word)
-    except ValueError:
-        raise BlockRunError(f"{origin}: attenuation is not a number ({word!r})") from None
-    if not 0 < value <= 1:
-        raise BlockRunError(f"{origin}: attenuation {value} is outside 0 to 1")
+def checked_attenuation(value, origin="run"):
+    """The attenuation that a run printed, refused outside its plausible range."""
+    low, high = ATTENUATION_RANGE
+    if not low < value < high:
+        raise BlockRunError(f"{origin}: attenuation {value:g} is outside {low:g} to {high:g}")
     return value
 
 
@@ -188,29 +186,53 @@ def unit_match(runner, seed):
     return values["unit_mean_ff"] * 1e-15, values["unit_sigma_pct"] / 100
 
 
-# The comparator decks refer TOP to the converter input by dividing by the attenuation that
-# they write out. Their judged figure is multiplied back by that value, read from the deck,
+# The noise deck refers TOP to the converter input with the attenuation that it measures on
+# the converter's DAC and prints. Its judged figure is multiplied back by that printed value,
 # because that figure carries the deck's own failure checks, where the TOP lines that the
-# decks echo are rounded and unchecked.
+# deck echoes are rounded and unchecked. The offset deck prints its figure at TOP itself.
 def comparator_noise(runner):
     """Input noise at TOP, volts rms, without mismatch."""
     name = "comparator_noise"
-    attenuation = deck_attenuation(NOISE_DECK.read_text(), str(NOISE_DECK))
-    _, values = runner.run(name, NOISE_DECK, mismatch=False, figures=("input_noise_mv",))
-    noise = values["input_noise_mv"] * attenuation * 1e-3
-    runner.done(name, f"{noise * 1e3:.4f} mV rms at TOP")
+    _, values = runner.run(name, NOISE_DECK, mismatch=False,
+                           figures=("input_noise_mv", "attenuation"))
+    measured = checked_attenuation(values["attenuation"], name)
+    noise = values["input_noise_mv"] * measured * 1e-3
+    runner.done(name, f"{noise * 1e3:.4f} mV rms at TOP, attenuation {measured:.4f}")
     return noise
 
 
 def comparator_offset(runner, seed=None):
     """Offset at TOP in volts, without mismatch when seed is None."""
     name = "comparator_offset_nominal" if seed is None else f"comparator_offset_seed_{seed}"
-    attenuation = deck_attenuation(OFFSET_DECK.read_text(), str(OFFSET_DECK))
     _, values = runner.run(name, OFFSET_DECK, mismatch=seed is not None, seed=seed,
-                           figures=("offset_mv",))
-    offset = values["offset_mv"] * attenuation * 1e-3
-    runner.done(name, f"{offset * 1e3:+.4f} mV at TOP")
+                           figures=("top_offset_mv", "latch_offset_mv"))
+    offset = values["top_offset_mv"] * 1e-3
+    runner.done(name, f"{offset * 1e3:+.4f} mV at TOP, latch alone "
+                      f"{values['latch_offset_mv']:+.4f} mV at its inputs")
     return offset
+
+
+def offset_sample(folder, header, netlist, vdd, vref, vcm):
+    """Offset of one sample, at TOP and at the converter input, with its attenuation.
+
+    The attenuation comes from an AC run of the converter on the same header, so the array
+    and the comparator carry the sample's own mismatch.
+    """
+    runner = Runner(folder, header, netlist)
+    started = monotonic()
+    try:
+        measured = attenuation.measure(Path(folder) / "attenuation", header, netlist,
+                                       vdd, vref, vcm)
+    except (attenuation.AttenuationError, OSError) as error:
+        raise BlockRunError(f"attenuation: {error}") from None
+    measured = checked_attenuation(measured, "attenuation")
+    print(f"attenuation: {measured:.5f} from an AC run in {monotonic() - started:.1f} s", flush=True)
+    _, values = runner.run("comparator_offset", OFFSET_DECK, mismatch=None,
+                           figures=("top_offset_mv", "latch_offset_mv"))
+    runner.done("comparator_offset", f"{values['top_offset_mv']:+.4f} mV at TOP")
+    return {"attenuation": measured, "top_offset_mv": values["top_offset_mv"],
+            "latch_offset_mv": values["latch_offset_mv"],
+            "offset_mv": values["top_offset_mv"] / measured}
 
 
 def sampling_run(runner):
@@ -262,19 +284,22 @@ def environment(name):
     return value
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="block runs for the converter model")
-    parser.add_argument("--offset-samples", type=int, default=10,
-                        help="mismatch samples of the comparator offset (default 10)")
-    arguments = parser.parse_args(argv)
-
+def offset_main():
+    """One sample of the comparator_offset bench, run by signoff."""
     started = monotonic()
-    try:
-        figures = measure(Path(environment("SIGNOFF_DIR")), Path(environment("SIGNOFF_HEADER")),
-                          Path(environment("SIGNOFF_NETLIST")), arguments.offset_samples)
-    except BlockRunError as error:
-        print(f"block runs failed: {error}", file=sys.stderr)
-        return 1
+    figures = offset_sample(Path(environment("SIGNOFF_DIR")), Path(environment("SIGNOFF_HEADER")),
+                            Path(environment("SIGNOFF_NETLIST")), environment("SIGNOFF_VDD"),
+                            environment("SIGNOFF_VREF"), environment("SIGNOFF_VCM"))
+    print(f"comparator_offset: done in {monotonic() - started:.1f} s", flush=True)
+    for name in ("attenuation", "top_offset_mv", "latch_offset_mv", "offset_mv"):
+        print(f"{name} = {figures[name]:.6g}")
+
+
+def blocks_main(offset_samples):
+    """Every block run of the model bench at the header's corner."""
+    started = monotonic()
+    figures = measure(Path(environment("SIGNOFF_DIR")), Path(environment("SIGNOFF_HEADER")),
+                      Path(environment("SIGNOFF_NETLIST")), offset_samples)
     print(f"block runs: {len(figures.seconds)} runs in {monotonic() - started:.1f} s", flush=True)
 
     # Print the figures with their units in their names
@@ -285,6 +310,24 @@ def main(argv=None):
     print(f"offset_sigma_top_mv = {figures.offset_sigma_top * 1e3:.6g}")
     print(f"tau_worst_ns = {figures.tau_worst * 1e9:.6g}")
     print(f"thd_dbc = {figures.thd_dbc:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="block runs for the converter model")
+    parser.add_argument("runs", nargs="?", choices=("all", "offset"), default="all",
+                        help="every block run (default), or one comparator offset sample")
+    parser.add_argument("--offset-samples", type=int, default=10,
+                        help="mismatch samples of the comparator offset (default 10)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.runs == "offset":
+            offset_main()
+        else:
+            blocks_main(arguments.offset_samples)
+    except BlockRunError as error:
+        print(f"block runs failed: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -148,7 +148,9 @@ def run_flow(work: Path) -> None:
     print(f"running {FLOW_SCRIPT.relative_to(ROOT)} into {work}", file=sys.stderr, flush=True)
     with open(log, "w") as output:
         try:
+            # Keep to one core, since the other benches of a sign-off run share the machine.
             result = subprocess.run(["sh", str(FLOW_SCRIPT), str(work)], cwd=ROOT,
+                                    env={**os.environ, "NUM_CORES": "1"},
                                     stdout=output, stderr=subprocess.STDOUT)
         except FileNotFoundError as error:
             raise FlowError(f"flow: {error}") from error

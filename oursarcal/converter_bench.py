@@ -57,11 +57,14 @@ NORMAL = Settings(max_step=5e-9)
 # too small at the clock edge at 2.03 us, so the tight run uses Gear and 0.2 ns.
 TIGHT = Settings(max_step=0.2e-9, reltol=1e-4, method="gear")
 
-# Controller timing in clock cycles, counted from the first rising edge after RST_N rises
-CALIBRATION_CYCLES = 88
+# Controller timing in clock cycles, counted from the first rising edge after RST_N rises.
+# A frame's edges count from the one that starts its tracking, so RESET falls at edge 3, the
+# trial for bit k <= 8 is applied at edge 14 - k and VALID rises at edge 15.
+CALIBRATION_CYCLES = 93
 FRAME = 16
-SAMPLING_CYCLE = 4
-TRACK_CYCLES = 5
+SAMPLING_CYCLE = 3
+TRACK_CYCLES = 4
+VALID_CYCLE = 15
 
 
 class BenchError(RuntimeError):
@@ -100,7 +103,8 @@ class Plan:
         # A 1 ns step couples a few millivolts into TOP through the open input switches for a
         # few nanoseconds, which would move a decision that it met. While tracking, a full-scale
         # step would lift TOP by several hundred millivolts until the reset switch settles it.
-        return self.sampling_instant(index) - 10 * PERIOD + INPUT_DELAY
+        trial = self.sampling_instant(index - 1) + (14 - 4 - SAMPLING_CYCLE) * PERIOD
+        return trial + INPUT_DELAY
 
     def level(self, index):
         codes = SKEWED_CODES if self.skewed else CODES
@@ -108,7 +112,7 @@ class Plan:
         return code, (code + 0.5) * self.vref / 1024
 
     def stop_time(self):
-        return self.sampling_instant(self.conversions - 1) + 13 * PERIOD
+        return self.sampling_instant(self.conversions - 1) + (VALID_CYCLE - SAMPLING_CYCLE + 2) * PERIOD
 
     def cal_enable_change(self):
         # Between the fourth conversion's last trial and the fifth's first

@@ -91,7 +91,7 @@ class Instances:
     step: np.ndarray            # (n, 5) input change of each calibration bit
     offset: np.ndarray          # (n,) comparator offset
     attenuation: np.ndarray     # (n,) a = C_all C_X / det, TOP change over input change
-    noise: float                # comparator noise, rms
+    noise: np.ndarray           # (n,) comparator noise, rms
     reset_noise: np.ndarray     # (n,) kT/C of TOP at the reset switch's opening
     sampling_noise: np.ndarray  # (n,) kT/C of the bottom plates at the sampling instant
     terms_exact: np.ndarray     # (n, 5) 1024 C_k / C_all - 2^k for k = 5..9
@@ -147,8 +147,9 @@ def build(parameters, count=1, seed=None, mismatch=True):
     reset_noise = np.sqrt(BOLTZMANN * kelvin * c_x / det) / attenuation / lsb
     sampling_noise = np.sqrt(BOLTZMANN * kelvin / c_all) / lsb
     terms = weight[:, list(UPPER_BITS)] - 2.0 ** np.array(UPPER_BITS)
+    noise = np.full(count, parameters.noise) / attenuation / lsb
     return Instances(weight, CODES * dummy / c_all, step, offset_top / attenuation / lsb,
-                     attenuation, parameters.noise / lsb, reset_noise, sampling_noise, terms)
+                     attenuation, noise, reset_noise, sampling_noise, terms)
 
 
 def bits_of(code, width):
@@ -190,10 +191,12 @@ class Comparator:
 
     def decide(self, difference):
         """COMP: 1 where TOP, as an input-referred difference, is above offset plus noise."""
-        offset = self.instances.offset.reshape((-1,) + (1,) * (np.ndim(difference) - 1))
+        per_instance = (-1,) + (1,) * (np.ndim(difference) - 1)
+        offset = self.instances.offset.reshape(per_instance)
         noise = 0.0
-        if self.instances.noise > 0:
-            noise = self.instances.noise * self.rng.standard_normal(np.shape(difference))
+        if np.any(self.instances.noise > 0):
+            scale = self.instances.noise.reshape(per_instance)
+            noise = scale * self.rng.standard_normal(np.shape(difference))
         return np.asarray(difference > offset + noise)
 
 
@@ -311,7 +314,7 @@ class Converter:
         """Codes of (n, m) sampled inputs in LSB; noise needs an rng."""
         sampled = np.asarray(sampled, dtype=float)
         if rng is None:
-            comparator = Comparator(replace(self.instances, noise=0.0), None)
+            comparator = Comparator(replace(self.instances, noise=np.zeros(self.instances.count)), None)
         else:
             comparator = Comparator(self.instances, rng)
             kt_c = np.hypot(self.instances.sampling_noise, self.instances.reset_noise)

@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 
 BENCH = "comparator_offset"
-FIGURE = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
+LOG = "command.log"
+OFFSET = "offset_mv"
+LATCH = "latch_offset_mv"
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<index>\d+)$")
 
 
@@ -16,29 +18,30 @@ class OffsetDataError(ValueError):
     """A sample is missing, failed or printed something unreadable."""
 
 
-def read_sample(log):
-    """Offset in mV that one sample's run.log printed last."""
+def read_sample(log, figure=OFFSET):
+    """A figure in mV that one sample's log printed last, the offset at the input by default."""
     log = Path(log)
     if not log.is_file():
         raise OffsetDataError(f"{log}: no such file")
-    found = FIGURE.findall(log.read_text(errors="replace"))
+    found = re.findall(rf"^{figure}\s*=\s*(\S+)\s*$", log.read_text(errors="replace"),
+                       re.MULTILINE)
     if not found:
-        raise OffsetDataError(f"{log}: no offset_mv line")
+        raise OffsetDataError(f"{log}: no {figure} line")
     try:
         value = float(found[-1])
     except ValueError:
-        raise OffsetDataError(f"{log}: offset_mv is not a number ({found[-1]!r})") from None
+        raise OffsetDataError(f"{log}: {figure} is not a number ({found[-1]!r})") from None
     if not np.isfinite(value):
-        raise OffsetDataError(f"{log}: offset_mv is {value}")
+        raise OffsetDataError(f"{log}: {figure} is {value}")
 
     # The bench leaves 1000 mV when its search failed
     if abs(value) >= 1000:
-        raise OffsetDataError(f"{log}: the search failed (offset_mv = {value})")
+        raise OffsetDataError(f"{log}: the search failed ({figure} = {value})")
     return value
 
 
-def read_corner(folder, samples):
-    """Corner name and the offsets of every sample under one signoff sim --out folder."""
+def read_corner(folder, samples, figure=OFFSET):
+    """Corner name and one figure of every sample under one signoff sim --out folder."""
     runs = Path(folder) / "spec" / BENCH
     if not runs.is_dir():
         raise OffsetDataError(f"{runs}: no such folder")
@@ -55,7 +58,7 @@ def read_corner(folder, samples):
         raise OffsetDataError(f"{runs}: expected the samples of one corner, found {sorted(corners) or 'none'}")
     if sorted(indices) != list(range(1, samples + 1)):
         raise OffsetDataError(f"{runs}: expected samples 1 to {samples}, found {len(indices)}")
-    values = [read_sample(indices[index] / "run.log") for index in sorted(indices)]
+    values = [read_sample(indices[index] / LOG, figure) for index in sorted(indices)]
     return corners.pop(), np.array(values)
 
 
@@ -79,16 +82,19 @@ def main(argv=None):
         for folder in arguments.folders:
             print(f"reading {arguments.samples} samples in {folder}", file=sys.stderr)
             corner, values = read_corner(folder, arguments.samples)
-            rows.append((corner, values.size, *statistics(values)))
+            _, latch = read_corner(folder, arguments.samples, LATCH)
+            rows.append((corner, values.size, *statistics(values), statistics(latch)[2]))
     except OffsetDataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     # Print one table row a corner
-    print("| Corner | Samples | Mean (mV) | Sigma (mV) | 3 sigma (mV) | abs(mean) + 3 sigma (mV) |")
-    print("|---|---|---|---|---|---|")
-    for corner, count, mean, sigma, three_sigma in rows:
-        print(f"| {corner} | {count} | {mean:+.3f} | {sigma:.3f} | {three_sigma:.3f} | {abs(mean) + three_sigma:.3f} |")
+    print("| Corner | Samples | Mean (mV) | Sigma (mV) | 3 sigma (mV) | abs(mean) + 3 sigma (mV) "
+          "| Latch alone, 3 sigma at its inputs (mV) |")
+    print("|---|---|---|---|---|---|---|")
+    for corner, count, mean, sigma, three_sigma, latch in rows:
+        print(f"| {corner} | {count} | {mean:+.3f} | {sigma:.3f} | {three_sigma:.3f} "
+              f"| {abs(mean) + three_sigma:.3f} | {latch:.3f} |")
     return 0
 
 

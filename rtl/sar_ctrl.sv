@@ -29,6 +29,7 @@ module sar_ctrl (
     // State
     logic       converting;
     logic       pending;
+    logic       hold_reset;
     logic       latch_enable;
     logic [3:0] cycle;
     logic [3:0] target;
@@ -48,7 +49,7 @@ module sar_ctrl (
     logic [9:0] decided_code;
     logic [9:0] next_code;
 
-    // Cycle 4 gives bit 10, so its next code is the first trial code.
+    // The decision at cycle 5 is that of bit 9.
     assign trial_bit = 4'd14 - cycle;
     assign trial_mask = 11'd1 << trial_bit;
     assign decided_code = comp ? (d & ~trial_mask[9:0]) : d;
@@ -134,7 +135,7 @@ module sar_ctrl (
             return {1'b1, 5'd0};
         if (result > 31)
             return {1'b1, 5'd31};
-        return {1'b0, result[4:0]};
+        return {1'b0, 5'(result)};
     endfunction
 
     // Form the corrections of both outcomes ahead of COMP
@@ -151,6 +152,13 @@ module sar_ctrl (
     assign kept_correction = cal_en ? correction(kept_code) : {1'b0, CAL_MID};
     assign cleared_correction = cal_en ? correction(cleared_code) : {1'b0, CAL_MID};
     assign next_correction = comp ? cleared_correction : kept_correction;
+
+    // Correction of the first trial, which no decision precedes
+    localparam logic [9:0] FIRST_CODE = 10'b1000000000;
+    logic [5:0] first_correction;
+
+    always_comb
+        first_correction = cal_en ? correction(FIRST_CODE) : {1'b0, CAL_MID};
 
     // Step to the next measurement
     // count is 0 at the start of every calibration, so the null measurement keeps it rather than clearing it.
@@ -174,6 +182,7 @@ module sar_ctrl (
             converting <= 1'b0;
             ready <= 1'b0;
             pending <= 1'b0;
+            hold_reset <= 1'b0;
             latch_enable <= 1'b0;
             cycle <= 4'd0;
             target <= NULL_TARGET;
@@ -200,16 +209,20 @@ module sar_ctrl (
 
                 case (cycle)
                     // Open the reset switch
-                    4'd3: reset <= 1'b0;
+                    4'd2: reset <= 1'b0;
 
-                    // First trial
-                    4'd4: begin
+                    // Open the input switches with the first trial
+                    // The drivers wait about 14 ns for the switches to open, so the first trial is
+                    // applied a cycle ahead of its decision to settle as the later trials do.
+                    4'd3: begin
                         sample <= 1'b0;
-                        d <= next_code;
-                        cal <= next_correction[4:0];
-                        cal_fault <= cal_fault | next_correction[5];
-                        latch_enable <= 1'b1;
+                        d <= FIRST_CODE;
+                        cal <= first_correction[4:0];
+                        cal_fault <= cal_fault | first_correction[5];
                     end
+
+                    // First decision in the second half of the next cycle
+                    4'd4: latch_enable <= 1'b1;
 
                     // Last decision, back to tracking or calibration
                     4'd14: begin
@@ -221,11 +234,12 @@ module sar_ctrl (
                         reset <= 1'b1;
                         sample <= ~recalibrate;
                         converting <= ~recalibrate;
+                        hold_reset <= recalibrate;
                         pending <= 1'b0;
                         cycle <= recalibrate ? 4'd0 : 4'd15;
                     end
 
-                    4'd15, 4'd0, 4'd1, 4'd2: ;
+                    4'd15, 4'd0, 4'd1: ;
 
                     // Trials for bits 8 to 0
                     default: begin
@@ -236,14 +250,23 @@ module sar_ctrl (
                 endcase
             end else begin
                 // Measurement plan in cycles 0 to 7
-                //   0, 1  RESET high, first plate state, CAL at the base
+                //   0, 1  RESET high, first plate state, CAL at the base; cycle 0 is held one
+                //         more cycle where the plates have just changed state
                 //   2     RESET low
                 //   3     second plate state, CAL = 10000, first search step
                 //   3..7  search steps for CAL bits 4..0, each decided at the next rising edge
+                pending <= pending | calibrate;
                 cycle <= {1'b0, cycle[2:0] + 3'd1};
 
                 case (cycle[2:0])
-                    3'd0: ;
+                    // Give the comparator's offset storage one more cycle after a plate change
+                    // The first measurement of each capacitor and the null after a conversion
+                    // start with plates that moved at the last edge, which disturbs TOP and the
+                    // preamp outputs at the start of the reset.
+                    3'd0: if (hold_reset) begin
+                        hold_reset <= 1'b0;
+                        cycle <= cycle;
+                    end
 
                     // Open the reset switch
                     3'd1: reset <= 1'b0;
@@ -274,16 +297,20 @@ module sar_ctrl (
                             residue_sum[slot] <= residue_sum[slot] - {5'd0, decided_search};
                         end
 
+                        // A CALIBRATE pulse during the calibration starts another one at once.
                         count <= next_count;
                         if (target == 4'd5 && last_count) begin
-                            converting <= 1'b1;
+                            converting <= ~recalibrate;
+                            hold_reset <= recalibrate;
+                            pending <= 1'b0;
                             target <= NULL_TARGET;
-                            cycle <= 4'd15;
-                            sample <= 1'b1;
+                            cycle <= recalibrate ? 4'd0 : 4'd15;
+                            sample <= ~recalibrate;
                             {d, dd} <= 11'd0;
                             cal <= CAL_MID;
                         end else begin
                             target <= next_target;
+                            hold_reset <= next_target != target;
                             {d, dd} <= next_first_plates;
                             cal <= (target == NULL_TARGET) ? new_base : base;
                         end

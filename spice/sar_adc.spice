@@ -7,7 +7,7 @@
 xcdac VIN VREF VCM TOP SAMPLE RESET D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DD
 + CAL4 CAL3 CAL2 CAL1 CAL0 VDD VSS cdac
 
-* Comparator against VCM
-xcomparator TOP VCM VREF LATCH COMP VDD VSS comparator
+* Comparator against VCM, storing its offset while RESET is high
+xcomparator TOP VCM VCM VREF RESET LATCH COMP VDD VSS comparator
 
 .ends sar_adc

@@ -7,6 +7,12 @@ module sar_ctrl_tb;
     localparam real PERIOD = 62.5;
     localparam int WATCHDOG_CYCLES = 40000;
 
+    // Calibration length at one repeat: 11 measurements of 8 cycles, one more cycle of reset for
+    // the first measurement of each of the five capacitors, and one for a null that follows a
+    // conversion
+    localparam int STARTUP_CYCLES = 11 * 8 + 5;
+    localparam int REQUESTED_CYCLES = 11 * 8 + 6;
+
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       calibrate = 1'b0;
@@ -90,19 +96,21 @@ module sar_ctrl_tb;
             if (synced) begin
                 check(latch === (frame_cycle >= 5 && frame_cycle <= 14),
                       $sformatf("LATCH wrong in frame cycle %0d", frame_cycle));
-                check(reset === (frame_cycle == 15 || frame_cycle <= 3),
+                check(reset === (frame_cycle == 15 || frame_cycle <= 2),
                       $sformatf("RESET wrong in frame cycle %0d", frame_cycle));
                 if (frame_cycle != 15)
-                    check(sample === (frame_cycle <= 4),
+                    check(sample === (frame_cycle <= 3),
                           $sformatf("SAMPLE wrong in frame cycle %0d", frame_cycle));
                 check(dd === 1'b0, "DD high in a conversion");
-                if (frame_cycle == 15 || frame_cycle <= 4)
+                if (frame_cycle == 15 || frame_cycle <= 3)
                     check(d === 10'd0 && cal === 5'd16,
                           $sformatf("D or CAL not idle in frame cycle %0d", frame_cycle));
-                if (frame_cycle == 5) begin
+                if (frame_cycle == 4) begin
                     check(d === 10'b1000000000, "first trial code is not 1000000000");
                     first_trial_cal = cal;
                 end
+                if (frame_cycle == 5)
+                    check(d === 10'b1000000000 && cal === first_trial_cal, "first trial not held to its decision");
                 if (!cal_en)
                     check(cal === 5'd16, "CAL moves with CAL_EN low");
                 if (cal == 5'd0)
@@ -234,7 +242,8 @@ module sar_ctrl_tb;
         $display("case ideal array");
         model.configure(0, 0, 0, 0, 0, 0);
         start(2'd0, length);
-        check(length == 89, $sformatf("calibration took %0d cycles, expected 89", length));
+        check(length == STARTUP_CYCLES + 1,
+              $sformatf("calibration took %0d cycles, expected %0d", length, STARTUP_CYCLES + 1));
         check(cal_fault === 1'b0, "CAL_FAULT after an ideal calibration");
         for (int k = 9; k >= 5; k--) begin
             read_item(k - 5, value);
@@ -295,7 +304,7 @@ module sar_ctrl_tb;
         model.configure(3, 0, 0, 1, 0, 0.1);
         for (int repeat_log = 0; repeat_log <= 3; repeat_log++) begin
             start(2'(repeat_log), length);
-            check(length == 8 * (1 + 10 * (1 << repeat_log)) + 1,
+            check(length == 8 * (1 + 10 * (1 << repeat_log)) + 5 + 1,
                   $sformatf("CAL_REPEAT %0d: calibration took %0d cycles", repeat_log, length));
             check_calibration($sformatf("CAL_REPEAT %0d", repeat_log), 1 << repeat_log);
             for (int k = 9; k >= 5; k--) begin
@@ -353,9 +362,67 @@ module sar_ctrl_tb;
         @(negedge clk);
         check(ready === 1'b0, "READY stayed high after CALIBRATE");
         wait_ready(length);
-        check(length == 88, $sformatf("calibration after CALIBRATE took %0d cycles, expected 88", length));
+        check(length == REQUESTED_CYCLES,
+              $sformatf("calibration after CALIBRATE took %0d cycles, expected %0d", length, REQUESTED_CYCLES));
         check_calibration("recalibration", 1);
         check_codes("recalibration", 1);
+
+        $display("case CALIBRATE during the start-up calibration");
+        model.configure(3, 0, 0, 1, 0, 0);
+        @(negedge clk);
+        rst_n = 1'b0;
+        released = 1'b0;
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        released = 1'b1;
+        value = cycles;
+        repeat (43) @(negedge clk);
+        calibrate = 1'b1;
+        @(negedge clk);
+        calibrate = 1'b0;
+        wait_ready(length);
+        length = cycles - value;
+        check(length == STARTUP_CYCLES + 1 + REQUESTED_CYCLES,
+              $sformatf("start-up calibration with CALIBRATE took %0d cycles, expected %0d", length,
+                        STARTUP_CYCLES + 1 + REQUESTED_CYCLES));
+        check_calibration("CALIBRATE during start-up", 1);
+        check_codes("CALIBRATE during start-up", 1);
+
+        $display("case CALIBRATE during a requested calibration");
+        calibrate = 1'b1;
+        @(negedge clk);
+        calibrate = 1'b0;
+        while (ready)
+            @(negedge clk);
+        value = cycles;
+        repeat (20) @(negedge clk);
+        calibrate = 1'b1;
+        @(negedge clk);
+        calibrate = 1'b0;
+        wait_ready(length);
+        length = cycles - value;
+        check(length == 2 * REQUESTED_CYCLES,
+              $sformatf("requested calibration with CALIBRATE took %0d cycles, expected %0d", length,
+                        2 * REQUESTED_CYCLES));
+        check_calibration("CALIBRATE during a calibration", 1);
+
+        $display("case CALIBRATE on the last edge of a calibration");
+        calibrate = 1'b1;
+        @(negedge clk);
+        calibrate = 1'b0;
+        while (ready)
+            @(negedge clk);
+        value = cycles;
+        repeat (REQUESTED_CYCLES - 2) @(negedge clk);
+        calibrate = 1'b1;
+        @(negedge clk);
+        calibrate = 1'b0;
+        wait_ready(length);
+        length = cycles - value;
+        check(length == 2 * REQUESTED_CYCLES,
+              $sformatf("calibration with CALIBRATE at its last edge took %0d cycles, expected %0d", length,
+                        2 * REQUESTED_CYCLES));
+        check_codes("CALIBRATE at the last edge", 1);
 
         $display("case CAL_FAULT cleared by a calibration");
         model.configure(23.77, 7.92, 7.92, 0, 3.96, 0);
@@ -398,7 +465,8 @@ module sar_ctrl_tb;
         released = 1'b1;
         value = cycles;
         wait_ready(length);
-        check(length == 89, $sformatf("calibration after RST_N took %0d cycles, expected 89", length));
+        check(length == STARTUP_CYCLES + 1,
+              $sformatf("calibration after RST_N took %0d cycles, expected %0d", length, STARTUP_CYCLES + 1));
         for (int k = 9; k >= 5; k--) begin
             read_item(k - 5, value);
             check(value == first_terms[k], $sformatf("e%0d differs after a restarted calibration", k));

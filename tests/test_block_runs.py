@@ -11,7 +11,9 @@ from oursarcal.block_runs import BlockRunError
 
 CASES = Path(__file__).parent / "cases" / "blocks"
 ROOT = Path(__file__).parent.parent
-COMPARATOR_CELLS = ("bias_amp", "bias", "preamp", "latch")
+# Cells of the noise deck, which holds the converter for its attenuation
+NOISE_CELLS = ("input_switch", "reset_switch", "plate_driver", "cap_array", "preamp",
+               "coupling_caps", "latch", "bias", "bias_amp")
 
 
 def read(name, figures, run="comparator_offset_seed_1"):
@@ -36,9 +38,16 @@ def runner(folder, header="header_tt.spice"):
 
 
 # Logs that give their figures
-def test_offset_log_gives_its_last_value():
-    print("reading the offset of a good log")
-    assert read("offset_good.log", ("offset_mv",))["offset_mv"] == pytest.approx(-3.093012048)
+def test_offset_log_gives_top_and_latch_offsets():
+    print("reading the offsets of a good log")
+    values = read("offset_good.log", ("top_offset_mv", "latch_offset_mv"))
+    assert values == pytest.approx({"top_offset_mv": -0.1279, "latch_offset_mv": -1.339702})
+
+
+def test_noise_log_gives_noise_and_attenuation():
+    print("reading the noise and attenuation of a good log")
+    values = read("noise_good.log", ("input_noise_mv", "attenuation"), "comparator_noise")
+    assert values == pytest.approx({"input_noise_mv": 0.2, "attenuation": 0.85})
 
 
 def test_unit_log_gives_mean_and_sigma():
@@ -49,12 +58,14 @@ def test_unit_log_gives_mean_and_sigma():
 
 # Logs that must fail, each naming its run and its log
 @pytest.mark.parametrize("case, figure, message", [
-    ("offset_failed.log", "offset_mv", "the deck reports a failed run"),
-    ("offset_cut.log", "offset_mv", "no offset_mv in the log"),
-    ("offset_measure_failed.log", "offset_mv", "ngspice reported 'Error: measure"),
-    ("offset_garbled.log", "offset_mv", "offset_mv is not a number"),
+    ("offset_failed.log", "top_offset_mv", "the deck reports a failed run"),
+    ("offset_cut.log", "top_offset_mv", "no top_offset_mv in the log"),
+    ("offset_measure_failed.log", "top_offset_mv", "ngspice reported 'Error: measure"),
+    ("offset_garbled.log", "top_offset_mv", "top_offset_mv is not a number"),
     ("noise_nan.log", "input_noise_mv", "input_noise_mv is nan"),
     ("offset_good.log", "input_noise_mv", "no input_noise_mv in the log"),
+    ("noise_no_attenuation.log", "attenuation", "no attenuation in the log"),
+    ("noise_attenuation_garbled.log", "attenuation", "attenuation is not a number"),
 ])
 def test_bad_log_fails_with_its_reason(case, figure, message):
     print(f"checking that {case} fails on {figure}")
@@ -64,17 +75,19 @@ def test_bad_log_fails_with_its_reason(case, figure, message):
     assert case in str(caught.value)
 
 
-# Deck attenuation
-@pytest.mark.parametrize("deck", ["comparator_noise.sp", "comparator_offset.sp"])
-def test_attenuation_read_from_each_comparator_deck(deck):
-    print(f"reading the attenuation of {deck}")
-    assert block_runs.deck_attenuation((ROOT / "benches" / deck).read_text()) == 0.83
+# Printed attenuation
+@pytest.mark.parametrize("value", [0.5, 1.0, 1.7, -0.85])
+def test_attenuation_outside_its_range_fails(value):
+    print(f"checking that an attenuation of {value} is refused")
+    with pytest.raises(BlockRunError, match="outside 0.5 to 1"):
+        block_runs.checked_attenuation(value)
 
 
-def test_deck_without_attenuation_fails():
-    print("checking a deck without its attenuation line")
-    with pytest.raises(BlockRunError, match="attenuation"):
-        block_runs.deck_attenuation((CASES / "comparator_no_attenuation.sp").read_text())
+def test_decks_carry_no_fixed_attenuation():
+    print("checking that neither comparator deck divides by a typed-in attenuation")
+    for deck in ("comparator_noise.sp", "comparator_offset.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        assert "let attenuation = 0." not in text, deck
 
 
 # Header and deck preparation
@@ -111,16 +124,66 @@ def test_deck_keeps_its_lines_after_header_and_cells():
 
 
 # Runs through a stand-in ngspice
-def test_offset_run_writes_its_deck_and_refers_to_top(tmp_path, monkeypatch):
+def test_offset_run_writes_its_deck_and_gives_top(tmp_path, monkeypatch):
     print("running the offset deck at seed 3 through a stand-in ngspice")
     fake_ngspice(tmp_path, monkeypatch, "offset_good.log")
     offset = block_runs.comparator_offset(runner(tmp_path), 3)
-    assert offset == pytest.approx(-3.093012048e-3 * 0.83)
+    assert offset == pytest.approx(-0.1279e-3, rel=1e-9)
     run = tmp_path / "runs" / "comparator_offset_seed_3"
     deck = (run / "run.sp").read_text()
     assert ".param MC_MM_SWITCH=1\n" in deck and ".option seed=3\n" in deck
     assert f".include {tmp_path / 'cells.spice'}\n" in deck
     assert "set num_threads=1" in (run / ".spiceinit").read_text()
+
+
+def test_noise_run_multiplies_back_the_printed_attenuation(tmp_path, monkeypatch):
+    print("running the noise deck through a stand-in ngspice: 0.2 mV at the input, a = 0.85")
+    fake_ngspice(tmp_path, monkeypatch, "noise_good.log")
+    noise = block_runs.comparator_noise(runner(tmp_path))
+    assert noise == pytest.approx(0.17e-3, rel=1e-9)
+    deck = (tmp_path / "runs" / "comparator_noise" / "run.sp").read_text()
+    assert ".param MC_MM_SWITCH=0\n" in deck
+
+
+@pytest.mark.parametrize("case, message", [
+    ("noise_no_attenuation.log", "comparator_noise: no attenuation in the log"),
+    ("noise_attenuation_garbled.log", "comparator_noise: attenuation is not a number"),
+    ("noise_attenuation_range.log", "comparator_noise: attenuation 1.7 is outside"),
+])
+def test_noise_run_without_a_good_attenuation_fails(tmp_path, monkeypatch, case, message):
+    print(f"checking that a noise run fails on {case}")
+    fake_ngspice(tmp_path, monkeypatch, case)
+    with pytest.raises(BlockRunError, match=message):
+        block_runs.comparator_noise(runner(tmp_path))
+
+
+def test_offset_sample_refers_top_with_its_attenuation(tmp_path, monkeypatch):
+    print("running one offset sample through a stand-in ngspice: -0.17 mV at TOP, a = 0.85")
+    fake_ngspice(tmp_path, monkeypatch, "offset_sample.log")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    header = tmp_path / "header.spice"
+    header.write_text((CASES / "header_tt.spice").read_text().replace(".param MC_MM_SWITCH=0",
+                                                                       ".param MC_MM_SWITCH=1"))
+    figures = block_runs.offset_sample(tmp_path / "sample", header, netlist, 1.8, 1.2, 0.6)
+    assert figures["attenuation"] == pytest.approx(0.85, rel=1e-9)
+    assert figures["top_offset_mv"] == pytest.approx(-0.17, rel=1e-9)
+    assert figures["latch_offset_mv"] == pytest.approx(-1.6, rel=1e-9)
+    assert figures["offset_mv"] == pytest.approx(-0.2, rel=1e-9)
+
+    # The sample keeps the mismatch that signoff switched on in its header
+    deck = (tmp_path / "sample" / "comparator_offset" / "run.sp").read_text()
+    assert ".param MC_MM_SWITCH=1\n" in deck and ".option seed=1 \n" in deck
+    assert f".include {header}" in (tmp_path / "sample" / "attenuation" / "attenuation.sp").read_text()
+
+
+@pytest.mark.parametrize("case", ["offset_good.log", "noise_attenuation_garbled.log"])
+def test_offset_sample_without_an_attenuation_fails(tmp_path, monkeypatch, case):
+    print(f"checking that an offset sample fails when its AC run prints {case}")
+    fake_ngspice(tmp_path, monkeypatch, case)
+    with pytest.raises(BlockRunError, match="attenuation: expected one 'attenuation = number'"):
+        block_runs.offset_sample(tmp_path / "sample", CASES / "header_tt.spice",
+                                 CASES / "header_tt.spice", 1.8, 1.2, 0.6)
 
 
 def test_failed_search_names_the_run(tmp_path, monkeypatch):
@@ -151,7 +214,7 @@ def test_one_offset_sample_is_refused(tmp_path):
         block_runs.measure(tmp_path, CASES / "header_tt.spice", tmp_path, offset_samples=1)
 
 
-# Figures that signoff printed for the same decks at tt, seed 1
+# Figures that signoff printed for the same decks at tt, seed 1, on the schematic cells
 @pytest.mark.ngspice
 def test_unit_match_and_noise_reproduce_signoff_at_tt(tmp_path):
     print("running unit_match and comparator_noise at tt")
@@ -160,7 +223,7 @@ def test_unit_match_and_noise_reproduce_signoff_at_tt(tmp_path):
     header = tmp_path / "header.spice"
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     header.write_text((CASES / "header_tt.spice").read_text().replace("$PDK_ROOT", pdk))
-    netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in COMPARATOR_CELLS]
+    netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in NOISE_CELLS]
     missing = [str(path) for path in netlists if not path.is_file()]
     assert not missing, f"run make netlist first: {', '.join(missing)} missing"
     cells = tmp_path / "cells.spice"
@@ -170,4 +233,7 @@ def test_unit_match_and_noise_reproduce_signoff_at_tt(tmp_path):
     capacitance, sigma = block_runs.unit_match(runs, 1)
     assert capacitance == pytest.approx(5.4459398241e-15, rel=1e-9)
     assert sigma == pytest.approx(0.29337041427e-2, rel=1e-9)
-    assert block_runs.comparator_noise(runs) == pytest.approx(0.19690360697e-3 * 0.83, rel=1e-9)
+    # signoff sim comparator_noise --corner tt --schematic printed 0.17532218756 mV and an
+    # attenuation of 0.8699849679. The deck divides by the attenuation rounded to six digits.
+    assert block_runs.comparator_noise(runs) == pytest.approx(0.17532218756e-3 * 0.8699849679,
+                                                              rel=1e-6)

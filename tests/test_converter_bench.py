@@ -27,8 +27,8 @@ def synthetic(plan, codes, readout, currents):
     data = {b: np.zeros_like(time) for b in range(10)}
     for index in range(plan.conversions):
         instant = plan.sampling_instant(index)
-        reset[(time >= instant) & (time < instant + 11 * PERIOD)] = 0.0
-        valid_start = instant + 11 * PERIOD
+        valid_start = instant + (bench.VALID_CYCLE - bench.SAMPLING_CYCLE) * PERIOD
+        reset[(time >= instant) & (time < valid_start)] = 0.0
         valid += square(time, valid_start, valid_start + PERIOD)
         for b in range(10):
             if (codes[index] >> b) & 1:
@@ -181,7 +181,7 @@ def raw_record(plan, spikes):
     reset = np.full_like(time, VDD)
     for index in range(plan.conversions):
         instant = plan.sampling_instant(index)
-        reset[(time >= instant) & (time < instant + 11 * PERIOD)] = 0.0
+        reset[(time >= instant) & (time < instant + (bench.VALID_CYCLE - bench.SAMPLING_CYCLE) * PERIOD)] = 0.0
     vin = np.full_like(time, 0.6)
     for at, height in spikes:
         vin += height * np.clip(1 - np.abs(time - at) / 1e-9, 0, None)
@@ -202,7 +202,7 @@ def test_input_kick_lowest_in_either_conversion(plan, first, second):
 def test_input_kick_ignores_tracking(plan):
     # Spikes while tracking, before the sampling instant and after RESET rises
     spikes = [(plan.sampling_instant(1) - 30e-9, -0.5),
-              (plan.sampling_instant(1) + 12 * PERIOD, 0.9)]
+              (plan.sampling_instant(1) + (bench.VALID_CYCLE - bench.SAMPLING_CYCLE + 1) * PERIOD, 0.9)]
     lowest, highest = bench.input_kick(raw_record(plan, spikes), plan)
     assert (lowest, highest) == (pytest.approx(0.6), pytest.approx(0.6))
 

@@ -49,20 +49,35 @@ def behavioural(errors, offset_lsb=0.0):
     return model.Instances(
         weight=weight[None, :], dummy=np.array([1024 / total]),
         step=STEP * 2.0 ** np.arange(5)[None, :], offset=np.array([offset_lsb]),
-        attenuation=np.ones(1), noise=0.0, reset_noise=zeros, sampling_noise=zeros,
+        attenuation=np.ones(1), noise=zeros, reset_noise=zeros, sampling_noise=zeros,
         terms_exact=(weight[[9, 8, 7, 6, 5]] - 2.0 ** np.array([9, 8, 7, 6, 5]))[None, :])
 
 
 # Nominal array
 def test_ideal_array_converts_exactly():
     instances = model.build(parameters(array=array(), top_devices=0.0), 1, mismatch=False)
-    calibration = model.calibrate(replace(instances, noise=0.0, reset_noise=np.zeros(1)), 1, 0)
+    calibration = model.calibrate(replace(instances, noise=np.zeros(1), reset_noise=np.zeros(1)), 1, 0)
     assert np.all(calibration.terms == 0)
     converter = model.Converter(instances, calibration)
     levels = np.array([[0.5, 51.5, 511.5, 512.5, 972.5, 1023.5]])
     assert converter.convert(levels).tolist() == [[0, 51, 511, 512, 972, 1023]]
     lines = model.linearity(converter.transitions())
     assert lines.worst_dnl[0] < 1e-6 and lines.worst_inl[0] < 1e-6
+
+
+def test_noise_is_referred_through_the_attenuation():
+    heavy = parameters(top_devices=2.5e-12, noise=0.2e-3, offset_nominal=0.1e-3)
+    instances = model.build(heavy, 1, mismatch=False)
+    attenuation = instances.attenuation[0]
+    assert attenuation < 0.75
+    assert instances.noise[0] == pytest.approx(0.2e-3 / attenuation / heavy.lsb, rel=1e-9)
+    assert instances.offset[0] == pytest.approx(0.1e-3 / attenuation / heavy.lsb, rel=1e-9)
+
+    # Decide one input-referred sigma above the offset, which passes 84.1% of the draws
+    comparator = model.Comparator(instances, np.random.default_rng(5))
+    difference = np.full((1, 200000), instances.offset[0] + instances.noise[0])
+    share = comparator.decide(difference).mean()
+    assert share == pytest.approx(0.8413, abs=0.005)
 
 
 def test_attenuation_follows_top_capacitance():

@@ -14,12 +14,15 @@ CASES = Path(__file__).parent / "cases" / "offset"
 ROOT = Path(__file__).parent.parent
 
 
-def make_corner(folder, corner, values):
-    """Lay out sample logs as signoff sim --out leaves them."""
-    for index, value in enumerate(values, start=1):
+def make_corner(folder, corner, values, latch=None):
+    """Lay out sample logs as signoff sim --out leaves them, the latch alone at ten times."""
+    latch = latch if latch is not None else [10 * value for value in values]
+    for index, (value, alone) in enumerate(zip(values, latch), start=1):
         run = folder / "spec" / "comparator_offset" / f"{corner}_sample_{index}"
         run.mkdir(parents=True)
-        (run / "run.log").write_text(f"step 9: drive 0 V, comp 0 V\noffset_mv = {value:.9e}\n")
+        (run / "command.log").write_text(
+            f"attenuation = 0.85\ntop_offset_mv = {value * 0.85:.9e}\n"
+            f"latch_offset_mv = {alone:.9e}\noffset_mv = {value:.9e}\n")
     return folder
 
 
@@ -27,6 +30,11 @@ def make_corner(folder, corner, values):
 def test_one_log_reads_its_last_value():
     print("reading a good sample log")
     assert offset_stats.read_sample(CASES / "run_good.log") == pytest.approx(1.5)
+
+
+def test_one_log_reads_the_latch_alone():
+    print("reading the latch offset of a good sample log, not the offset at TOP")
+    assert offset_stats.read_sample(CASES / "run_good.log", offset_stats.LATCH) == pytest.approx(-12.0)
 
 
 def test_statistics_of_known_values():
@@ -56,8 +64,9 @@ def test_table_from_two_corners(tmp_path):
     assert result.returncode == 0, result.stderr
     rows = [line for line in result.stdout.splitlines() if line.startswith("| tt") or line.startswith("| fast")]
     sigma_tt = np.std([0.5, -0.5, 1.5, -1.5], ddof=1)
-    assert rows[0] == f"| tt | 4 | +0.000 | {sigma_tt:.3f} | {3 * sigma_tt:.3f} | {3 * sigma_tt:.3f} |"
-    assert rows[1].startswith("| fast | 4 | +3.000 | 0.816 | 2.449 | 5.449 |")
+    assert rows[0] == (f"| tt | 4 | +0.000 | {sigma_tt:.3f} | {3 * sigma_tt:.3f} | {3 * sigma_tt:.3f} "
+                       f"| {30 * sigma_tt:.3f} |")
+    assert rows[1] == "| fast | 4 | +3.000 | 0.816 | 2.449 | 5.449 | 24.495 |"
 
 
 # Missing or damaged input
@@ -91,7 +100,7 @@ def test_wrong_sample_count_fails(tmp_path):
 def test_garbled_sample_fails_the_command(tmp_path):
     print("checking that the command exits with an error on a garbled sample")
     make_corner(tmp_path, "fast", [1.0, 2.0])
-    shutil.copy(CASES / "run_garbled.log", tmp_path / "spec" / "comparator_offset" / "fast_sample_2" / "run.log")
+    shutil.copy(CASES / "run_garbled.log", tmp_path / "spec" / "comparator_offset" / "fast_sample_2" / "command.log")
     result = subprocess.run([sys.executable, "-m", "oursarcal.offset_stats", str(tmp_path), "--samples", "2"],
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1

@@ -10,14 +10,14 @@ oursarcal is a 10-bit, 1 MS/s successive-approximation ADC for SKY130 that measu
  VREF ─[plate driver]─────►│ cal DAC 31 Cu ├─X─[bridge 12 Cu]─────┤
                                            X──[reset switch]── VCM
                                                                   │
-                                         VCM ──►[preamp]──►[StrongARM + SR]──► COMP
-                                                   ▲            ▲
+                                         VCM ──►[preamp]──[Cc]──►[StrongARM + SR]──► COMP
+                                                   ▲          ▲ storage to VCM on RESET
                             VREF ──►[bias loop: amplifier, PMOS, res string]   LATCH
   CLK, RST_N, CAL_* ──► sar_ctrl ──► SAMPLE, RESET, D[9:0], DD, CAL[4:0], LATCH
                                  ──► DATA[9:0], VALID, READY, CAL_FAULT, READ_DATA[9:0]
 ```
 
-The plate drivers stay off until every input switch senses that it has opened, so the first trial cannot kick VIN. The drawn array is in `layout/README.md`:
+The comparator stores its own offset every time RESET is high: coupling capacitors sit between the preamp outputs and the latch inputs, and storage switches hold the latch side at VCM until RESET falls, so what is left is the latch's own offset divided by the preamp gain, the coupling ratio and the attenuation. The plate drivers stay off until every input switch senses that it has opened, so the first trial cannot kick VIN. The drawn array is in `layout/README.md`:
 
 ![the capacitor array](doc/cap_array_layout.png)
 
@@ -67,25 +67,25 @@ The comparator_offset bench refers the offset at TOP to the converter input with
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, OpenSTA (`sta`), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, netgen, KLayout, Python 3 with numpy, scipy and pytest, and the `signoff` command, which judges every figure against the specification. The project needs `signoff`: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, OpenSTA (`sta`), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, netgen, KLayout, patch, Python 3.10 or newer with its venv module, and the `signoff` command, which judges every figure against the specification. The project needs `signoff`: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`. Both commands below first check that these tools and the kit are there, and stop within seconds with the name of what is missing. They then make the Python environment in `build/venv` with numpy, scipy and pytest from PyPI, and run every Python step from it.
 
-Run the converter at the typical corner (netlists, controller build, array layout and extraction, calibration and four conversions):
+Run the converter at the typical corner (Python environment, netlists, controller build and flow, array layout and extraction, calibration and four conversions):
 
     make sim
 
-It prints the four codes, their errors, the offset and base codes, the five read terms against the extracted array's, the model's codes on the same capacitances, the supply current, the lowest and highest VIN after sampling, then each row of the converter bench. In the CI run above, ngspice took 175 s for the converter at tt, on one thread while other benches shared the 8 cores.
+It prints the four codes, their errors, the offset and base codes, the five read terms against the extracted array's, the model's codes on the same capacitances, the supply current, the lowest and highest VIN after sampling, then each row of the converter bench. The stock flow takes every core of the machine here, since nothing else runs. SIM_TIMING
 
 Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`.ci/run` installs make, patch and git where they are missing, stops with a message if a design tool or the kit is missing, installs the Python packages into `build/venv`, prints `signoff/pending`, and then runs `make check`. The controller goes through the stock flow twice in a CI run, once in `make flow` and once in the controller_flow bench, about 15 minutes each on one core, so CI takes longer than the specification's aim of 30 minutes (36 min 33 s on 8 cores in the run above).
+`.ci/run` installs make, patch and git where they are missing, prints `signoff/pending`, and runs `make check`. In the sign-off run the controller_flow bench takes the controller through the stock flow again on one core, beside the other benches. CI_TIMING
 
 Other targets:
 
 | Target | Does |
 |---|---|
-| `make flow` | takes the controller through the stock OpenROAD flow into `build/flow` (about 15 minutes on one core); `make sim` and `make test` build it first |
+| `make flow` | takes the controller through the stock OpenROAD flow into `build/flow` on every core (`FLOW_CORES` sets another count); `make sim` and `make test` build it first |
 | `make layout` | draws the capacitor array with Magic into `build/layout/cap_array.gds` |
 | `make layout_plot` | redraws `doc/cap_array_layout.png` from that layout |
 | `make crossings` | the blocks' short benches at four crossings of the specification's ranges, outside CI |
@@ -102,17 +102,20 @@ Other targets:
 | plate driver | `cells/plate_driver.sch` | PMOS to VREF and NMOS to VSS, sized by its plate's units, held off until every input switch has opened |
 | reset switch | `cells/reset_switch.sch` | NMOS from TOP or X to VCM with a half-size dummy, width as an instance parameter |
 | capacitor array | `cells/cap_array.sch`, generated by `tools/draw_array_cells.py`; drawn by `layout/cap_array.tcl` | C9..C0 = 512..1 Cu, CD = 1 Cu, calibration DAC 16..1 Cu on X, 12 Cu bridge; common-centroid, 13,787 um2 with its dummy ring |
-| preamp | `cells/preamp.sch` | pfet_01v8_lvt pair of 400 um / 1 um with bodies on VDD, res_high_po loads |
-| latch | `cells/latch.sch` | StrongARM with 16 um lvt PMOS inputs and an SR latch |
-| bias | `cells/bias.sch` | PMOS source into a res_high_po string of the loads' type |
+| preamp | `cells/preamp.sch` | pfet_01v8_lvt pair of 400 um / 1 um with bodies on VDD, res_high_po loads, NMOS bleed sinks that carry a quarter of each side's current |
+| coupling capacitors | `cells/coupling_caps.sch` | four 7.5 um cap_mim_m3_1 units a side (0.47 pF) from the preamp outputs to the latch inputs |
+| latch | `cells/latch.sch` | StrongARM with 48 um lvt PMOS inputs and an SR latch, with the storage switches that hold its inputs at VCM while RESET is high |
+| bias | `cells/bias.sch` | PMOS source into a res_high_po string of the loads' type, and the bias of the bleed sinks |
 | bias loop amplifier | `cells/bias_amp.sch` | lvt NMOS pair with a PMOS mirror and a res_high_po tail, which holds the top of the bias string at VREF |
 | DAC | `spice/cdac.spice` | switches, drivers and array, with the wire from the array's edge to the preamp |
-| comparator | `spice/comparator.spice` | bias loop, preamp and latch with estimated wire loads |
+| comparator | `spice/comparator.spice` | bias loop, preamp, coupling capacitors and latch with estimated wire loads |
 | converter | `spice/sar_adc.spice` | DAC and comparator |
 | controller | `rtl/sar_ctrl.sv` | conversion frame, calibration, correction, readout |
 | model | `oursarcal/model.py` | array network with unit mismatch and Cp, comparator offset and noise, sampling switch, the controller's calibration and correction, DNL, INL and SNDR |
 
-The preamp's tail current is VREF across the bias string, so the load drop, a current times a resistor of the same type, follows VREF and not the supply; that holds the gain between 8.9 and 11.4 over the corners. The loop that sets it is judged by its phase margin and by a start-up run from zero at every corner.
+The preamp's tail current is VREF across the bias string, so the load drop, a current times a resistor of the same type, follows VREF and not the supply. The bleed sinks take a quarter of each side's current past loads of 4/3 of a bias unit, which keeps that drop near 5/8 VREF and raises the gain by a quarter, to between 11.1 and 13.8 over the corners. The loop that sets the tail is judged by its phase margin and by a start-up run from zero at every corner.
+
+The storage switches are driven by RESET directly, while the TOP reset switch takes RESET through two inverters, so the storage switches always open first and the sampling instant stays where the TOP switch opens.
 
 The unit capacitor is a 1.5 um x 1.5 um cap_mim_m3_1 (about 5.45 fF). The calibration step is 1024 C_bridge C_unit / (C_all C_X), where C_X is the whole capacitance on X; the converter bench computes it from the extracted array as 0.281 LSB at tt (C_all = 6.016 pF), against about 0.26 LSB on the schematic.
 
@@ -122,14 +125,17 @@ A conversion takes 16 cycles of the 16 MHz clock.
 
 | Cycle | Action |
 |---|---|
-| 15, 0 to 3 | Track: SAMPLE and RESET high, CAL at 16 |
-| 4 (rising edge) | RESET falls, which is the sampling instant |
-| 5 to 14 | Trials for bits 9 to 0, LATCH high in the second half of each cycle |
+| 15, 0 to 2 | Track: SAMPLE and RESET high, CAL at 16, the comparator stores its offset |
+| 3 (rising edge) | RESET falls, which is the sampling instant |
+| 4 (rising edge) | SAMPLE falls with the first trial code (bit 9) and its calibration code |
+| 5 to 14 | LATCH high in the second half of each cycle, deciding bits 9 to 0; the trials for bits 8 to 0 start at the rising edges of cycles 6 to 14 |
 | 15 (rising edge) | Last decision captured, DATA and VALID registered |
+
+The drivers wait about 14 ns for the input switches to open, so the first trial is applied a cycle ahead of its decision and settles as long as the later trials do.
 
 ### Calibration
 
-After RST_N is released, and after the current conversion when CALIBRATE is pulsed, the controller makes one null measurement and then two residue measurements for each of C9 to C5. Each measurement takes 8 cycles. A 5-step search on the calibration code finds where TOP crosses the comparator threshold.
+After RST_N is released, and after the current conversion when CALIBRATE is pulsed, the controller makes one null measurement and then two residue measurements for each of C9 to C5. Each measurement takes 8 cycles, with RESET high for the first two. The first measurement of each capacitor, and a null that follows a conversion, hold RESET one cycle longer, because the plates have just moved and the comparator's stored offset needs that cycle to settle. A calibration therefore takes 93 cycles after reset and 94 after a conversion at one repeat. A 5-step search on the calibration code finds where TOP crosses the comparator threshold. A CALIBRATE pulse that arrives during a calibration is kept, and another calibration follows at once.
 
 The null measurement gives the offset code c0. The residue searches start from the base B = 32 - c0, limited to 31. For bit k the up measurement switches Ck from VSS to VREF and the lower plates from VREF to VSS, and the down measurement does the reverse. The residue R_k = (c_down - c_up) / 2 is positive when Ck exceeds the sum below it. The terms are e9 = R9 / 2 and e_k = (R_k - e(k+1) - ... - e9) / 2, in calibration steps. A trial's calibration code is 16 - round(sum of e_k over its set upper bits), saturated to 0..31 with CAL_FAULT raised.
 
@@ -185,9 +191,10 @@ COMP arrives 15 ns after LATCH rises, so the controller forms the corrections of
 | converter_skewed | command, the same with `--skewed` | worst_error_lsb, worst_term_error_lsb, raw_error_lsb |
 | model | command, `oursarcal.model_bench`, with block runs of its own | dnl_p95_lsb, sndr_median_db, raw_dnl_p95_lsb, dnl_below_raw_lsb, inl_p95_lsb, cal_fault_count, the same at CAL_REPEAT = 1, and the parameters it measured |
 | input_kick | deck, one conversion of 51 and one of 972 without calibration | vin_min_v, vin_max_v, top_min_v, top_max_v |
-| comparator | deck | resolve_ns |
-| comparator_noise | deck | input_noise_mv |
-| comparator_offset | deck, 30 fixed-seed samples at each corner | offset_mv |
+| dac_settling | deck generated by `tools/write_dac_settling.py`, one conversion each of 256, 511, 767 and 972 with LATCH held low | near_error_lsb, first_trial_error_lsb, settle_error_lsb |
+| comparator | deck, in the controller's frame | resolve_ns |
+| comparator_noise | deck, with the stored kT/C and the preamp noise stored on the coupling capacitors | input_noise_mv |
+| comparator_offset | command, `oursarcal.block_runs offset`, 30 fixed-seed samples at each corner | offset_mv, latch_offset_mv, attenuation |
 | preamp_bias | deck | tail_vsd_v, tail_current_ua, preamp_gain, bias_supply_ua |
 | bias_loop | deck, loop broken at the amplifier input | phase_margin_deg, loop_gain_db, unity_gain_mhz |
 | bias_startup | deck, supplies ramped from zero in 1 us | startup_share, startup_tail_ua |
@@ -201,9 +208,13 @@ The converter bench runs the whole converter on transistors with the controller 
 
 The converter runs with a 5 ns step ceiling. `python3 -m oursarcal.converter_bench --tight` runs the same deck at reltol 1e-4 with a 0.2 ns ceiling and Gear integration, and `--compare A B` compares the codes, terms and decision levels of two run folders; in the comparison on the schematic array, TOP at a decision moved by at most 12 uV and codes and terms agreed at tt and fast; at slow, where identical schematic units leave some residue searches within 5 uV of the threshold, each step ceiling settled a different tie, one residue count or a quarter step (the comment beside the settings in `oursarcal/converter_bench.py`). That comparison has not been repeated on the extracted array.
 
+dac_settling drives the converter's own DAC and comparator with the controller's frame from sources behind 100 ohm, with LATCH held low so that no kickback reaches TOP, and compares TOP 0.2 ns before each decision with TOP 1 ns before the end of that cycle. A settling error can turn a decision only when it exceeds the distance between the trial level and the input, so near_error_lsb, the figure of the project row dac_settling, takes the decisions whose trial lies within 16 LSB of the input, and settle_error_lsb gives the worst of all 40.
+
+comparator_offset runs, for each sample, the model bench's AC attenuation deck on the converter's DAC and then a binary search of the input step that puts TOP on the threshold, with the offset stored while RESET is high. offset_mv is the offset at TOP divided by that attenuation. latch_offset_mv is the latch's own offset in the same sample, at its inputs, which the storage divides by the preamp gain and the coupling ratio.
+
 converter_skewed adds 3 Cu to C9, 1 Cu to C6 and 3 Cu to C5 in the bench and converts the code centres of 112, 511, 512 and 912 with CAL_EN high and then low. Those levels are where the added capacitors move the raw code most.
 
-The model bench reads the array's capacitances from the extracted netlist and measures, at its corner, the attenuation at TOP with an AC run, the unit sigma and mean from 200 kit units, the comparator's input noise with .noise (an estimate, because ngspice's devices are silent in a transient), its nominal offset and its offset sigma from 10 fixed-seed samples, and the input switch's time constant over the input range. The model then draws 200 fixed-seed instances (seed 1), calibrates each as the controller does at CAL_REPEAT = 8 and again at 1, finds every code transition with CAL_EN high and low, and converts a -0.5 dBFS sine at 490.967 kHz, bin 2011 of a coherent 4096-sample record. An instance that ends with CAL_FAULT counts as failing DNL and INL. The converter bench runs the same model on its own extracted capacitances with the noise off and the comparator's nominal offset, and model_error_lsb is the largest difference from the transistors' codes.
+The model bench reads the array's capacitances from the extracted netlist and measures, at its corner, the attenuation at TOP with an AC run, the unit sigma and mean from 200 kit units, the comparator's input noise with .noise (an estimate, because ngspice's devices are silent in a transient, with the noise stored on the coupling capacitors added), its nominal offset and its offset sigma from 10 fixed-seed samples with the offset stored, and the input switch's time constant over the input range. The model then draws 200 fixed-seed instances (seed 1), calibrates each as the controller does at CAL_REPEAT = 8 and again at 1, finds every code transition with CAL_EN high and low, and converts a -0.5 dBFS sine at 490.967 kHz, bin 2011 of a coherent 4096-sample record. An instance that ends with CAL_FAULT counts as failing DNL and INL. The converter bench runs the same model on its own extracted capacitances with the noise off and the comparator's nominal offset, and model_error_lsb is the largest difference from the transistors' codes.
 
 controller_flow runs `flow/run_flow.sh` into its run folder and times the routed netlist with its SPEF in OpenSTA, one Liberty corner at a time, with `flow/constraint.sdc`. route_violations counts the detailed router's DRC violations and the antenna violations left after routing, because both are faults of the drawn layout. A flow step that fails or a report line that cannot be read prints a route_violations of 1000000 and slacks of -999 ns, and the bench exits with an error. `python3 -m oursarcal.controller_flow --no-flow --folder build/flow` reads the figures of an earlier run.
 
