@@ -35,14 +35,15 @@ xdut top vcm vcm vref reset latch comp vdd 0 comparator
 .control
 save comp top vcm vdd xdut.latp xdut.latn
 
-* Search the bottom-plate step that puts TOP on the threshold, 10 mV wide in 10 halvings.
+* Search the bottom-plate step that puts TOP on the threshold, 40 mV wide in 12 halvings, so
+* that a comparator with little gain ahead of its latch still gives a figure.
 * Each run starts from the operating point with RESET high, so the offset is stored in full.
 * The mismatch draw stays the same across alterparam and reset.
-let low = -5m
-let high = 5m
+let low = -20m
+let high = 20m
 let step = 0
 let failed = 0
-while step lt 10
+while step lt 12
   let middle = (low + high) / 2
   alterparam drive = $&middle
   reset
@@ -73,7 +74,7 @@ meas tran vcm_level find v(vcm) at=93n
 meas tran latch_level find latch_input at=93n
 let top_offset_mv = 1000
 let latch_offset_mv = 1000
-if (failed eq 0) and (low gt -4.9m) and (high lt 4.9m)
+if (failed eq 0) and (low gt -19.9m) and (high lt 19.9m)
   let top_offset_mv = (top_level - vcm_level) * 1e3
   let latch_offset_mv = latch_level * 1e3
 else

@@ -139,6 +139,9 @@ Stored offset disturbed at the first measurement of a capacitor
 Planted load fault no longer caught
    Preamp loads a quarter of their length leave a gain of 3.9, and with the 48/1 um latch pair, which makes 1.29 mV rms at its inputs where the 16/1 um pair made 1.51 mV, the model's SNDR stays at 56.19, 55.88 and 55.52 dB at tt, slow and fast, above its 55 dB row. The fault stays planted as a listed miss in ``signoff/pending``. A second load fault, loads drawn 8 um long instead of 80 um (gain 1.6 at tt), brings the SNDR to 50.81 dB at slow and is caught.
 
+Offset search too narrow for the dropped-zero fault
+   In the clean-clone CI of commit 14bd27f the planted dropped-zero load fault was not judged at fast, because one of the model bench's offset samples ran into the limit of its search, which spanned 10 mV at the input step in 10 halvings. With a preamp gain of 1.6 the latch's offset reaches several millivolts at TOP. The search now spans 40 mV in 12 halvings, at the same resolution, and the faulted model bench at fast reads 50.25 dB.
+
 Resolve fault runs voided
    The first runs of the planted resolve faults were voided rather than failed, because a wrong decision leaves COMP without the crossing that the deck's measures look for, and a run whose measure fails is dropped. The comparator bench lists those measures as allowed to fail, so the deck's own failing resolve time of 1000 ns is judged.
 
