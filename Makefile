@@ -132,7 +132,7 @@ offset90: preflight venv netlist
 
 # Corner crossings, once outside CI; make -j4 crossings runs four at a time
 CROSSINGS := slow_cold fast_hot_low_supply fast_passives_high slow_passives_low
-CROSSING_BENCHES := preamp_bias bias_loop bias_startup comparator comparator_noise sampling input_kick unit_match
+CROSSING_BENCHES := preamp_bias bias_loop bias_startup comparator comparator_noise sampling input_kick dac_settling unit_match
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)-$(corner).txt))
 
 .PHONY: crossings

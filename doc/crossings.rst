@@ -15,43 +15,47 @@ fast_passives_high    ff       1.98 V  85 C   high         high
 slow_passives_low     ss       1.62 V  -40 C  low          low
 ====================  =======  ======  =====  ===========  ===========
 
-The table gives the run of ``make -j3 crossings`` at commit 145eb08, with the capacitor array extracted and the other cells on the schematic. The comparator and comparator_noise benches run at -40 C and 85 C at every crossing, and the worse figure is given. Every row held at every crossing, so no block was mended and nothing was added to the pending list.
+The table gives the run of ``make -j7 crossings`` at commit f4aaf50, with the capacitor array extracted and the other cells on the schematic, which took 3 min 45 s. The comparator and comparator_noise benches run at -40 C and 85 C at every crossing, and the worse figure is given. Every row held at every crossing, so no block was mended and nothing was added to the pending list.
 
-==========================================  ==========  ===================  ==================  =================
-Figure (row, limit)                         slow_cold   fast_hot_low_supply  fast_passives_high  slow_passives_low
-==========================================  ==========  ===================  ==================  =================
-preamp gain (preamp_gain, 8 to 15)          11.33       8.31                 9.01                11.28
-tail Vsd (preamp_tail_headroom, 0.15 V)     0.276 V     0.598 V              0.920 V             0.269 V
-tail current (preamp_tail_current, 45.3)    76.8 uA     86.1 uA              64.1 uA             90.0 uA
-preamp and bias supply (120 uA)             93.6 uA     104.3 uA             77.8 uA             109.6 uA
-bias loop phase margin (45 deg)             67.0        74.3                 72.2                68.4
-bias start-up share (0.99 to 1.01)          1.000       1.000                1.000               1.000
-resolve time (comparator_resolve, 31 ns)    5.10 ns     2.41 ns              1.18 ns             4.76 ns
-input noise (comparator_noise, 0.4 mV)      0.234 mV    0.238 mV             0.254 mV            0.237 mV
-switch time constant (0.5 ns)               0.349 ns    0.149 ns             0.104 ns            0.304 ns
-sampling distortion (-65 dBc)               -66.9 dBc   -69.3 dBc            -69.6 dBc           -67.7 dBc
-VIN lowest after sampling (-0.1 V)          0.032 V     0.033 V              0.015 V             0.032 V
-VIN highest after sampling (1.3 V)          1.145 V     1.154 V              1.152 V             1.145 V
-TOP lowest (top_swing_low, 0 V)             0.153 V     0.187 V              0.150 V             0.171 V
-TOP highest (top_swing_high, 1.22 V)        1.062 V     1.062 V              1.096 V             1.047 V
-unit sigma, worst of 3 draws (0.36%)        0.298%      0.316%               0.281%              0.316%
-==========================================  ==========  ===================  ==================  =================
+============================================  ==========  ===================  ==================  =================
+Figure (row, limit)                           slow_cold   fast_hot_low_supply  fast_passives_high  slow_passives_low
+============================================  ==========  ===================  ==================  =================
+preamp gain (preamp_gain, 8 to 15)            13.83       10.50                11.21               13.80
+tail Vsd (preamp_tail_headroom, 0.15 V)       0.277 V     0.599 V              0.921 V             0.270 V
+tail current (preamp_tail_current, 45.3)      76.8 uA     86.1 uA              64.1 uA             90.0 uA
+preamp and bias supply (120 uA)               97.7 uA     108.8 uA             81.2 uA             114.4 uA
+bias loop phase margin (45 deg)               67.8        74.9                 72.9                69.2
+bias start-up share (0.99 to 1.01)            1.000       1.000                1.000               1.000
+resolve time (comparator_resolve, 31 ns)      12.19 ns    6.88 ns              3.67 ns             11.97 ns
+input noise (comparator_noise, 0.4 mV)        0.228 mV    0.227 mV             0.185 mV            0.245 mV
+switch time constant (0.5 ns)                 0.349 ns    0.149 ns             0.104 ns            0.304 ns
+sampling distortion (-65 dBc)                 -66.9 dBc   -69.3 dBc            -69.6 dBc           -67.7 dBc
+VIN lowest after sampling (-0.1 V)            0.032 V     0.033 V              0.015 V             0.032 V
+VIN highest after sampling (1.3 V)            1.145 V     1.154 V              1.152 V             1.145 V
+TOP lowest (top_swing_low, 0 V)               0.150 V     0.184 V              0.135 V             0.169 V
+TOP highest (top_swing_high, 1.22 V)          1.062 V     1.062 V              1.096 V             1.047 V
+TOP settling near the threshold (0.25 LSB)    0.002 LSB   0.017 LSB            0.014 LSB           0.001 LSB
+TOP settling at any decision (printed)        0.566 LSB   0.163 LSB            0.392 LSB           0.367 LSB
+unit sigma, worst of 3 draws (0.36%)          0.298%      0.316%               0.281%              0.316%
+============================================  ==========  ===================  ==================  =================
 
-The input noise at fast_passives_high, 85 C (0.254 mV) is just above the plan's noise budget of 0.25 mV, though well within the specification's 0.4 mV. The low preamp gain at fast and low supply (8.31) is the closest to its window.
+The settling error at any decision is largest where TOP lies a few hundred millivolts below VCM and the preamp pair's common source slews, far from the threshold (Design failures, Controller). The lowest preamp gain is 10.5 at fast and low supply, within its window of 8 to 15.
 
 Comparator offset, 90 samples
 -----------------------------
 
-The comparator offset that CI judges comes from 30 fixed-seed mismatch samples at each corner, and a 30-sample sigma can read up to about 1.3 times low. ``make offset90`` runs the comparator_offset bench with 90 fixed-seed samples at tt, slow and fast and prints the statistics of each corner. It is run outside CI. Each sample searches the TOP level at which the decision flips and refers it to the converter input with the planned attenuation of 0.83.
+The comparator offset that CI judges comes from 30 fixed-seed mismatch samples at each corner, and a 30-sample sigma can read up to about 1.3 times low. ``make offset90`` runs the comparator_offset bench with 90 fixed-seed samples at tt, slow and fast and prints the statistics of each corner. It is run outside CI. Each sample measures the attenuation on the converter's DAC with its own mismatch, stores the comparator's offset with RESET high, searches the TOP level at which the decision flips, and refers it to the converter input with that attenuation.
 
-The table gives the run of ``make offset90`` on the schematic at commit 08003cb, which took 860 s with two simulations at a time (``OFFSET_JOBS=2``). Sigma is the sample standard deviation. The comparator_offset_window row holds the mean plus or minus 3 sigma within 4.6 mV, which is 15 calibration steps at the input for the 12 Cu bridge and keeps the base code within 1..31.
+The table gives the run of ``make offset90 OFFSET_JOBS=7`` at commit f4aaf50, which took 7 min 48 s with seven simulations at a time. Sigma is the sample standard deviation. The comparator_offset_window row holds the mean plus or minus 3 sigma within 1.5 mV, which leaves the fine calibration window of the plan (15 steps of about 0.14 LSB, 2.47 mV) room for the systematic offset.
 
-======  =======  =========  ==========  ============  ===================
-Corner  Samples  Mean (mV)  Sigma (mV)  3 sigma (mV)  Mean + 3 sigma (mV)
-======  =======  =========  ==========  ============  ===================
-tt      90       +0.022     1.024       3.071         3.094
-slow    90       +0.018     1.005       3.014         3.032
-fast    90       +0.261     1.154       3.463         3.724
-======  =======  =========  ==========  ============  ===================
+======  =======  =========  ==========  ============  ========================  =======================================
+Corner  Samples  Mean (mV)  Sigma (mV)  3 sigma (mV)  abs(mean) + 3 sigma (mV)  Latch alone, 3 sigma at its inputs (mV)
+======  =======  =========  ==========  ============  ========================  =======================================
+tt      90       -0.139     0.253       0.758         0.896                     6.299
+slow    90       -0.117     0.198       0.595         0.712                     5.817
+fast    90       -0.166     0.358       1.073         1.239                     7.571
+======  =======  =========  ==========  ============  ========================  =======================================
 
-Every corner is within 4.6 mV. The fast corner has the largest spread, because the preamp gain is lowest there (8.9 in preamp_bias) and refers more of the latch offset to the input. The stretch row comparator_offset (3.5 mV, judged at tt alone) is met at tt with 90 samples as well.
+Every corner is within 1.5 mV. The fast corner has the largest spread, because the preamp gain is lowest there (11.1 in preamp_bias) and the latch's own offset is largest. The storage divides the latch's offset by the preamp gain, the coupling ratio (about 0.81) and the attenuation, about 8 to 10 at the three corners. The stretch row comparator_offset (3.5 mV, judged at tt alone) is met at tt with 90 samples as well.
+
+The release 1 comparator, without storage, gave 3.09, 3.03 and 3.72 mV for the mean plus 3 sigma in the same run of 90 samples at commit 08003cb, referred with the planned attenuation of 0.83.

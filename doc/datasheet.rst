@@ -1,7 +1,7 @@
 oursarcal datasheet
 ===================
 
-oursarcal is a 10-bit, 1 MS/s successive-approximation ADC for SKY130 that measures and corrects its own capacitor mismatch at power-up. It samples a single-ended input of 0 V to VREF on the bottom plates of a binary array of 1.5 um cap_mim_m3_1 units, compares the top plate (TOP) with VCM through a resistively loaded preamp and a StrongARM latch, and corrects each trial through a 5-bit capacitive calibration DAC that is coupled to TOP by a 12-unit bridge. The controller is synthesisable SystemVerilog (``rtl/sar_ctrl.sv``).
+oursarcal is a 10-bit, 1 MS/s successive-approximation ADC for SKY130 that measures and corrects its own capacitor mismatch at power-up. It samples a single-ended input of 0 V to VREF on the bottom plates of a binary array of 1.5 um cap_mim_m3_1 units, compares the top plate (TOP) with VCM through a resistively loaded preamp, coupling capacitors that store the comparator's offset, and a StrongARM latch, and corrects each trial through a 5-bit capacitive calibration DAC that is coupled to TOP by a 12-unit bridge. The controller is synthesisable SystemVerilog (``rtl/sar_ctrl.sv``).
 
 Operating conditions
 --------------------
@@ -43,7 +43,7 @@ Ports
      - Plate driver high level and full scale
    * - VCM
      - input
-     - Reset level of TOP and of the calibration node X, comparator reference
+     - Reset level of TOP and of the calibration node X, comparator reference, and the level at which the comparator stores its offset
    * - VIN
      - input
      - Analog input
@@ -55,7 +55,7 @@ Ports
      - Asynchronous reset, active low. The calibration starts when it is released.
    * - CALIBRATE
      - input
-     - A pulse repeats the calibration after the current conversion
+     - A pulse repeats the calibration after the current conversion, or after the current calibration if one is running
    * - CAL_EN
      - input
      - High: corrections applied. Low: the calibration code is held at 16 (raw conversion).
@@ -227,12 +227,12 @@ The converter bench calibrates the whole converter on transistors and then conve
      - 511
      - 512
      - 972
-     - 16
-     - 16
+     - 15
+     - 17
      - 0.281 LSB
      - 4.848 pF
 
-Source: converter bench in the clean-clone CI of commit 1607cde, transistors with the extracted array. The step and C_all are computed from the extracted netlist at each corner.
+Source: converter bench in the clean-clone CI of commit f4aaf50, transistors with the extracted array. The step and C_all are computed from the extracted netlist at each corner.
 
 The correction terms read through READ_DATA, converted to LSB with the step, are compared below with the terms that the extracted capacitances give (1024 C_k / C_all - 2^k). The correction_terms row judges them at tt.
 
@@ -251,36 +251,36 @@ The correction terms read through READ_DATA, converted to LSB with the step, are
      - +0.128
      - +0.070
      - +0.104
-     - +0.070
+     - +0.141
      - +0.159
    * - e8
-     - +0.105
+     - +0.175
      - +0.112
      - +0.035
      - +0.091
-     - +0.176
+     - +0.141
      - +0.139
    * - e7
-     - -0.088
+     - -0.053
      - -0.077
      - -0.053
      - -0.062
-     - -0.053
+     - -0.141
      - -0.095
    * - e6
-     - +0.035
+     - -0.018
      - -0.005
      - +0.053
      - -0.004
-     - -0.018
+     - +0.000
      - -0.007
    * - e5
-     - +0.018
-     - -0.004
-     - +0.018
-     - -0.004
      - -0.018
-     - -0.006
+     - -0.004
+     - +0.018
+     - -0.004
+     - +0.000
+     - -0.005
 
 Terms are in LSB. Source: the same converter bench runs. READ_DATA resolves a term to 1/16 of a step (0.018 LSB), but each residue is found to a whole step. The transistor benches measure once per direction, because ngspice's devices make no noise in a transient and a repeat would return the same code. Every read term is within a third of a step (0.09 LSB) of its netlist value.
 
@@ -301,43 +301,43 @@ The model bench simulates the blocks at each corner (unit capacitor sigma, atten
      - 0.399
      - 0.554
    * - DNL, calibrated, CAL_REPEAT = 8
-     - 0.491
+     - 0.490
      - 0.457
-     - 0.532
+     - 0.537
    * - DNL, calibrated, CAL_REPEAT = 1
-     - 0.528
-     - 0.585
-     - 0.705
+     - 0.598
+     - 0.544
+     - 0.679
    * - INL, raw
      - 0.313
      - 0.265
      - 0.373
    * - INL, calibrated, CAL_REPEAT = 8
-     - 0.458
-     - 0.427
-     - 0.488
+     - 0.461
+     - 0.431
+     - 0.486
    * - INL, calibrated, CAL_REPEAT = 1
-     - 0.493
-     - 0.455
-     - 0.557
+     - 0.485
+     - 0.458
+     - 0.560
    * - SNDR median, raw
-     - 60.15 dB
-     - 59.54 dB
-     - 59.51 dB
+     - 59.99 dB
+     - 59.55 dB
+     - 59.58 dB
    * - SNDR median, calibrated, CAL_REPEAT = 8
-     - 60.01 dB
-     - 59.40 dB
-     - 59.48 dB
+     - 59.88 dB
+     - 59.41 dB
+     - 59.54 dB
    * - SNDR median, calibrated, CAL_REPEAT = 1
-     - 59.89 dB
-     - 59.28 dB
+     - 59.77 dB
      - 59.33 dB
+     - 59.39 dB
    * - Instances with CAL_FAULT (8 and 1)
      - 0 and 0
      - 0 and 0
      - 0 and 0
 
-DNL and INL are in LSB. Source: model bench in the clean-clone CI of commit 1607cde. Its block runs gave these parameters.
+DNL and INL are in LSB. Source: model bench in the clean-clone CI of commit f4aaf50. Its block runs gave these parameters.
 
 .. list-table::
    :header-rows: 1
@@ -351,21 +351,21 @@ DNL and INL are in LSB. Source: model bench in the clean-clone CI of commit 1607
      - 0.277%
      - 0.311%
    * - Attenuation a at TOP
-     - 0.852
-     - 0.872
-     - 0.826
+     - 0.851
+     - 0.871
+     - 0.825
    * - Calibration step
      - 0.282 LSB
      - 0.282 LSB
      - 0.283 LSB
-   * - Comparator offset sigma at the input, 10 fixed-seed samples
-     - 1.20 mV
-     - 1.17 mV
-     - 1.24 mV
-   * - Comparator noise at the input (.noise estimate)
-     - 0.192 mV
+   * - Comparator offset sigma at the input after storage, 10 fixed-seed samples
+     - 0.286 mV
+     - 0.226 mV
+     - 0.394 mV
+   * - Comparator noise at the input (.noise estimate, stored noise included)
+     - 0.179 mV
+     - 0.181 mV
      - 0.209 mV
-     - 0.260 mV
    * - Input switch time constant, worst
      - 0.157 ns
      - 0.402 ns
@@ -382,7 +382,7 @@ The plot shows the instance at the median calibrated DNL at tt. The calibration 
 Supply current
 --------------
 
-The converter bench averages the currents of VDD, VREF and VCM over its four conversions. The controller's current comes from OpenSTA on the routed netlist with its parasitics, with the switching activity of a gate-level replay of the same 169 cycles. supply_current is judged at tt only.
+The converter bench averages the currents of VDD, VREF and VCM over its four conversions. The controller's current comes from OpenSTA on the routed netlist with its parasitics, with the switching activity of a gate-level replay of the same 174 cycles. supply_current is judged at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -394,25 +394,25 @@ The converter bench averages the currents of VDD, VREF and VCM over its four con
      - Controller
      - Total
    * - tt
-     - 99.5 uA
-     - 9.9 uA
+     - 105.0 uA
+     - 10.1 uA
      - 1.6 uA
-     - 138.0 uA
-     - 249.0 uA
+     - 154.2 uA
+     - 271.0 uA
    * - slow
-     - 87.5 uA
+     - 92.0 uA
      - 10.8 uA
      - 2.0 uA
-     - 137.9 uA
-     - 238.1 uA
+     - 142.9 uA
+     - 247.7 uA
    * - fast
-     - 120.4 uA
-     - 9.2 uA
+     - 126.8 uA
+     - 9.3 uA
      - 1.3 uA
-     - 148.8 uA
-     - 279.7 uA
+     - 138.9 uA
+     - 276.3 uA
 
-Source: converter bench in the clean-clone CI of commit 1607cde. OpenSTA reads the controller with the tt_025C_1v80 Liberty file at every corner, so the controller's figure changes with the activity of each corner's run and not with its process, supply or temperature.
+Source: converter bench in the clean-clone CI of commit f4aaf50. OpenSTA reads the controller with the tt_025C_1v80 Liberty file at every corner, so the controller's figure changes with the activity of each corner's run and not with its process, supply or temperature.
 
 Area
 ----
@@ -427,13 +427,13 @@ Area
      - 106.8 um x 129.2 um, 13,787 um2
      - 1,067 active and 154 dummy cap_mim_m3_1 units of 1.5 um
    * - Controller
-     - 211.2 um x 211.2 um, 44,586 um2
-     - 3,726 sky130_fd_sc_hd cells, 108 of them flip-flops, 25,403 um2 of cells
-   * - Switches, drivers, comparator and bias
+     - 213.1 um x 213.1 um, 45,420 um2
+     - 3,259 sky130_fd_sc_hd cells in the routed netlist, 109 of them flip-flops, 25,926 um2 of cells
+   * - Switches, drivers, comparator, coupling capacitors and bias
      - not drawn
      -
 
-Source: the array from ``make layout`` and its extraction, the controller from ``make flow``, both in the clean-clone CI of commit 1607cde.
+Source: the array from ``make layout`` and its extraction, the controller from ``make flow``, both in the clean-clone CI of commit f4aaf50.
 
 .. image:: cap_array_layout.png
 
@@ -442,10 +442,10 @@ Source: the array from ``make layout`` and its extraction, the controller from `
 Limitations
 -----------
 
-The calibration corrects the weights of C9 to C5 only. On random mismatch it costs DNL, because each correction is rounded to a step of 0.28 LSB and the lower five bits, which stay uncorrected, are about 0.8% light in the extracted array. The calibrated DNL p95 is therefore above the raw one at tt and slow (0.491 against 0.469 LSB and 0.457 against 0.399 LSB), while it is below at fast (0.532 against 0.554 LSB). A finer step would need a comparator whose offset is cancelled. Where the array has a systematic error, the calibration removes it, which the skewed array of converter_skewed shows (raw error 3 LSB, calibrated 0 LSB).
+The calibration corrects the weights of C9 to C5 only. On random mismatch it costs DNL, because each correction is rounded to a step of 0.28 LSB and the lower five bits, which stay uncorrected, are about 0.8% light in the extracted array. The calibrated DNL p95 is therefore above the raw one at tt and slow (0.490 against 0.469 LSB and 0.457 against 0.399 LSB), while it is below at fast (0.537 against 0.554 LSB). Now that the comparator stores its offset, a finer step fits its window, but this release keeps the 0.28 LSB step. Where the array has a systematic error, the calibration removes it, which the skewed array of converter_skewed shows (raw error 3 LSB, calibrated 0 LSB).
 
-Use CAL_REPEAT = 8. With one measurement per direction, comparator noise raises the calibrated DNL p95 to 0.705 LSB at fast, above the 0.6 LSB of model_dnl.
+Use CAL_REPEAT = 8. With one measurement per direction, comparator noise raises the calibrated DNL p95 to 0.679 LSB at fast, above the 0.6 LSB of model_dnl.
 
-The comparator offset is not corrected, so it shifts the transfer curve. Its 3 sigma at the input is 3.10, 3.05 and 3.57 mV at tt, slow and fast (comparator_offset, 30 samples), up to about 3 LSB. The offset code (READ_SEL = 10) tells you its sign and size in steps.
+The comparator stores its offset while RESET is high, and what is left shifts the transfer curve. Its 3 sigma about the mean at the input is 0.742, 0.569 and 1.055 mV at tt, slow and fast (comparator_offset, 30 samples), with the samples between -1.45 and +1.06 mV at fast. The charge that the TOP reset switch injects adds to it. The offset code (READ_SEL = 10) tells you its sign and size in steps.
 
 The comparator noise is an estimate from .noise, because ngspice's devices make no noise in a transient.

@@ -58,7 +58,7 @@ Rows 20 to 24 come from the review of the plan's second release and of the block
      - The plan's CI allowance of 45 minutes exceeded the specification's aim of 30, and its run sequence came to 60 to 83 minutes.
      - Breaks the CI aim
      - 30 minutes, one repeat in transistor runs, faults aimed at short benches
-     - CI wall time, recorded with each change. The clean-clone CI of commit 1607cde took 36 min 33 s on 8 cores, above the aim, because the controller goes through the stock flow twice (``make flow`` and controller_flow), about 15 minutes each on one core.
+     - CI wall time, recorded with each change. The clean-clone CI of commit f4aaf50 took 24 min 56 s on 8 cores (5,000 s of user CPU), with the stock flow on every core in ``make flow`` and on one core in controller_flow (row 33).
    * - 10
      - The model's comparator noise dithers the residues into quarter steps while silent transistors give whole steps, so model and transistors disagree.
      - Blocks model_agreement
@@ -162,7 +162,7 @@ Rows 20 to 24 come from the review of the plan's second release and of the block
    * - 30
      - Four times the latch pair behind 2.8 pF of coupling misses the resolve budget at the present preamp current: at ss, -40 C the latch input has the wrong sign 31 ns after a full-scale opposite trial.
      - Blocks the 15 ns resolve budget
-     - Both routes in part: a preamp gain a quarter higher and a latch pair three times larger behind 0.47 pF, whose settling the same case at slow does not limit. The resolve time at slow is 12.5 ns at -40 C and 7.9 ns at 85 C
+     - Both routes in part: a preamp gain a quarter higher, and a latch pair three times larger behind only 0.47 pF of coupling, which the preamp settles within a trial. The resolve time at slow is 12.5 ns at -40 C and 7.9 ns at 85 C, within the 15 ns budget
      - comparator_resolve at slow, -40 C and 85 C, through the coupling
    * - 31
      - A calibration measurement holds RESET for only two cycles, and at each change of k the plates move at the start of that reset, so the stored offset may not settle.
@@ -178,7 +178,7 @@ Rows 20 to 24 come from the review of the plan's second release and of the block
      - Two stock-flow runs on one core in series put CI above 30 minutes.
      - Misses the CI aim
      - The build runs the flow on every core of the machine, while the controller_flow bench keeps one core beside the other benches
-     - CI wall and CPU time, recorded with each change
+     - CI wall and CPU time, recorded with each change: 24 min 56 s and 5,000 s of user CPU on 8 cores in the clean-clone CI of commit f4aaf50
    * - 34
      - A three-bit READ_SEL cannot address the eleven readout items (five terms, five residues, offset code).
      - Blocks the readout

@@ -16,6 +16,7 @@ SOURCES = {
     "converter": "transistors, extracted array",
     "converter_skewed": "transistors, extracted array",
     "input_kick": "transistors, extracted array",
+    "dac_settling": "transistors, extracted array",
     "sampling": "transistors, extracted array",
     "comparator": "schematic",
     "comparator_noise": "schematic, .noise estimate",
