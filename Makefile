@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := input_switch reset_switch plate_driver cap_array preamp coupling_caps latch bias bias_amp
+CELLS := input_switch reset_switch plate_driver cal_driver cap_array preamp coupling_caps latch bias bias_amp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -132,7 +132,7 @@ offset90: preflight venv netlist
 
 # Corner crossings, once outside CI; make -j4 crossings runs four at a time
 CROSSINGS := slow_cold fast_hot_low_supply fast_passives_high slow_passives_low
-CROSSING_BENCHES := preamp_bias bias_loop bias_startup comparator comparator_noise sampling input_kick dac_settling unit_match
+CROSSING_BENCHES := preamp_bias bias_loop bias_startup comparator comparator_noise sampling input_kick dac_settling cal_settling unit_match
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)-$(corner).txt))
 
 .PHONY: crossings

@@ -53,13 +53,15 @@ rlow2 low_src d2 100
 rlow1 low_src d1 100
 rlow0 low_src d0 100
 
-* Dummy plate low, calibration code 16
+* Dummy plate low, calibration code 16 in fine mode
 vdummy dd 0 0
 vcal_high cal4 0 {hi}
 vcal_low cal_low 0 0
+vfine fine_src 0 {hi}
+rfine fine_src fine 100
 
 xdut vin vref vcm sample reset d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dd
-+ cal4 cal_low cal_low cal_low cal_low latch comp vdd 0 sar_adc
++ cal4 cal_low cal_low cal_low cal_low fine latch comp vdd 0 sar_adc
 
 * Gear integration avoids a timestep-too-small stop at the LATCH edges.
 .option method=gear

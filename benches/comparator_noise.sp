@@ -35,10 +35,12 @@ xlatch latch_inp vcm 0 vcm latch_clock latch_comp vdd 0 latch
 vlatch_clock latch_clock 0 {vdd}
 
 * Converter for the attenuation, as in the model bench: plates high, calibration plates
-* low, switches open. 1 Gohm from TOP and X to VCM sets their operating point and loads
-* about 7 pF by 3e-5 at 1 MHz. Its own VREF carries the AC signal.
+* low in fine mode, switches open. 1 Gohm from TOP and X to VCM sets their operating
+* point and loads about 7 pF by 3e-5 at 1 MHz. Its own VREF carries the AC signal.
 vref_ac vref_dac 0 dc {vref} ac 1
-xadc 0 vref_dac vcm 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 adc_comp vdd 0 sar_adc
+vfine fine_src 0 {vdd}
+rfine fine_src adc_fine 100
+xadc 0 vref_dac vcm 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 adc_fine 0 adc_comp vdd 0 sar_adc
 rtop xadc.top vcm 1g
 rx xadc.xcdac.x vcm 1g
 

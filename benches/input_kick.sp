@@ -82,16 +82,18 @@ rd2 d2_src d2 100
 rd1 d1_src d1 100
 rd0 d0_src d0 100
 
-* Dummy plate low, calibration code 16
+* Dummy plate low, calibration code 16 in fine mode
 vdummy dd_src 0 0
 rdummy dd_src dd 100
 vcal_high cal_high_src 0 {hi}
 rcal_high cal_high_src cal4 100
 vcal_low cal_low_src 0 0
 rcal_low cal_low_src cal_low 100
+vfine fine_src 0 {hi}
+rfine fine_src fine 100
 
 xdut vin vref vcm sample reset d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dd
-+ cal4 cal_low cal_low cal_low cal_low latch comp vdd 0 sar_adc
++ cal4 cal_low cal_low cal_low cal_low fine latch comp vdd 0 sar_adc
 
 * Gear integration avoids a timestep-too-small stop at the LATCH edges.
 .option method=gear

@@ -33,15 +33,17 @@ vstair stair 0 pwl(0 0 100n 0 101n 0.025 130n 0.025 131n 0.05 160n 0.05 161n 0.0
 vsine source stair sin(0 0.5664 490234.375 1.6u)
 rsource source vin 200
 
-* Track phase, latch idle, calibration code 16
+* Track phase, latch idle, calibration code 16 in fine mode
 vsample sample 0 pwl(0 0 1n 0 1.1n {vdd})
 vreset reset 0 pwl(0 0 1n 0 1.1n {vdd})
 vlatch latch 0 0
 vcal4 cal4 0 pwl(0 0 1n 0 1.1n {vdd})
 vlow low 0 0
+vfine fine_src 0 {vdd}
+rfine fine_src fine 100
 
 xdut vin vref vcm sample reset low low low low low low low low low low low
-+ cal4 low low low low latch comp vdd vss sar_adc
++ cal4 low low low low fine latch comp vdd vss sar_adc
 
 * Tighten reltol with a 1 ns step ceiling, so the solver's own error stays far below
 * the distortion being measured (reltol 1e-5 moved thd_dbc by under 0.1 dB at tt).

@@ -145,6 +145,12 @@ Offset search too narrow for the dropped-zero fault
 Resolve fault runs voided
    The first runs of the planted resolve faults were voided rather than failed, because a wrong decision leaves COMP without the crossing that the deck's measures look for, and a run whose measure fails is dropped. The comparator bench lists those measures as allowed to fail, so the deck's own failing resolve time of 1000 ns is judged.
 
+Lower bits light at the ends of the TOP stripes
+   The extracted array gave the lower five bits and the dummy 0.494% less capacitance from TOP per unit than the upper bits at tt (0.402% at slow, 0.612% at fast, array bench), which widened every 32-code boundary in both the raw and the calibrated DNL. A copy of the layout script in which every plate was its own net, extracted by Magic as signoff extracts it, showed where: a unit that a TOP stripe passes on both sides sees 0.428 fF of wiring from TOP, a unit at the end of a stripe 0.383 fF, because it misses the fringe from the stripe beyond its edge. The stripes ended at every calibration unit and fill dummy of the centre rows, so all 16 units of C4, two of C2, one of C1 and C0 sat at stripe ends, 20 of the 32 lower units. The calibration units and fill dummies now take whole columns (8 to 22) of the centre rows, so their stripes end on upper units in rows 15 and 19, which the calibration measures, and every lower unit and the dummy sit where their column's stripe runs on past them. The lower five bits are then +0.024% at tt, +0.019% at slow and +0.029% at fast (array bench, project row array_lower_sum_error).
+
+Calibration step lost with the X strips
+   A first version of that placement kept only the four X strips that reach the X bus, and the calibration step fell from 0.2808 to 0.2693 LSB at tt, because the bridge lost 4.2 fF of wiring to TOP. A strip between every pair of bridge units, as in the first layout, the inner ones as stubs, gives 0.2737 LSB. The rest of the difference comes from eight bridge stripe ends that no longer lie beside the X bus. Lengthening the stubs would put new wire on X, so they were left.
+
 Preamp bias
 -----------
 
@@ -174,6 +180,12 @@ Gate ramps that never ended
 
 Drivers released one after another
    With one minimum inverter driving each HOLD, the MSB driver started 1 ns after the drivers of the small plates, whose low legs pulled TOP to -0.066 V at slow before b9 rose. The HOLD inverter is now sized with its plate's driver, and TOP stays at 0.086 V or above (input_kick, slow).
+
+Calibration settling bench paced by its print step
+   The first cal_settling deck took 107 s at tt for 4.4 us, with 44,753 time points, because ngspice takes the print step of ``tran`` (0.1 ns) as the step ceiling when none is given. A 1 ns ceiling gives 22 s and about 6,100 points, with TOP unchanged to 0.1 uV.
+
+LSB of the calibration bench taken far from VCM
+   The cal_settling bench first measured the LSB at TOP from a 256 LSB swing of D8, which takes TOP 250 mV above VCM, where the preamp's gate loads TOP otherwise than during a search, and the coarse step read 0.2712 against 0.2671 LSB at tt. TOP now swings between 32 LSB below and 32 LSB above VCM (D5 against D6).
 
 Model bin that fails at the fast corner
    A 6 um reset dummy (nfet_01v8, L = 0.15 um) stopped ngspice at ff, 85 C with a negative mobility in the kit's bin for W = 5 to 7 um. The TOP reset switch is 16 um wide, so its dummy is 8 um.
@@ -229,6 +241,15 @@ Calibrated DNL above the raw DNL
 
 Comparator noise referred without the attenuation
    The model divided the comparator's offset at TOP by the attenuation but took its noise at TOP as if it were at the input, so the noise was about 15% low (0.140 LSB against 0.164 LSB at the input at tt). The noise is now referred as the offset is, instance by instance, and a model test with an attenuation of about 0.7 fails when the division is left out. On the block figures of the model bench on the release 1 comparator (signoff sim of commit 670217c at each corner), the median SNDR moves from 60.009, 59.402 and 59.475 dB to 59.733, 59.138 and 58.981 dB at tt, slow and fast, and the calibrated DNL p95 from 0.4906, 0.4565 and 0.5322 LSB to 0.4936, 0.4575 and 0.5419 LSB.
+
+Fine step and equal wiring
+   The stored comparator's offset (mean plus or minus 3 sigma within 1.06 mV at the input, comparator_offset) fits the 15-step window of a step half the coarse one, 2.41 mV at tt. The calibration drivers now swing the calibration plates to VCM in fine mode, a step of 0.137 LSB, and the array's lower bits are wired equal to the upper ones. On the same 200 instances, the model bench then gives a calibrated DNL p95 of 0.184, 0.185 and 0.191 LSB at tt, slow and fast against a raw 0.315, 0.277 and 0.368 LSB, and no instance with CAL_FAULT (signoff sim of the model bench on the work tree that became the next commit). In coarse mode the same instances give 0.326, 0.314 and 0.336 LSB, still at or above the raw figure at tt and slow, because a 0.274 LSB rounding costs more than random mismatch at 0.29% units. calibrated_dnl_below_raw is therefore judged in fine mode, the operating condition, and the records of the three coarse attempts stay in ``doc/attempts`` as the history of that row.
+
+Model step 0.5% larger than the converter bench's
+   The model's nominal calibration step read 0.2823 LSB at tt against 0.2808 LSB from the converter bench's array calculation on the same netlist, because the model left X's coupling to the plate nets (about 1.5 fF of 282 fF) out of X's capacitance. It now takes the whole capacitance on X, and both give the same step.
+
+Older model set above 0.6 LSB with the light lower bits
+   At the older model set's unit sigma (1.80% to 1.92% at seed 1) in coarse mode, the calibrated DNL p95 was 0.580, 0.550 and 0.604 LSB at tt, slow and fast on the array whose lower bits were 0.5% light, which misses 0.6 LSB at fast. With the lower bits wired equal it is 0.419, 0.437 and 0.411 LSB against a raw 1.12, 1.15 and 1.09 LSB (project row older_set_dnl). The older set has no section that pairs ss or ff devices with high or low passives and mismatch, so its header takes the process's mismatch section and the corner's passive files; at tt it reproduces ``.lib sky130.lib.spice tt_mm`` digit for digit.
 
 Noise at one repeat
    With one measurement per direction the calibrated DNL p95 reaches 0.705 LSB at fast (model bench at fast in the clean-clone CI of commit 1607cde), above the 0.6 LSB of model_dnl, because the comparator noise of 0.26 mV at 85 C is about 0.8 of a step at the input. CAL_REPEAT = 8 gives 0.532 LSB and is the operating condition of the datasheet.

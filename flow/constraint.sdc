@@ -16,8 +16,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 
 # Port groups
-set analog_outputs [get_ports {sample reset d[*] dd cal[*]}]
-set user_inputs [get_ports {rst_n calibrate cal_en cal_repeat[*] read_sel[*]}]
+set analog_outputs [get_ports {sample reset d[*] dd cal[*] fine}]
+set user_inputs [get_ports {rst_n calibrate cal_en cal_fine cal_repeat[*] read_sel[*]}]
 set user_outputs [get_ports {data[*] valid ready cal_fault read_data[*]}]
 
 # Count the user's budgets from the mean clock arrival at the registers, after the tree.

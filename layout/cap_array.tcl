@@ -72,12 +72,15 @@ foreach {net count} {B9 256 B8 128 B7 64 B6 32 B5 16} {
 }
 
 # Place the lower bits and the calibration group in the centre rows
-# Row 17 holds the bridge between the calibration DAC's halves, row 18 the 16 Cu
-# calibration unit above it, so X stays inside the group. Each centre row carries at
-# most five plate nets, the number of bit lines under a row.
-set centre(16) {D D D D D B4 B4 B4 B4 B2 B1 B3 B3 B3 B3 B3 B3 B3 B3 BD B2 B4 B4 B4 B4 D D D D D D}
-set centre(17) {D D K3 K3 K3 K3 K2 K2 K1 X X X X X X X X X X X X K0 K1 K2 K2 K3 K3 K3 K3 D D}
-set centre(18) {D B4 B4 B4 B4 B2 B1 K4 K4 K4 K4 K4 K4 K4 K4 K4 K4 K4 K4 K4 K4 K4 K4 B0 B2 B4 B4 B4 B4 D D}
+# A unit at the end of a TOP stripe sees about 0.045 fF less from TOP than one that the
+# stripe passes, so every lower unit and the dummy LSB sits where its column's stripe runs
+# on above and below it. The calibration units and the fill dummies take whole columns
+# (8 to 22), and their stripes end in the upper rows instead. The bridge lies in row 17 on
+# both sides of them, and the K4 units above its four inner columns give X its way to met4.
+# Each centre row carries at most five plate nets, the number of bit lines under a row.
+set centre(16) {B4 B4 B3 B4 B1 B3 B4 B0 D D D D D D D D D D D D D D D BD B4 B3 B1 B4 B3 B4 B4}
+set centre(17) {B2 B2 X X X X X X K3 K3 K3 K3 K2 K2 K1 K0 K1 K2 K2 K3 K3 K3 K3 X X X X X X B2 B2}
+set centre(18) {B4 B3 B4 B4 B3 B4 K4 K4 K4 K4 K4 K4 K4 K4 D D D K4 K4 K4 K4 K4 K4 K4 K4 B4 B3 B4 B4 B3 B4}
 foreach row $centre_rows {
     for {set column 0} {$column < $columns} {incr column} {
         set plate($column,$row) [lindex $centre($row) $column]
@@ -166,16 +169,23 @@ for {set row -1} {$row <= $rows} {incr row} {
 }
 
 # Merge the bridge plates into X and bring X up to met4 between the bridge units
-set bridge {}
-for {set column 0} {$column < $columns} {incr column} {
-    if {$plate($column,17) eq "X"} {lappend bridge $column}
+# Only a strip beside a stripe that ends at the bridge can reach the X bus, and the others
+# end as stubs. The stubs add about 1.8 fF of TOP to X wiring to the bridge, which keeps the
+# calibration step near 0.28 LSB.
+proc passes {column} {
+    global plate
+    expr {[top_net $plate($column,17)] eq "TOP" && [top_net $plate($column,18)] eq "TOP"}
 }
 set y [expr {17 * $pitch_y}]
-foreach column [lrange $bridge 0 end-1] {
+set strips {}
+for {set column 0} {$column < $columns - 1} {incr column} {
+    set next [expr {$column + 1}]
+    if {$plate($column,17) ne "X" || $plate($next,17) ne "X"} continue
     set x [expr {$column * $pitch_x}]
     rect metal3 [expr {$x + $unit}] [expr {$y - $tail}] [expr {$x + $pitch_x}] [expr {$y + $unit + $surround}]
     rect via3 [expr {$x + 2.09}] [expr {$y + 0.59}] [expr {$x + 2.41}] [expr {$y + 0.91}]
     rect metal4 [expr {$x + 2.00}] [expr {$y + 0.55}] [expr {$x + 2.50}] [expr {$y + 2.56}]
+    if {![passes $column] || ![passes $next]} {lappend strips $column}
 }
 
 # Join X on met4 in the gap above the bridge row, from the calibration units below and above
@@ -192,10 +202,18 @@ for {set column 0} {$column < $columns} {incr column} {
     }
 }
 set calibration [lsort -integer $calibration]
-set x_start [expr {[lindex $calibration 0] * $pitch_x}]
-set x_end [expr {[lindex $calibration end] * $pitch_x + $unit}]
+set x_start [expr {min([lindex $calibration 0] * $pitch_x, [lindex $strips 0] * $pitch_x + 2.00)}]
+set x_end [expr {max([lindex $calibration end] * $pitch_x + $unit, [lindex $strips end] * $pitch_x + 2.50)}]
+
+# Keep the X bus off every stripe that runs through the gap
+for {set column 0} {$column < $columns} {incr column} {
+    set x [expr {$column * $pitch_x}]
+    if {[passes $column] && $x + $unit > $x_start && $x < $x_end} {
+        error "the X bus would cross the TOP stripe of column $column"
+    }
+}
 rect metal4 $x_start [expr {$y + 1.94}] $x_end [expr {$y + 2.56}]
-set x [expr {[lindex $bridge 5] * $pitch_x}]
+set x [expr {15 * $pitch_x}]
 tag X metal4 $x [expr {$y + 2.0}] [expr {$x + 0.4}] [expr {$y + 2.5}]
 
 # Run TOP on met4 stripes over each column's TOP units

@@ -36,6 +36,15 @@ ATTENUATION_RANGE = (0.5, 1.0)
 
 MISMATCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+[ \t]*$", re.I | re.M)
 SEED = re.compile(r"^\.option\s+seed\s*=\s*\S+[ \t]*$", re.I | re.M)
+TEMPERATURE = re.compile(r"^\.temp\s+\S+[ \t]*$", re.I | re.M)
+
+# The combined models' corner, as signoff writes it into the header
+COMBINED_PROCESS = re.compile(r"^\.include\s+(\S+)/libs\.tech/combined/corners/"
+                              r"([a-z]+)\.spice[ \t]*$", re.I | re.M)
+COMBINED_RESCAP = re.compile(r"^\.include\s+\S+/libs\.tech/combined/rescap/"
+                             r"res_([a-z]+)__cap_([a-z]+)\.spice[ \t]*$", re.I | re.M)
+OLDER_LIBRARY = Path("libs.tech/ngspice/sky130.lib.spice")
+OLDER_RESCAP = re.compile(r"r\+c/res_[a-z]+__cap_[a-z]+(__lin)?\.spice")
 # ngspice exits 0 after most errors, so its log is searched as well
 NGSPICE_ERROR = re.compile(r"error|failed|fatal|abort|timestep too small|singular matrix"
                            r"|not available|no such", re.I)
@@ -57,6 +66,7 @@ class BlockFigures:
     tau_worst: float                        # s
     thd_dbc: float                          # dBc
     seconds: dict[str, float]               # wall time by run folder
+    older_unit_sigma: float                 # sigma over mean of one unit, older model set
 
 
 # Deck preparation
@@ -77,12 +87,78 @@ def corner_header(text, mismatch, seed=None, origin="header"):
 
 
 def prepare(deck_text, header_text, netlist, origin="deck"):
-    """A runnable deck: title line, corner header, cells, then the deck's own lines."""
+    """A runnable deck: title line, corner header, cells, then the deck's own lines.
+
+    A deck of kit devices alone takes netlist None and includes no cells.
+    """
     lines = deck_text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BlockRunError(f"{origin}: no title line")
     body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]]
-    return "\n".join([lines[0], header_text.rstrip("\n"), f".include {netlist}", *body]) + "\n"
+    cells = [] if netlist is None else [f".include {netlist}"]
+    return "\n".join([lines[0], header_text.rstrip("\n"), *cells, *body]) + "\n"
+
+
+# The older model set switches mismatch on through the _mm sections of sky130.lib.spice
+# (tt_mm, ss_mm, ff_mm and the others), which set mc_mm_switch=1 ahead of the same includes
+# as the plain section. Its MIM multiplies an AGAUSS draw by that switch, so a plain
+# section gives no mismatch at all. A section pairs one MOS corner with typical resistors and
+# capacitors, or tt with one resistor and capacitor corner, so none holds ss with high r+c as
+# the slow corner does. The header therefore takes the process's _mm section and puts the
+# r+c files of the combined header's corner in place of its own.
+def older_set_header(combined_text, seed, origin="header", library=None):
+    """A header of the older model set at the corner of a combined-model header, mismatch on."""
+    def fail(message):
+        raise BlockRunError(f"{origin}: {message}")
+
+    processes = COMBINED_PROCESS.findall(combined_text)
+    rescaps = COMBINED_RESCAP.findall(combined_text)
+    temperatures = TEMPERATURE.findall(combined_text)
+    if len(processes) != 1:
+        fail(f"{len(processes)} combined-model corner includes, expected exactly one")
+    if len(rescaps) != 1:
+        fail(f"{len(rescaps)} combined-model rescap includes, expected exactly one")
+    if len(temperatures) != 1:
+        fail(f"{len(temperatures)} .temp lines, expected exactly one")
+    (kit, process), (resistor, capacitor) = processes[0], rescaps[0]
+
+    # Find the process's mismatch section
+    library = Path(library) if library is not None else Path(kit) / OLDER_LIBRARY
+    if not library.is_file():
+        fail(f"the older model set {library} is missing")
+    section = f"{process.lower()}_mm"
+    found = re.findall(rf"^\.lib\s+{section}[ \t]*\n(.*?)^\.endl\s+{section}[ \t]*$",
+                       library.read_text(errors="replace"), re.I | re.M | re.S)
+    if len(found) != 1:
+        fail(f"corner {process} has no section {section} in {library}")
+    lines = found[0].splitlines()
+    switch = re.compile(r"\.param\s+mc_mm_switch\s*=\s*1\s*$", re.I)
+    switches = [line for line in lines if switch.match(line)]
+    if len(switches) != 1:
+        fail(f"section {section} of {library} does not switch mismatch on")
+
+    # Put the corner's resistors and capacitors in, with paths from the library's folder
+    rescap = f"r+c/res_{resistor.lower()}__cap_{capacitor.lower()}"
+    body, replaced = [], 0
+    for line in lines:
+        include = re.match(r'\.include\s+"?([^"\s]+)"?\s*$', line, re.I)
+        if include is None:
+            body.append(line)
+            continue
+        path = include.group(1)
+        if OLDER_RESCAP.fullmatch(path):
+            path = OLDER_RESCAP.sub(lambda match: rescap + (match.group(1) or "") + ".spice", path)
+            replaced += 1
+        target = library.parent / path
+        if not target.is_file():
+            fail(f"section {section} of {library} needs {target}, which is missing")
+        body.append(f".include {target}")
+    if replaced != 2:
+        fail(f"section {section} of {library} holds {replaced} r+c includes, expected two")
+
+    title = (f"* older model set: section {section} of {library.name}, resistors {resistor}, "
+             f"capacitors {capacitor}")
+    return "\n".join([title, *body, f".option seed={int(seed)}", temperatures[0]]) + "\n"
 
 
 def checked_attenuation(value, origin="run"):
@@ -145,10 +221,17 @@ class Runner:
         self.header = header.read_text()
         self.seconds = {}
 
-    def run(self, name, deck, mismatch, seed=None, figures=()):
-        """Run one deck and return its run folder and the figures that it printed."""
-        header = corner_header(self.header, mismatch, seed, self.header_origin)
-        text = prepare(Path(deck).read_text(), header, self.netlist, str(deck))
+    def run(self, name, deck, mismatch, seed=None, figures=(), header=None):
+        """Run one deck and return its run folder and the figures that it printed.
+
+        A header of its own replaces the corner header, and the deck then takes no cells.
+        """
+        if header is None:
+            header = corner_header(self.header, mismatch, seed, self.header_origin)
+            netlist = self.netlist
+        else:
+            netlist = None
+        text = prepare(Path(deck).read_text(), header, netlist, str(deck))
 
         # Start from an empty folder, so no output of an earlier run is read
         run = self.folder / name
@@ -184,6 +267,17 @@ def unit_match(runner, seed):
     runner.done(name, f"mean {values['unit_mean_ff']:.4f} fF, "
                       f"sigma {values['unit_sigma_pct']:.4f} % at seed {seed}")
     return values["unit_mean_ff"] * 1e-15, values["unit_sigma_pct"] / 100
+
+
+def older_unit_match(runner, seed):
+    """Relative sigma of the same 200 units on the older model set at the header's corner."""
+    name = "unit_match_older_set"
+    header = older_set_header(runner.header, seed, runner.header_origin)
+    _, values = runner.run(name, UNIT_DECK, mismatch=True, seed=seed, header=header,
+                           figures=("unit_mean_ff", "unit_sigma_pct"))
+    runner.done(name, f"mean {values['unit_mean_ff']:.4f} fF, "
+                      f"sigma {values['unit_sigma_pct']:.4f} % at seed {seed}")
+    return values["unit_sigma_pct"] / 100
 
 
 # The noise deck refers TOP to the converter input with the attenuation that it measures on
@@ -262,6 +356,7 @@ def measure(folder: Path, header: Path, netlist: Path, offset_samples: int = 10,
     runner = Runner(folder, header, netlist)
 
     capacitance, sigma = unit_match(runner, unit_seed)
+    older_sigma = older_unit_match(runner, unit_seed)
     noise = comparator_noise(runner)
     nominal = comparator_offset(runner)
     offsets = [comparator_offset(runner, seed)
@@ -274,7 +369,7 @@ def measure(folder: Path, header: Path, netlist: Path, offset_samples: int = 10,
     return BlockFigures(unit_capacitance=capacitance, unit_sigma=sigma, noise_top=noise,
                         offset_nominal_top=nominal, offset_top=offsets,
                         offset_sigma_top=offset_sigma, tau_curve=curve, tau_worst=worst,
-                        thd_dbc=thd, seconds=dict(runner.seconds))
+                        thd_dbc=thd, seconds=dict(runner.seconds), older_unit_sigma=older_sigma)
 
 
 def environment(name):
@@ -305,6 +400,7 @@ def blocks_main(offset_samples):
     # Print the figures with their units in their names
     print(f"unit_sigma_pct = {figures.unit_sigma * 100:.6g}")
     print(f"unit_capacitance_ff = {figures.unit_capacitance * 1e15:.6g}")
+    print(f"older_set_unit_sigma_pct = {figures.older_unit_sigma * 100:.6g}")
     print(f"noise_top_mv = {figures.noise_top * 1e3:.6g}")
     print(f"offset_nominal_top_mv = {figures.offset_nominal_top * 1e3:.6g}")
     print(f"offset_sigma_top_mv = {figures.offset_sigma_top * 1e3:.6g}")

@@ -16,8 +16,8 @@ NETLIST = ROUTED_NETLIST
 PARASITICS = ROUTED_PARASITICS
 TESTBENCH = ROOT / "tb" / "sar_ctrl_power_tb.sv"
 TYPICAL_STIMULUS = ROOT / "tb" / "controller_typical.txt"
-COLUMNS = ["rst_n", "calibrate", "cal_en", "cal_repeat", "read_sel", "comp"]
-LIMITS = [1, 1, 1, 3, 15, 1]
+COLUMNS = ["rst_n", "calibrate", "cal_en", "cal_fine", "cal_repeat", "read_sel", "comp"]
+LIMITS = [1, 1, 1, 1, 3, 15, 1]
 SUPPLY_V = 1.8
 PERIOD_NS = 62.5
 
@@ -57,7 +57,7 @@ def cell_models() -> list[Path]:
 
 
 def read_stimulus(path: Path) -> Stimulus:
-    """Read a per-cycle stimulus: a header line, an optional `# window A B` line and six integers a line."""
+    """Read a per-cycle stimulus: a header line, an optional `# window A B` line and seven integers a line."""
     path = Path(path)
     if not path.is_file():
         raise PowerError(f"no stimulus file {path}")

@@ -27,15 +27,22 @@ CODES = (51, 511, 512, 972)
 # and C5 (raw code 3 low), 912 sets C9, C8 and C7, whose terms the larger total makes negative
 # (3 high). 511 and 512 keep the major carry.
 SKEWED_CODES = (112, 511, 512, 912)
-READ_ITEMS = 12
+# The fine skew keeps every residue within about 12 fine steps. 1 Cu on C9 and 1 Cu on C7 add
+# about +0.75 LSB to e7 and -0.5 LSB to e8 (residues of about +7 and -7 fine steps), so terms
+# counted in coarse steps but read as fine ones are off by about 0.35 LSB on e7. 640 sets C9 and
+# C7, whose corrections add up most.
+FINE_SKEWED_CODES = (51, 511, 640, 972)
+FINE_SKEW = {9: 1, 7: 1}
+READ_ITEMS = 13
 KICK_GUARD = 0.25e-9
 INPUT_DELAY = 4e-9
 READ_WINDOW = 5
 # READ_SEL steps through the items in an order where each step changes one bit. When two
 # inputs of d_cosim change about 5 ps apart, output changes caused by the first are lost, so
 # a step that changes several select bits could read a stale item.
-READ_ORDER = (0, 4, 5, 7, 6, 2, 3, 1, 9, 8, 10, 11)
+READ_ORDER = (0, 1, 3, 2, 6, 7, 5, 4, 12, 8, 9, 11, 10)
 SKEW = {9: 3, 6: 1, 5: 3}
+MODE_ITEM = 12
 
 
 @dataclass(frozen=True)
@@ -86,14 +93,38 @@ def edge_time(cycle):
 
 @dataclass
 class Plan:
-    skewed: bool
+    """Levels, skews and timing of one bench.
+
+    kind is "drawn" (the array as drawn, fine step), "skewed" (SKEW added, coarse step, CAL_EN
+    high and then low) or "fine_skewed" (FINE_SKEW added, fine step).
+    """
+    kind: str
     vdd: float
     vref: float
     vcm: float
     conversions: int = field(init=False)
 
     def __post_init__(self):
+        if self.kind not in ("drawn", "skewed", "fine_skewed"):
+            raise BenchError(f"unknown bench kind {self.kind!r}")
         self.conversions = 8 if self.skewed else 4
+
+    @property
+    def skewed(self):
+        return self.kind == "skewed"
+
+    @property
+    def fine(self):
+        return self.kind != "skewed"
+
+    @property
+    def skew(self):
+        return {"drawn": {}, "skewed": SKEW, "fine_skewed": FINE_SKEW}[self.kind]
+
+    @property
+    def swing(self):
+        """High level of the calibration plates over VREF."""
+        return self.vcm / self.vref if self.fine else 1.0
 
     def sampling_instant(self, index):
         return edge_time(CALIBRATION_CYCLES + SAMPLING_CYCLE + FRAME * index)
@@ -107,7 +138,7 @@ class Plan:
         return trial + INPUT_DELAY
 
     def level(self, index):
-        codes = SKEWED_CODES if self.skewed else CODES
+        codes = {"drawn": CODES, "skewed": SKEWED_CODES, "fine_skewed": FINE_SKEWED_CODES}[self.kind]
         code = codes[index % len(codes)]
         return code, (code + 0.5) * self.vref / 1024
 
@@ -171,25 +202,20 @@ def write_deck(plan, folder, header, netlist, settings=NORMAL):
         cal_enable = f"vcalen cal_en 0 {vdd}"
     reset_points = [(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + 1e-9, vdd)]
 
-    skew = []
-    if plan.skewed:
-        for bit, units in SKEW.items():
-            for copy in range(units):
-                skew.append(f"xskew{bit}_{copy} xdut.top xdut.xcdac.b{bit} "
-                            "sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1")
+    skew = skew_lines(plan.skew)
 
     analog_out = "sample reset " + " ".join(f"d{b}" for b in range(9, -1, -1)) + " dd " \
-        + " ".join(f"cal{b}" for b in range(4, -1, -1)) + " latch"
+        + " ".join(f"cal{b}" for b in range(4, -1, -1)) + " fine latch"
     user_out = " ".join(f"data{b}" for b in range(9, -1, -1)) + " valid ready cal_fault " \
         + " ".join(f"rd{b}" for b in range(9, -1, -1))
-    inputs = "clk rst_n calibrate cal_en cal_repeat1 cal_repeat0 " \
+    inputs = "clk rst_n calibrate cal_en cal_fine cal_repeat1 cal_repeat0 " \
         + " ".join(f"read_sel{b}" for b in (3, 2, 1, 0)) + " comp"
 
     def digital(names):
         return " ".join(f"{name}_d" for name in names.split())
 
     saved = ["time", "clk", "comp", "reset", "latch", "valid", "ready", "cal_fault", "rst_n",
-             "calibrate", "cal_en", "cal_repeat1", "cal_repeat0", "vin"] \
+             "calibrate", "cal_en", "cal_fine", "fine", "cal_repeat1", "cal_repeat0", "vin"] \
         + [f"read_sel{b}" for b in range(4)] \
         + [f"data{b}" for b in range(10)] + [f"rd{b}" for b in range(10)] \
         + [f"cal{b}" for b in range(5)]
@@ -224,6 +250,7 @@ def write_deck(plan, folder, header, netlist, settings=NORMAL):
         f"vrst rst_n 0 {pwl(reset_points)}",
         "vcalibrate calibrate 0 0",
         cal_enable,
+        f"vcalfine cal_fine 0 {vdd if plan.fine else 0}",
         "vrepeat1 cal_repeat1 0 0",
         "vrepeat0 cal_repeat0 0 0",
         *select,
@@ -241,7 +268,7 @@ def write_deck(plan, folder, header, netlist, settings=NORMAL):
         "",
         "* converter",
         "xdut vin vref vcm sample reset " + " ".join(f"d{b}" for b in range(9, -1, -1))
-        + " dd " + " ".join(f"cal{b}" for b in range(4, -1, -1)) + " latch comp vdd vss sar_adc",
+        + " dd " + " ".join(f"cal{b}" for b in range(4, -1, -1)) + " fine latch comp vdd vss sar_adc",
         *skew,
         "",
         *options,
@@ -286,8 +313,9 @@ class Result:
     residue_sums: dict
     offset_code: int
     base_code: int
+    mode: int             # taken calibration mode in the readout, 1 for fine
     supply: dict
-    stimulus: list        # per rising edge: rst_n calibrate cal_en cal_repeat read_sel comp
+    stimulus: list        # per rising edge: rst_n calibrate cal_en cal_fine cal_repeat read_sel comp
     window: tuple         # first and last-plus-one edge of the four conversions
 
 
@@ -352,7 +380,7 @@ def analyse(table, plan):
     # Record what the controller saw at each rising edge
     edges = rising[rising < time[-1] - 1e-9]
     probe = edges - 1e-9
-    names = ("rst_n", "calibrate", "cal_en", "cal_repeat1", "cal_repeat0",
+    names = ("rst_n", "calibrate", "cal_en", "cal_fine", "cal_repeat1", "cal_repeat0",
              "read_sel3", "read_sel2", "read_sel1", "read_sel0", "comp")
     missing = [name for name in names if name not in table]
     if missing:
@@ -371,10 +399,11 @@ def analyse(table, plan):
         repeat = 2 * levels["cal_repeat1"][index] + levels["cal_repeat0"][index]
         select = sum(levels[f"read_sel{b}"][index] << b for b in range(4))
         stimulus.append((levels["rst_n"][index], levels["calibrate"][index],
-                         levels["cal_en"][index], repeat, select, levels["comp"][index]))
+                         levels["cal_en"][index], levels["cal_fine"][index], repeat, select,
+                         levels["comp"][index]))
     first = int(np.argmin(np.abs(edges - start)))
     window = (first, first + 4 * FRAME)
-    return Result(codes, errors, terms, residue_sums, readout[10], readout[11], supply,
+    return Result(codes, errors, terms, residue_sums, readout[10], readout[11], readout[MODE_ITEM], supply,
                   stimulus, window)
 
 
@@ -436,18 +465,30 @@ def simulator_statistics(log_text):
     return found
 
 
+def skew_lines(skew):
+    """Kit MIM units added in the bench between TOP and the given plates, one instance a unit."""
+    lines = []
+    for bit, units in skew.items():
+        for copy in range(units):
+            lines.append(f"xskew{bit}_{copy} xdut.top xdut.xcdac.b{bit} "
+                         "sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1")
+    return lines
+
+
 def array_from_netlist(netlist_path, header_path, skewed):
+    """Array capacitances as the bench sees them; skewed is False, True (SKEW) or a skew."""
     netlist = Netlist()
     netlist.read(netlist_path)
     for level in LEVELS:
         netlist.read(ROOT / level)
-    top = ["xdut vin vref vcm sample reset d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dd "
-           "cal4 cal3 cal2 cal1 cal0 latch comp vdd vss sar_adc"]
-    if skewed:
-        for bit, units in SKEW.items():
-            for copy in range(units):
-                top.append(f"xskew{bit}_{copy} xdut.top xdut.xcdac.b{bit} "
-                           "sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1")
+    adc = netlist.subckts.get("sar_adc")
+    if adc is None:
+        raise BenchError("no subcircuit sar_adc in the converter's netlists")
+
+    # Connect each port of the converter to the node of its own name, as the deck does
+    top = ["xdut " + " ".join(port.lower() for port in adc.ports) + " sar_adc"]
+    skew = SKEW if skewed is True else (skewed or {})
+    top += skew_lines(skew)
     capacitors = netlist.capacitors(top)
     area_cap, width_offset = mim_parameters(header_path)
     return array_capacitance(
@@ -456,9 +497,9 @@ def array_from_netlist(netlist_path, header_path, skewed):
         {bit: f"xdut.xcdac.k{bit}" for bit in range(5)}, area_cap, width_offset)
 
 
-def term_errors(terms_steps, array):
-    """Read terms in LSB against the netlist's bit-weight errors."""
-    step = array.step_lsb()
+def term_errors(terms_steps, array, swing=1.0):
+    """Read terms in LSB against the netlist's bit-weight errors, at a step of swing VREF."""
+    step = array.step_lsb() * swing
     return {bit: terms_steps[bit] * step - array.term_lsb(bit) for bit in UPPER_BITS}
 
 
@@ -494,7 +535,8 @@ def model_agreement(result, array, plan, folder, header, netlist):
     parameters = model.Parameters(
         array=array, top_devices=attenuation.top_devices(array, measured), vref=plan.vref,
         temperature=float(environment("SIGNOFF_TEMP")), unit_capacitance=array.plates[0],
-        unit_sigma=0.0, offset_nominal=offset, offset_sigma=0.0, noise=0.0)
+        unit_sigma=0.0, offset_nominal=offset, offset_sigma=0.0, noise=0.0,
+        calibration_swing=plan.swing)
     lsb = plan.vref / 1024
     levels = [plan.level(index)[1] / lsb for index in range(plan.conversions)]
     calibrated, calibration = model.agreement_codes(parameters, levels[:4])
@@ -503,7 +545,7 @@ def model_agreement(result, array, plan, folder, header, netlist):
         values[f"model_code_{plan.level(index)[0]}"] = code
     values["model_error_lsb"] = max(abs(a - b) for a, b in zip(calibrated, result.codes[:4]))
     values["model_offset_code"] = int(calibration.offset_code[0])
-    step = array.step_lsb()
+    step = array.step_lsb() * plan.swing
     model_terms = ((calibration.terms[0] + 8) >> 4) / 16
     values["model_term_error_lsb"] = round(max(
         abs(model_terms[bit - 5] - result.terms[bit]) * step for bit in UPPER_BITS), 4)
@@ -523,11 +565,13 @@ def figures(result, array, plan):
         values[f"{phase}error_{ideal}_lsb"] = error
     values["offset_code"] = result.offset_code
     values["base_code"] = result.base_code
-    step = array.step_lsb()
+    values["fine_mode"] = result.mode
+    step = array.step_lsb() * plan.swing
+    values["step_lsb"] = round(step, 4)
     for bit in UPPER_BITS:
         values[f"term_{bit}_lsb"] = round(result.terms[bit] * step, 4)
         values[f"term_{bit}_netlist_lsb"] = round(array.term_lsb(bit), 4)
-    deviations = term_errors(result.terms, array)
+    deviations = term_errors(result.terms, array, plan.swing)
     values["worst_error_lsb"] = max(abs(e) for e in result.errors[:4])
     values["worst_term_error_lsb"] = round(max(abs(d) for d in deviations.values()), 4)
     if len(result.errors) > 4:
@@ -541,20 +585,21 @@ FIGURES = "figures.txt"
 EXACT = re.compile(r"(raw_)?code_\d+|offset_code|base_code|term_\d_lsb")
 
 
-def run(skewed, settings):
+def run(kind, settings):
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    plan = Plan(skewed, float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VREF")),
+    plan = Plan(kind, float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VREF")),
                 float(environment("SIGNOFF_VCM")))
     if not CONTROLLER.is_file():
         raise BenchError(f"{CONTROLLER} is missing; run make rtl")
 
-    print(f"converter bench at {environment('SIGNOFF_CORNER')}, "
-          f"{'skewed array' if skewed else 'array as drawn'}", flush=True)
-    array = array_from_netlist(netlist, header, skewed)
+    described = {"drawn": "array as drawn", "skewed": "coarse skew", "fine_skewed": "fine skew"}
+    print(f"converter bench at {environment('SIGNOFF_CORNER')}, {described[kind]}, "
+          f"{'fine' if plan.fine else 'coarse'} step", flush=True)
+    array = array_from_netlist(netlist, header, plan.skew)
     print(f"array: C_all = {array.total * 1e12:.4f} pF, "
-          f"calibration step = {array.step_lsb():.4f} LSB", flush=True)
+          f"calibration step = {array.step_lsb() * plan.swing:.4f} LSB", flush=True)
 
     # Simulate on one thread
     folder.mkdir(parents=True, exist_ok=True)
@@ -575,6 +620,9 @@ def run(skewed, settings):
 
     table = waveforms.read_table(folder / "converter.txt")
     result = analyse(table, plan)
+    if result.mode != int(plan.fine):
+        raise BenchError(f"the readout shows mode {result.mode} after a calibration with "
+                         f"CAL_FINE {'high' if plan.fine else 'low'}")
     raw = waveforms.read_table(folder / "converter_raw.txt")
     lowest, highest = input_kick(raw, plan)
     edges, levels = decision_levels(raw, plan)
@@ -594,7 +642,7 @@ def run(skewed, settings):
     values.update(model_agreement(result, array, plan, folder, header, netlist))
     for name, value in values.items():
         print(f"{name} = {value}")
-    if skewed:
+    if kind != "drawn":
         return
 
     # Supply with the controller's share
@@ -656,9 +704,12 @@ def compare_runs(first, second):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="converter on transistors")
-    parser.add_argument("--skewed", action="store_true",
-                        help="add 3 Cu to C9, 1 Cu to C6 and 3 Cu to C5, "
-                             "run with CAL_EN high then low")
+    kinds = parser.add_mutually_exclusive_group()
+    kinds.add_argument("--skewed", action="store_true",
+                       help="add 3 Cu to C9, 1 Cu to C6 and 3 Cu to C5, coarse step, "
+                            "run with CAL_EN high then low")
+    kinds.add_argument("--fine-skewed", action="store_true",
+                       help="add 1 Cu to C9 and 1 Cu to C7, fine step")
     parser.add_argument("--tight", action="store_true",
                         help="run at reltol 1e-4 with a 0.2 ns step ceiling and Gear integration")
     parser.add_argument("--compare", nargs=2, metavar="FOLDER",
@@ -673,7 +724,8 @@ def main(argv=None):
                 return 1
             print("codes and terms agree")
             return 0
-        run(args.skewed, TIGHT if args.tight else NORMAL)
+        kind = "skewed" if args.skewed else "fine_skewed" if args.fine_skewed else "drawn"
+        run(kind, TIGHT if args.tight else NORMAL)
     except (BenchError, NetlistError, waveforms.WaveformError, RuntimeError, ValueError) as error:
         print(f"converter bench failed: {error}", file=sys.stderr)
         return 1

@@ -14,6 +14,9 @@ CAL_MID = 16
 CAL_TOP = 2 ** CAL_BITS - 1
 REPEATS = (1, 2, 4, 8)
 
+# Calibration plates' high level over VREF: VREF in coarse mode, VCM in fine mode
+COARSE_SWING = 1.0
+
 # Unit counts of the drawn array, which set how mismatch adds up on each capacitor
 PLATE_UNITS = tuple(2 ** k for k in range(BITS))
 DUMMY_UNITS = 1
@@ -49,6 +52,7 @@ class Parameters:
     noise: float                # comparator input noise at TOP, volts rms
     tau_curve: tuple = ((0.0, 0.0), (1.2, 0.0))   # (plate volts, switch time constant s)
     bridge_units: int = BRIDGE_UNITS
+    calibration_swing: float = COARSE_SWING     # calibration plates' high level over VREF
 
     def check(self):
         """Refuse a missing, negative or non-finite figure."""
@@ -56,7 +60,7 @@ class Parameters:
             "top_devices": self.top_devices, "vref": self.vref, "temperature": self.temperature,
             "unit_capacitance": self.unit_capacitance, "unit_sigma": self.unit_sigma,
             "offset_nominal": self.offset_nominal, "offset_sigma": self.offset_sigma,
-            "noise": self.noise,
+            "noise": self.noise, "calibration_swing": self.calibration_swing,
         }
         for name, value in figures.items():
             if value is None or not np.isfinite(value):
@@ -67,10 +71,17 @@ class Parameters:
         for name in ("vref", "unit_capacitance"):
             if figures[name] <= 0:
                 raise ModelError(f"{name} must be positive: {figures[name]!r}")
+        if not 0 < self.calibration_swing <= 1:
+            raise ModelError(f"calibration_swing {self.calibration_swing!r} is not a high level "
+                             "between VSS and VREF, over VREF")
         if self.unit_sigma > 0.05:
             raise ModelError(f"unit_sigma {self.unit_sigma!r} is not a fraction near 0.003")
         if self.array.top_parasitic is None or self.array.x_parasitic is None:
             raise ModelError("the array lacks its parasitic capacitances")
+        on_x = self.array.bridge + sum(self.array.calibration.values())
+        if self.array.x_total < on_x:
+            raise ModelError(f"x_total {self.array.x_total!r} is below the bridge and calibration "
+                             f"capacitors on X ({on_x!r})")
         curve = np.asarray(self.tau_curve, dtype=float)
         if curve.ndim != 2 or curve.shape[1] != 2 or curve.shape[0] < 2:
             raise ModelError("tau_curve needs at least two (level, tau) pairs")
@@ -83,12 +94,22 @@ class Parameters:
         return self.vref / CODES
 
 
+def fine_mode(parameters, vcm):
+    """The same converter with its calibration plates swinging from VSS to VCM."""
+    return replace(parameters, calibration_swing=vcm / parameters.vref)
+
+
+def coarse_mode(parameters):
+    """The same converter with its calibration plates swinging from VSS to VREF."""
+    return replace(parameters, calibration_swing=COARSE_SWING)
+
+
 @dataclass
 class Instances:
     """Array, comparator and noise of n converters, referred to the input in LSB."""
     weight: np.ndarray          # (n, 10) bit weights, 1024 C_k / C_all
     dummy: np.ndarray           # (n,) weight of CD
-    step: np.ndarray            # (n, 5) input change of each calibration bit
+    step: np.ndarray            # (n, 5) input change of each calibration bit in the mode's swing
     offset: np.ndarray          # (n,) comparator offset
     attenuation: np.ndarray     # (n,) a = C_all C_X / det, TOP change over input change
     noise: np.ndarray           # (n,) comparator noise, rms
@@ -106,6 +127,8 @@ class Instances:
 #   X:   K_j to calibration plate j, Cb and its own parasitic
 #   det = C_TOP C_X - Cb^2, and a plate step dV_k moves TOP by C_X C_k dV_k / det,
 #   a calibration step dW_j by Cb K_j dW_j / det.
+#   Referred to the input in LSB, with dV_in = dV_k and dW_j = s VREF (s the calibration swing):
+#   weight_k = 1024 C_k / C_all, step_j = 1024 s Cb K_j / (C_X C_all), a = C_all C_X / det.
 def build(parameters, count=1, seed=None, mismatch=True):
     """Draw n instances around the nominal array, or the nominal array alone."""
     parameters.check()
@@ -126,7 +149,10 @@ def build(parameters, count=1, seed=None, mismatch=True):
     calibration = drawn(nominal_calibration, np.array(CALIBRATION_UNITS), (count, CAL_BITS))
     bridge = drawn(array.bridge, parameters.bridge_units, (count,))
     top_other = array.top_parasitic + parameters.top_devices
-    x_other = array.x_parasitic
+
+    # Count X's coupling to the plates as fixed, as the extraction's total on X does, so the
+    # nominal step is the one that the converter bench computes from the same netlist
+    x_other = array.x_total - array.bridge - nominal_calibration.sum()
 
     # Solve the two-node network
     c_all = plates.sum(axis=1) + dummy
@@ -135,7 +161,8 @@ def build(parameters, count=1, seed=None, mismatch=True):
     det = c_top * c_x - bridge ** 2
     attenuation = c_all * c_x / det
     weight = CODES * plates / c_all[:, None]
-    step = CODES * bridge[:, None] * calibration / (c_x * c_all)[:, None]
+    swing = parameters.calibration_swing
+    step = CODES * swing * bridge[:, None] * calibration / (c_x * c_all)[:, None]
 
     # Refer the comparator and kT/C to the input
     lsb = parameters.lsb
@@ -180,6 +207,16 @@ class Calibration:
 
     def term_steps(self):
         return self.terms / 256.0
+
+    def read_term_steps(self):
+        """Terms as READ_DATA gives them, rounded to 1/16 step."""
+        return ((self.terms + 8) >> 4) / 16.0
+
+
+def step_lsb(parameters):
+    """Input change of one calibration code on the nominal array in the parameters' mode."""
+    nominal = build(parameters, 1, mismatch=False)
+    return float(nominal.step.sum() / CAL_TOP)
 
 
 class Comparator:

@@ -7,6 +7,7 @@ module sar_ctrl (
     input  logic       rst_n,
     input  logic       calibrate,
     input  logic       cal_en,
+    input  logic       cal_fine,
     input  logic [1:0] cal_repeat,
     input  logic [3:0] read_sel,
     input  logic       comp,
@@ -15,6 +16,7 @@ module sar_ctrl (
     output logic [9:0] d,
     output logic       dd,
     output logic [4:0] cal,
+    output logic       fine,
     output logic       latch,
     output logic [9:0] data,
     output logic       valid,
@@ -30,6 +32,7 @@ module sar_ctrl (
     logic       converting;
     logic       pending;
     logic       hold_reset;
+    logic       fine_mode;
     logic       latch_enable;
     logic [3:0] cycle;
     logic [3:0] target;
@@ -38,6 +41,11 @@ module sar_ctrl (
     logic [4:0] offset_code;
     logic [4:0] base;
     logic [4:0][9:0] residue_sum;
+
+    // Step of the calibration drivers
+    // The drivers follow the mode taken at the start of the calibration, never the pin, because
+    // the terms are counted in steps of that mode.
+    assign fine = fine_mode;
 
     // Gate the strobe with the low clock phase
     // latch_enable changes only on the rising edge, while ~clk is low, so LATCH cannot glitch.
@@ -183,6 +191,7 @@ module sar_ctrl (
             ready <= 1'b0;
             pending <= 1'b0;
             hold_reset <= 1'b0;
+            fine_mode <= 1'b0;
             latch_enable <= 1'b0;
             cycle <= 4'd0;
             target <= NULL_TARGET;
@@ -263,9 +272,14 @@ module sar_ctrl (
                     // The first measurement of each capacitor and the null after a conversion
                     // start with plates that moved at the last edge, which disturbs TOP and the
                     // preamp outputs at the start of the reset.
-                    3'd0: if (hold_reset) begin
-                        hold_reset <= 1'b0;
-                        cycle <= cycle;
+                    // Take the step at the start of the calibration, while RESET is still high
+                    3'd0: begin
+                        if (hold_reset) begin
+                            hold_reset <= 1'b0;
+                            cycle <= cycle;
+                        end else if (target == NULL_TARGET) begin
+                            fine_mode <= cal_fine;
+                        end
                     end
 
                     // Open the reset switch
@@ -341,6 +355,7 @@ module sar_ctrl (
             4'd5, 4'd6, 4'd7, 4'd8, 4'd9: read_data = residue_sum[read_sel - 4'd5];
             4'd10: read_data = {5'd0, offset_code};
             4'd11: read_data = {5'd0, base};
+            4'd12: read_data = {9'd0, fine_mode};
             default: read_data = 10'd0;
         endcase
     end

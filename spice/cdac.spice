@@ -1,7 +1,7 @@
 * oursarcal capacitive DAC
 
 .subckt cdac VIN VREF VCM TOP SAMPLE RESET D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DD
-+ CAL4 CAL3 CAL2 CAL1 CAL0 VDD VSS
++ CAL4 CAL3 CAL2 CAL1 CAL0 FINE VDD VSS
 
 * Input switches
 * Each switch is sized by its plate's units of Cu, so every plate tracks with the same time
@@ -35,12 +35,13 @@ xdriver0 b0 D0 hold0 VREF VDD VSS plate_driver units=1
 xdriverd bd DD holdd VREF VDD VSS plate_driver units=1
 
 * Calibration DAC drivers
-* HOLD is tied low, so the calibration plates are driven in every phase.
-xcaldriver4 k4 CAL4 VSS VREF VDD VSS plate_driver units=16
-xcaldriver3 k3 CAL3 VSS VREF VDD VSS plate_driver units=8
-xcaldriver2 k2 CAL2 VSS VREF VDD VSS plate_driver units=4
-xcaldriver1 k1 CAL1 VSS VREF VDD VSS plate_driver units=2
-xcaldriver0 k0 CAL0 VSS VREF VDD VSS plate_driver units=1
+* The calibration plates are driven in every phase. FINE swings them to VCM instead of VREF,
+* which halves the calibration step.
+xcaldriver4 k4 CAL4 FINE VREF VCM VDD VSS cal_driver units=16
+xcaldriver3 k3 CAL3 FINE VREF VCM VDD VSS cal_driver units=8
+xcaldriver2 k2 CAL2 FINE VREF VCM VDD VSS cal_driver units=4
+xcaldriver1 k1 CAL1 FINE VREF VCM VDD VSS cal_driver units=2
+xcaldriver0 k0 CAL0 FINE VREF VCM VDD VSS cal_driver units=1
 
 * Reset switches
 * TOP needs a 16 um switch to settle while the whole array tracks. X carries only 43 Cu, so

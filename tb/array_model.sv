@@ -8,6 +8,7 @@ module array_model (
     input  logic [9:0] d,
     input  logic       dd,
     input  logic [4:0] cal,
+    input  logic       fine,
     input  logic       latch,
     output logic       comp
 );
@@ -50,6 +51,11 @@ module array_model (
             total += capacitor[k];
     endfunction
 
+    // Calibration step of the drivers' mode, half the coarse one in fine mode
+    function automatic real active_step();
+        return fine ? step / 2.0 : step;
+    endfunction
+
     // Bit weight in LSB
     function automatic real weight(input int k);
         return 1024.0 * capacitor[k] / total();
@@ -89,7 +95,7 @@ module array_model (
         charge = dummy * (sample ? vin : 1024.0 * dd);
         for (int k = 0; k <= 9; k++)
             charge += capacitor[k] * (sample ? vin : 1024.0 * d[k]);
-        return charge / total() + step * cal;
+        return charge / total() + active_step() * cal;
     endfunction
 
     // Sampling instant and decision

@@ -10,6 +10,7 @@ module sar_ctrl_readout_tb;
     logic       rst_n = 1'b0;
     logic       calibrate = 1'b0;
     logic       cal_en = 1'b1;
+    logic       cal_fine = 1'b0;
     logic [1:0] cal_repeat = 2'd0;
     logic [3:0] read_sel = 4'd0;
     logic       comp;
@@ -18,6 +19,7 @@ module sar_ctrl_readout_tb;
     logic [9:0] d;
     logic       dd;
     logic [4:0] cal;
+    logic       fine;
     logic       latch;
     logic [9:0] data;
     logic       valid;
@@ -39,7 +41,7 @@ module sar_ctrl_readout_tb;
     sar_ctrl dut (.*);
 
     array_model model (
-        .sample(sample), .reset(reset), .d(d), .dd(dd), .cal(cal),
+        .sample(sample), .reset(reset), .d(d), .dd(dd), .cal(cal), .fine(fine),
         .latch(latch), .comp(comp)
     );
 

@@ -11,6 +11,7 @@ module sar_ctrl_reset_tb;
     logic       rst_n;
     logic       calibrate = 1'b0;
     logic       cal_en = 1'b1;
+    logic       cal_fine = 1'b1;
     logic [1:0] cal_repeat = 2'd0;
     logic [3:0] read_sel = 4'd0;
     logic       comp;
@@ -19,6 +20,7 @@ module sar_ctrl_reset_tb;
     logic [9:0] d;
     logic       dd;
     logic [4:0] cal;
+    logic       fine;
     logic       latch;
     logic [9:0] data;
     logic       valid;
@@ -36,7 +38,7 @@ module sar_ctrl_reset_tb;
     sar_ctrl dut (.*);
 
     array_model model (
-        .sample(sample), .reset(reset), .d(d), .dd(dd), .cal(cal),
+        .sample(sample), .reset(reset), .d(d), .dd(dd), .cal(cal), .fine(fine),
         .latch(latch), .comp(comp)
     );
 

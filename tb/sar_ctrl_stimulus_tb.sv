@@ -11,6 +11,7 @@ module sar_ctrl_stimulus_tb;
     logic       rst_n = 1'b0;
     logic       calibrate = 1'b0;
     logic       cal_en = 1'b1;
+    logic       cal_fine = 1'b1;
     logic [1:0] cal_repeat = 2'd0;
     logic [3:0] read_sel = 4'd0;
     logic       comp;
@@ -19,6 +20,7 @@ module sar_ctrl_stimulus_tb;
     logic [9:0] d;
     logic       dd;
     logic [4:0] cal;
+    logic       fine;
     logic       latch;
     logic [9:0] data;
     logic       valid;
@@ -29,7 +31,7 @@ module sar_ctrl_stimulus_tb;
     sar_ctrl dut (.*);
 
     array_model model (
-        .sample(sample), .reset(reset), .d(d), .dd(dd), .cal(cal),
+        .sample(sample), .reset(reset), .d(d), .dd(dd), .cal(cal), .fine(fine),
         .latch(latch), .comp(comp)
     );
 
@@ -48,7 +50,7 @@ module sar_ctrl_stimulus_tb;
     // Record the inputs that each rising edge samples
     always @(posedge clk)
         if (recording)
-            lines.push_back($sformatf("%0d %0d %0d %0d %0d %0d", rst_n, calibrate, cal_en, cal_repeat, read_sel, comp));
+            lines.push_back($sformatf("%0d %0d %0d %0d %0d %0d %0d", rst_n, calibrate, cal_en, cal_fine, cal_repeat, read_sel, comp));
 
     // Start the window with the first frame
     always @(negedge clk)
@@ -82,7 +84,7 @@ module sar_ctrl_stimulus_tb;
         if (file == 0) begin
             $fatal(1, "cannot write %s", path);
         end
-        $fdisplay(file, "rst_n calibrate cal_en cal_repeat read_sel comp");
+        $fdisplay(file, "rst_n calibrate cal_en cal_fine cal_repeat read_sel comp");
         $fdisplay(file, "# window %0d %0d", first, first + 16 * CONVERSIONS);
         foreach (lines[i])
             $fdisplay(file, "%s", lines[i]);

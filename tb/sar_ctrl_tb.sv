@@ -17,6 +17,7 @@ module sar_ctrl_tb;
     logic       rst_n = 1'b0;
     logic       calibrate = 1'b0;
     logic       cal_en = 1'b1;
+    logic       cal_fine = 1'b0;
     logic [1:0] cal_repeat = 2'd0;
     logic [3:0] read_sel = 4'd0;
     logic       comp;
@@ -25,6 +26,7 @@ module sar_ctrl_tb;
     logic [9:0] d;
     logic       dd;
     logic [4:0] cal;
+    logic       fine;
     logic       latch;
     logic [9:0] data;
     logic       valid;
@@ -38,7 +40,7 @@ module sar_ctrl_tb;
     sar_ctrl dut (.*);
 
     array_model model (
-        .sample(sample), .reset(reset), .d(d), .dd(dd), .cal(cal),
+        .sample(sample), .reset(reset), .d(d), .dd(dd), .cal(cal), .fine(fine),
         .latch(latch), .comp(comp)
     );
 
@@ -62,6 +64,7 @@ module sar_ctrl_tb;
     bit  released = 1'b0;
     bit  previous_ready = 1'b0;
     bit  previous_sample = 1'b0;
+    logic previous_fine = 1'b0;
     bit  saw_empty_cal = 1'b0;
     int  first_trial_cal = 0;
 
@@ -92,6 +95,10 @@ module sar_ctrl_tb;
 
             if (!ready)
                 synced = 1'b0;
+
+            if (ready && previous_ready)
+                check(fine === previous_fine, "FINE changed while READY was high");
+            previous_fine = fine;
 
             if (synced) begin
                 check(latch === (frame_cycle >= 5 && frame_cycle <= 14),
@@ -186,7 +193,7 @@ module sar_ctrl_tb;
         int offset_code;
         int base;
         real expected;
-        offset_code = clamp_code(16.0 + model.offset / model.step);
+        offset_code = clamp_code(16.0 + model.offset / model.active_step());
         if (offset_code > 31)
             offset_code = 31;
 
@@ -198,17 +205,19 @@ module sar_ctrl_tb;
 
         for (int k = 9; k >= 5; k--) begin
             read_item(k - 5, value);
-            expected = model.term(k) / model.step;
+            expected = model.term(k) / model.active_step();
             $display("  %s: e%0d reads %0.3f steps against %0.3f in the model", name, k, value / 16.0, expected);
             check(magnitude(value / 16.0 - expected) <= 0.5 + 1.0 / 32,
                   $sformatf("%s: e%0d reads %0.3f steps, expected %0.3f", name, k, value / 16.0, expected));
             read_item(k, value);
-            expected = model.residue(k) / model.step;
+            expected = model.residue(k) / model.active_step();
             check(magnitude(value / (2.0 * repeats) - expected) <= 0.5,
                   $sformatf("%s: R%0d reads %0.3f steps, expected %0.3f", name, k, value / (2.0 * repeats), expected));
         end
 
-        for (int select = 12; select <= 15; select++) begin
+        read_item(12, value);
+        check(value == int'(fine), $sformatf("%s: READ_SEL 12 reads %0d with FINE at %0b", name, value, fine));
+        for (int select = 13; select <= 15; select++) begin
             read_item(select, value);
             check(value == 0, $sformatf("%s: READ_SEL %0d reads %0d", name, select, value));
         end
@@ -474,6 +483,47 @@ module sar_ctrl_tb;
             check(value == first_residues[k], $sformatf("D%0d differs after a restarted calibration", k));
         end
         check_codes("after RST_N", 1);
+
+        $display("case fine step");
+        model.configure(1, 0, 0.5, 0, 0, 0.3);
+        cal_fine = 1'b1;
+        start(2'd0, length);
+        check(fine === 1'b1, "FINE low after a calibration with CAL_FINE high");
+        check(cal_fault === 1'b0, "CAL_FAULT after a fine calibration within reach");
+        check_calibration("fine step", 1);
+        check_codes("fine step", 1);
+
+        $display("case CAL_FINE changed without CALIBRATE");
+        cal_fine = 1'b0;
+        repeat (3) @(negedge clk);
+        check(fine === 1'b1, "FINE followed the pin without a calibration");
+        check_calibration("CAL_FINE low, no calibration", 1);
+        check_codes("CAL_FINE low, no calibration", 1);
+
+        $display("case CAL_FINE changed with CALIBRATE");
+        calibrate = 1'b1;
+        @(negedge clk);
+        calibrate = 1'b0;
+        while (ready)
+            @(negedge clk);
+        wait_ready(length);
+        check(fine === 1'b0, "FINE high after a calibration with CAL_FINE low");
+        check_calibration("coarse after CALIBRATE", 1);
+        check_codes("coarse after CALIBRATE", 1);
+
+        $display("case CAL_FINE changed during a calibration");
+        cal_fine = 1'b1;
+        calibrate = 1'b1;
+        @(negedge clk);
+        calibrate = 1'b0;
+        while (ready)
+            @(negedge clk);
+        repeat (20) @(negedge clk);
+        cal_fine = 1'b0;
+        wait_ready(length);
+        check(fine === 1'b1, "FINE took the pin in the middle of a calibration");
+        check_calibration("CAL_FINE low during a fine calibration", 1);
+        check_codes("CAL_FINE low during a fine calibration", 1);
 
         $display("failures = %0d", failures);
         $finish;

@@ -60,6 +60,49 @@ def test_extracted_case_gives_parasitics(tmp_path, capsys):
     assert values["step_lsb"] == pytest.approx(step, abs=1e-4)
 
 
+def test_extracted_case_gives_lower_sum_error(tmp_path, capsys):
+    print("reading the lower bits' sum against the upper bits with 4 Cu of wiring on them")
+    status, values, _ = run(capsys, "--netlist", EXTRACTED, "--header", write_header(tmp_path))
+    assert status == 0
+    assert values["lower_sum_error_pct"] == pytest.approx(100 * (992 / 996 - 1), abs=1e-4)
+    assert values["lower_sum_error_abs_pct"] == pytest.approx(100 * (1 - 992 / 996), abs=1e-4)
+
+
+def test_heavy_lower_bits_give_a_positive_error(tmp_path, capsys):
+    print("adding 0.64 Cu of wiring from TOP to B4, which outweighs the 4 Cu on the upper bits")
+    heavy = tmp_path / "heavy.spice"
+    heavy.write_text(EXTRACTED.read_text().replace(
+        ".ends cap_array", f"Cw10 TOP B4 {0.64 * UNIT:.6e}\n.ends cap_array"))
+    status, values, _ = run(capsys, "--netlist", heavy, "--header", write_header(tmp_path))
+    assert status == 0
+    expected = 100 * (32.64 / (32 * 996 / 992) - 1)
+    assert expected > 0
+    assert values["lower_sum_error_pct"] == pytest.approx(expected, abs=1e-4)
+    assert values["lower_sum_error_abs_pct"] == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("bit, units, error", [(4, 0.32, 1.0), (0, -0.16, -0.5), ("CD", 0.16, 0.5),
+                                               (9, 9.92, -0.990099)])
+def test_lower_sum_error_scales_with_the_excess(bit, units, error):
+    print(f"lower sum with {units:+} units on {bit}")
+    plates = {b: float(2 ** b) for b in range(10)}
+    dummy = 1.0
+    if bit == "CD":
+        dummy += units
+    else:
+        plates[bit] += units
+    array = ArrayCapacitance(plates, dummy, 12.0, {b: float(2 ** b) for b in range(5)}, 43.0)
+    assert array_bench.lower_sum_error_pct(array) == pytest.approx(error, abs=1e-5)
+
+
+def test_lower_sum_error_without_a_plate_fails():
+    print("leaving C2 out of the lower bits")
+    plates = {b: float(2 ** b) for b in range(10) if b != 2}
+    array = ArrayCapacitance(plates, 1.0, 12.0, {b: float(2 ** b) for b in range(5)}, 43.0)
+    with pytest.raises(array_bench.BenchError, match="C2"):
+        array_bench.lower_sum_error_pct(array)
+
+
 @pytest.mark.parametrize("extra, worst", [({9: 3, 6: 1}, "positive"), ({8: 3, 5: 2}, "positive"),
                                           ({9: -3, 7: 1}, "negative"), ({6: -1, 9: -2}, "negative")])
 def test_worst_subset_takes_the_larger_side(extra, worst):

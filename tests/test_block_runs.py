@@ -1,6 +1,7 @@
 """Block runs of the model bench"""
 
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -12,8 +13,8 @@ from oursarcal.block_runs import BlockRunError
 CASES = Path(__file__).parent / "cases" / "blocks"
 ROOT = Path(__file__).parent.parent
 # Cells of the noise deck, which holds the converter for its attenuation
-NOISE_CELLS = ("input_switch", "reset_switch", "plate_driver", "cap_array", "preamp",
-               "coupling_caps", "latch", "bias", "bias_amp")
+NOISE_CELLS = ("input_switch", "reset_switch", "plate_driver", "cal_driver", "cap_array",
+               "preamp", "coupling_caps", "latch", "bias", "bias_amp")
 
 
 def read(name, figures, run="comparator_offset_seed_1"):
@@ -35,6 +36,20 @@ def runner(folder, header="header_tt.spice"):
     netlist = folder / "cells.spice"
     netlist.write_text("* no cells\n")
     return block_runs.Runner(folder / "runs", CASES / header, netlist)
+
+
+def kit_header(folder, case="header_tt.spice", kit=None):
+    """A header case with the kit's root in place of $PDK_ROOT."""
+    kit = kit or os.environ.get("PDK_ROOT", "/opt/pdk")
+    header = folder / case
+    header.write_text((CASES / case).read_text().replace("$PDK_ROOT", kit))
+    return header
+
+
+def older_library():
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / block_runs.OLDER_LIBRARY
+    assert library.is_file(), f"the kit's older model set is needed: {library} is missing"
+    return library
 
 
 # Logs that give their figures
@@ -121,6 +136,95 @@ def test_deck_keeps_its_lines_after_header_and_cells():
     assert "$ROOT" not in text
     assert f".include {ROOT}/spice/comparator.spice" in lines
     assert lines[4:] == [line.replace("$ROOT", str(ROOT)) for line in deck.splitlines()[1:]]
+
+
+# Older model set
+def test_older_header_takes_the_mismatch_section_at_tt(tmp_path):
+    print("choosing the older model set's section for the tt header")
+    folder = older_library().parent
+    header = block_runs.older_set_header(kit_header(tmp_path).read_text(), 4)
+    lines = header.splitlines()
+    assert lines[0].startswith("* older model set: section tt_mm of sky130.lib.spice")
+    assert ".param mc_mm_switch=1" in lines
+    assert [line for line in lines if line.startswith(".include")] == [
+        f".include {folder}/corners/tt.spice",
+        f".include {folder}/r+c/res_typical__cap_typical.spice",
+        f".include {folder}/r+c/res_typical__cap_typical__lin.spice",
+        f".include {folder}/corners/tt/specialized_cells.spice"]
+    assert lines[-2:] == [".option seed=4", ".temp 27"]
+    assert "combined" not in header and "MC_MM_SWITCH=0" not in header
+
+
+def test_older_header_takes_the_slow_corner_resistors_and_capacitors(tmp_path):
+    print("choosing the older model set's section for the slow header")
+    folder = older_library().parent
+    header = block_runs.older_set_header(kit_header(tmp_path, "header_slow.spice").read_text(), 1)
+    includes = [line for line in header.splitlines() if line.startswith(".include")]
+    assert includes == [
+        f".include {folder}/corners/ss.spice",
+        f".include {folder}/r+c/res_high__cap_high.spice",
+        f".include {folder}/r+c/res_high__cap_high__lin.spice",
+        f".include {folder}/corners/ss/specialized_cells.spice"]
+    assert "section ss_mm" in header and ".temp -40\n" in header
+    assert "typical" not in header
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("corners/tt.spice", "corners/xx.spice", "corner xx has no section xx_mm"),
+    ("res_typical__cap_typical.spice", "res_medium__cap_medium.spice",
+     "res_medium__cap_medium.spice, which is missing"),
+    (".include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt.spice\n", "",
+     "0 combined-model corner includes"),
+    ("rescap/res_typical__cap_typical.spice", "rescap/res.spice",
+     "0 combined-model rescap includes"),
+    (".temp 27\n", "", "0 .temp lines"),
+    ("$PDK_ROOT", "/nokit",
+     "the older model set /nokit/sky130A/libs.tech/ngspice/sky130.lib.spice is missing"),
+])
+def test_older_header_refuses_an_unknown_corner(old, new, message):
+    print(f"checking that a header with {new or 'no ' + old.strip()} is refused")
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    text = (CASES / "header_tt.spice").read_text()
+    assert old in text
+    text = text.replace(old, new).replace("$PDK_ROOT", kit)
+    with pytest.raises(BlockRunError, match=re.escape(message)):
+        block_runs.older_set_header(text, 1, "header_case")
+
+
+def test_older_header_refuses_a_section_without_mismatch(tmp_path):
+    print("checking a library whose tt_mm section leaves mismatch off")
+    library = tmp_path / "sky130.lib.spice"
+    library.write_text('.lib tt_mm\n.param mc_mm_switch=0\n.include "corners/tt.spice"\n'
+                       '.endl tt_mm\n')
+    text = kit_header(tmp_path).read_text()
+    with pytest.raises(BlockRunError, match="does not switch mismatch on"):
+        block_runs.older_set_header(text, 1, "header_case", library)
+
+
+def test_older_unit_run_gives_its_sigma(tmp_path, monkeypatch):
+    print("running the older model set's unit match through a stand-in ngspice")
+    fake_ngspice(tmp_path, monkeypatch, "unit_older_good.log")
+    runs = block_runs.Runner(tmp_path / "runs", kit_header(tmp_path), tmp_path / "header_tt.spice")
+    assert block_runs.older_unit_match(runs, 2) == pytest.approx(0.018566808724, rel=1e-9)
+    deck = (tmp_path / "runs" / "unit_match_older_set" / "run.sp").read_text()
+    assert deck.splitlines()[0] == (ROOT / "benches" / "unit_match.sp").read_text().splitlines()[0]
+    assert ".param mc_mm_switch=1\n" in deck and ".option seed=2\n" in deck
+    assert "combined" not in deck and "header_tt.spice" not in deck
+    assert deck.count("sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1") == 200
+
+
+@pytest.mark.parametrize("case, message", [
+    ("unit_older_cut.log", "no unit_mean_ff, unit_sigma_pct in the log"),
+    ("empty.log", "no unit_mean_ff, unit_sigma_pct in the log"),
+    ("unit_older_garbled.log", "unit_sigma_pct is not a number"),
+    ("unit_older_failed.log", "the deck reports a failed run"),
+])
+def test_older_unit_run_fails_on_a_bad_log(tmp_path, monkeypatch, case, message):
+    print(f"checking that the older model set's unit match fails on {case}")
+    fake_ngspice(tmp_path, monkeypatch, case)
+    runs = block_runs.Runner(tmp_path / "runs", kit_header(tmp_path), tmp_path / "header_tt.spice")
+    with pytest.raises(BlockRunError, match=f"unit_match_older_set: {message}"):
+        block_runs.older_unit_match(runs, 1)
 
 
 # Runs through a stand-in ngspice
@@ -237,3 +341,13 @@ def test_unit_match_and_noise_reproduce_signoff_at_tt(tmp_path):
     # attenuation of 0.8699849679. The deck divides by the attenuation rounded to six digits.
     assert block_runs.comparator_noise(runs) == pytest.approx(0.17532218756e-3 * 0.8699849679,
                                                               rel=1e-6)
+
+
+@pytest.mark.ngspice
+def test_older_unit_match_at_tt(tmp_path):
+    print("running the older model set's unit match at tt, seed 1")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    runs = block_runs.Runner(tmp_path / "runs", kit_header(tmp_path), tmp_path / "header_tt.spice")
+    # The same deck with .lib sky130.lib.spice tt_mm in place of the header printed this sigma
+    assert block_runs.older_unit_match(runs, 1) == pytest.approx(1.8566808724e-2, rel=1e-9)

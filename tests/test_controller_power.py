@@ -44,7 +44,7 @@ def test_stimulus_reads_window_and_rows():
     stimulus = controller_power.read_stimulus(CASES / "controller_stimulus_reset.txt")
     assert stimulus.window == (4, 36)
     assert len(stimulus.rows) == 40
-    assert stimulus.rows[0] == [0, 0, 1, 0, 0, 0]
+    assert stimulus.rows[0] == [0, 0, 1, 1, 0, 0, 0]
 
 
 def test_garbled_stimulus_raises():

@@ -47,7 +47,7 @@ def synthetic(plan, codes, readout, currents):
         table[f"rd{b}"] = read[b]
     for name, current in currents.items():
         table[f"q_{name}"] = current * time
-    for name in ("rst_n", "cal_en"):
+    for name in ("rst_n", "cal_en", "cal_fine"):
         table[name] = np.full_like(time, VDD)
     for name in ("calibrate", "cal_repeat1", "cal_repeat0", "comp") + tuple(
             f"read_sel{b}" for b in range(4)):
@@ -57,10 +57,10 @@ def synthetic(plan, codes, readout, currents):
 
 @pytest.fixture
 def plan():
-    return Plan(False, VDD, 1.2, 0.6)
+    return Plan("drawn", VDD, 1.2, 0.6)
 
 
-READOUT = [-2, 12, -8, -16, 16, -4, 3, -5, 9, 33, 14, 18]
+READOUT = [-2, 12, -8, -16, 16, -4, 3, -5, 9, 33, 14, 18, 1]
 CURRENTS = {"vdd": 150e-6, "vref": 12e-6, "vcm": 1e-6}
 
 
@@ -71,7 +71,7 @@ def test_codes_errors_and_readout(plan):
     assert result.errors == [0, 2, -2, 0]
     assert result.terms == {5: -2 / 16, 6: 12 / 16, 7: -0.5, 8: -1.0, 9: 1.0}
     assert result.residue_sums == {5: -4, 6: 3, 7: -5, 8: 9, 9: 33}
-    assert (result.offset_code, result.base_code) == (14, 18)
+    assert (result.offset_code, result.base_code, result.mode) == (14, 18, 1)
 
 
 def test_supply_known_currents(plan):
@@ -85,7 +85,7 @@ def test_stimulus_window(plan):
     result = bench.analyse(synthetic(plan, [51, 511, 512, 972], READOUT, CURRENTS), plan)
     first, stop = result.window
     assert stop - first == 64
-    assert result.stimulus[first] == (1, 0, 1, 0, 0, 0)
+    assert result.stimulus[first] == (1, 0, 1, 1, 0, 0, 0)
 
 
 def test_missing_vector_fails(plan):
@@ -114,7 +114,7 @@ def test_comparator_ignored_in_reset(plan):
     table["rst_n"] = np.where(table["time"] < 1e-6, 0.0, VDD)
     table["comp"] = np.where(table["time"] < 0.5e-6, VDD / 2, 0.0)
     result = bench.analyse(table, plan)
-    assert result.stimulus[0] == (0, 0, 1, 0, 0, 0)
+    assert result.stimulus[0] == (0, 0, 1, 1, 0, 0, 0)
     table["comp"] = np.where(table["time"] < 1.5e-6, VDD / 2, 0.0)
     with pytest.raises(bench.waveforms.WaveformError, match="undecided"):
         bench.analyse(table, plan)
@@ -130,7 +130,8 @@ def test_undecided_logic_fails(plan):
 def make_result(errors, terms, plan=None):
     levels = bench.SKEWED_CODES if plan is not None and plan.skewed else bench.CODES
     codes = [code + error for code, error in zip(levels * 2, errors)]
-    return bench.Result(codes, errors, terms, {}, 16, 16, {}, [], (0, 64))
+    mode = 0 if plan is not None and not plan.fine else 1
+    return bench.Result(codes, errors, terms, {}, 16, 16, mode, {}, [], (0, 64))
 
 
 def skewed_array():
@@ -146,7 +147,7 @@ def skewed_array():
                                            ([3, 0, 0, -1], 3), ([-1, 0, 0, 3], 3)])
 def test_worst_error_both_orders(plan, errors, worst):
     array = skewed_array()
-    terms = {bit: array.term_lsb(bit) / array.step_lsb() for bit in range(5, 10)}
+    terms = {bit: array.term_lsb(bit) / (array.step_lsb() * plan.swing) for bit in range(5, 10)}
     values = bench.figures(make_result(errors, terms), array, plan)
     assert values["worst_error_lsb"] == worst
     assert values["worst_term_error_lsb"] == pytest.approx(0, abs=1e-4)
@@ -154,7 +155,7 @@ def test_worst_error_both_orders(plan, errors, worst):
 
 def test_worst_term_error_both_orders(plan):
     array = skewed_array()
-    step = array.step_lsb()
+    step = array.step_lsb() * plan.swing
     exact = {bit: array.term_lsb(bit) / step for bit in range(5, 10)}
     first = {**exact, 9: exact[9] + 0.5 / step, 5: exact[5] - 0.2 / step}
     second = {**exact, 9: exact[9] + 0.2 / step, 5: exact[5] - 0.5 / step}
@@ -163,8 +164,34 @@ def test_worst_term_error_both_orders(plan):
         assert values["worst_term_error_lsb"] == pytest.approx(0.5, abs=1e-4)
 
 
+def test_fine_terms_at_the_coarse_step_fail(plan):
+    print("judging fine-step terms that were counted in coarse steps")
+    array = skewed_array()
+    coarse = {bit: array.term_lsb(bit) / array.step_lsb() for bit in range(5, 10)}
+    values = bench.figures(make_result([0, 0, 0, 0], coarse), array, plan)
+    assert plan.swing == pytest.approx(0.5)
+    assert values["step_lsb"] == pytest.approx(round(array.step_lsb() / 2, 4))
+    worst = max(abs(array.term_lsb(bit)) for bit in range(5, 10)) / 2
+    assert values["worst_term_error_lsb"] == pytest.approx(worst, abs=1e-4)
+
+
+def test_plan_kinds():
+    assert Plan("skewed", VDD, 1.2, 0.6).swing == 1.0
+    assert Plan("fine_skewed", VDD, 1.2, 0.6).skew == bench.FINE_SKEW
+    assert Plan("drawn", VDD, 1.2, 0.6).conversions == 4
+    assert Plan("skewed", VDD, 1.2, 0.6).conversions == 8
+    with pytest.raises(bench.BenchError, match="kind"):
+        Plan("nokind", VDD, 1.2, 0.6)
+
+
+def test_read_order_changes_one_bit():
+    order = bench.READ_ORDER
+    assert sorted(order) == list(range(bench.READ_ITEMS))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
+
+
 def test_raw_error_from_second_half():
-    skewed = Plan(True, VDD, 1.2, 0.6)
+    skewed = Plan("skewed", VDD, 1.2, 0.6)
     array = skewed_array()
     terms = {bit: array.term_lsb(bit) / array.step_lsb() for bit in range(5, 10)}
     values = bench.figures(make_result([0, 0, 1, 0, 2, 0, -1, -2], terms, skewed), array, skewed)

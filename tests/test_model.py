@@ -38,7 +38,7 @@ def parameters(**changes):
     return model.Parameters(**values)
 
 
-def behavioural(errors, offset_lsb=0.0):
+def behavioural(errors, offset_lsb=0.0, step=STEP):
     """One instance of the controller testbench's behavioural array, in LSB."""
     capacitor = np.array([2.0 ** k for k in range(10)])
     for bit, error in errors.items():
@@ -48,7 +48,7 @@ def behavioural(errors, offset_lsb=0.0):
     zeros = np.zeros(1)
     return model.Instances(
         weight=weight[None, :], dummy=np.array([1024 / total]),
-        step=STEP * 2.0 ** np.arange(5)[None, :], offset=np.array([offset_lsb]),
+        step=step * 2.0 ** np.arange(5)[None, :], offset=np.array([offset_lsb]),
         attenuation=np.ones(1), noise=zeros, reset_noise=zeros, sampling_noise=zeros,
         terms_exact=(weight[[9, 8, 7, 6, 5]] - 2.0 ** np.array([9, 8, 7, 6, 5]))[None, :])
 
@@ -85,6 +85,90 @@ def test_attenuation_follows_top_capacitance():
     heavy = model.build(parameters(top_devices=1e-12), 1, mismatch=False).attenuation[0]
     assert 0.9 < light < 1.0
     assert heavy < light - 0.1
+
+
+# Calibration step in both modes
+def test_fine_step_is_vcm_over_vref_of_the_coarse_one():
+    print("building the known array with its calibration plates swinging to VREF and to VCM")
+    coarse = parameters()
+    fine = model.fine_mode(coarse, 0.6)
+    assert coarse.calibration_swing == 1.0 and fine.calibration_swing == 0.5
+
+    # 1024 s Cb K / (C_X C_all) with Cb = 12 Cu, C_X = 43 Cu + 20 fF and C_all = 1024 Cu
+    assert model.step_lsb(coarse) == pytest.approx(0.25712, abs=1e-5)
+    assert model.step_lsb(fine) == pytest.approx(0.12856, abs=1e-5)
+    steps = [model.build(p, 1, mismatch=False).step[0] for p in (coarse, fine)]
+    assert np.allclose(steps[1] / steps[0], 0.5, rtol=1e-12, atol=0)
+    assert np.allclose(steps[0] / steps[0][0], 2.0 ** np.arange(5), rtol=1e-12, atol=0)
+
+
+def test_default_mode_is_coarse():
+    print("checking that parameters without a swing keep the coarse step")
+    values = dict(array=array(), top_devices=500e-15, vref=1.2, temperature=27.0,
+                  unit_capacitance=UNIT, unit_sigma=0.0029, offset_nominal=0.0,
+                  offset_sigma=0.85e-3, noise=0.16e-3)
+    assert model.Parameters(**values).calibration_swing == 1.0
+    assert model.coarse_mode(model.fine_mode(parameters(), 0.6)) == parameters()
+
+
+def test_both_modes_draw_the_same_instances():
+    print("drawing 20 instances at seed 5 in both modes")
+    coarse = model.build(parameters(), 20, seed=5)
+    fine = model.build(model.fine_mode(parameters(), 0.6), 20, seed=5)
+    for name in ("weight", "dummy", "offset", "attenuation", "noise", "reset_noise",
+                 "sampling_noise", "terms_exact"):
+        assert np.array_equal(getattr(coarse, name), getattr(fine, name)), name
+    assert np.allclose(fine.step / coarse.step, 0.5, rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("swing", [1.0, 0.5])
+def test_read_terms_match_the_array_in_each_mode(swing):
+    print(f"calibrating the array with 1 Cu on C9 at a swing of {swing} VREF")
+    known = model.fine_mode(parameters(array=array({9: 1.0}), noise=0.0, offset_sigma=0.0),
+                            swing * 1.2)
+    instances = model.build(known, 1, mismatch=False)
+    instances = replace(instances, reset_noise=np.zeros(1), sampling_noise=np.zeros(1))
+    calibration = model.calibrate(instances, 8, 0)
+    step = model.step_lsb(known)
+    read = calibration.read_term_steps()[0] * step
+    exact = instances.terms_exact[0][::-1]
+    assert exact[4] == pytest.approx(0.5, abs=0.01)
+    assert np.all(np.abs(read - exact) <= step / 2 + step / 32)
+
+
+def test_terms_read_at_twice_the_fine_step_fail():
+    print("reading fine-mode terms of a known array at the fine step and at twice it")
+    instances = behavioural({9: 1.0, 7: -0.5, 5: 0.5}, step=STEP / 2)
+    calibration = model.calibrate(instances, 8, 0)
+    assert not calibration.fault[0]
+    exact = instances.terms_exact[0][::-1]
+    tolerance = STEP / 4 + STEP / 64
+    right = calibration.term_steps()[0] * STEP / 2
+    doubled = calibration.term_steps()[0] * STEP
+    assert np.abs(right - exact).max() <= tolerance
+    assert np.abs(doubled - exact).max() > 2 * tolerance
+
+
+def test_fine_calibration_applied_at_the_coarse_step_fails():
+    print("converting with fine-mode corrections and the drivers at VREF")
+    instances = behavioural({9: 1.0, 7: -0.5, 5: 0.5}, step=STEP / 2)
+    calibration = model.calibrate(instances, 8, 0)
+    right = model.linearity(model.Converter(instances, calibration).transitions())
+    coarse = replace(instances, step=instances.step * 2)
+    spoiled = model.linearity(model.Converter(coarse, calibration).transitions())
+    raw = model.linearity(model.Converter(instances, calibration, enabled=False).transitions())
+    assert right.worst_inl[0] < 0.2
+    assert spoiled.worst_inl[0] > 0.6
+    assert raw.worst_inl[0] > 0.6
+
+
+def test_fine_reach_is_half_the_coarse_one():
+    print("calibrating 3 Cu on C9 in both modes: within the coarse reach, beyond the fine one")
+    errors = {9: 3.0}
+    coarse = model.calibrate(behavioural(errors), 8, 0)
+    fine = model.calibrate(behavioural(errors, step=STEP / 2), 8, 0)
+    assert not coarse.fault[0]
+    assert fine.fault[0]
 
 
 # Known terms
@@ -196,6 +280,9 @@ def test_model_calibrates_as_the_controller(readout_program, errors, offset, rep
     ({"unit_capacitance": None}, "unit_capacitance"),
     ({"tau_curve": ((0.0, 1e-10),)}, "tau_curve"),
     ({"tau_curve": ((0.0, -1e-10), (1.2, 1e-10))}, "tau_curve"),
+    ({"calibration_swing": 0.0}, "calibration_swing"),
+    ({"calibration_swing": 2.0}, "calibration_swing"),
+    ({"calibration_swing": float("nan")}, "calibration_swing"),
 ])
 def test_garbled_parameters_fail(change, message):
     with pytest.raises(model.ModelError, match=message):
@@ -206,6 +293,20 @@ def test_array_without_parasitics_fails():
     bare = replace(array(), top_parasitic=None)
     with pytest.raises(model.ModelError, match="parasitic"):
         parameters(array=bare).check()
+
+
+def test_x_total_below_its_capacitors_fails():
+    short = replace(array(), x_total=array().bridge)
+    with pytest.raises(model.ModelError, match="x_total"):
+        parameters(array=short).check()
+
+
+def test_x_coupling_to_the_plates_counts_in_the_step():
+    print("adding 10 fF from X to the plates, which the step must include")
+    coupled = replace(array(), x_total=array().x_total + 10e-15)
+    plain = model.step_lsb(parameters())
+    assert model.step_lsb(parameters(array=coupled)) == pytest.approx(
+        plain * array().x_total / coupled.x_total, rel=1e-9)
 
 
 # Figures over instances

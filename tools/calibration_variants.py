@@ -12,9 +12,6 @@ sys.path.insert(0, str(ROOT))
 
 from oursarcal import model, model_bench  # noqa: E402
 
-# The residue searches start from 32 - c0, so the offset must stay within 15 steps
-WINDOW_STEPS = 15
-
 
 def equal_wiring(parameters):
     """The array with C0..C4 and CD at the upper plates' capacitance per unit."""
@@ -26,23 +23,25 @@ def equal_wiring(parameters):
     return replace(parameters, array=replace(array, plates=plates, dummy=upper))
 
 
-def variants_of(drawn, attenuation):
-    """Name, record file, parameters and repeats of each variant."""
+def variants_of(record):
+    """Name, record file, parameters and repeats of each variant.
+
+    The three attempts at calibrated_dnl_below_raw were made in coarse mode, so they stay there.
+    """
+    fine = model_bench.parameters_of(record, "fine")
+    coarse = model_bench.parameters_of(record, "coarse")
+    older = model_bench.older_set_of(record)
     return [
-        ("12 Cu bridge as drawn", "", drawn, 8),
-        ("12 Cu bridge as drawn, one repeat", "", drawn, 1),
-        ("lower plates' wiring equalised", "1_equal_wiring", equal_wiring(drawn), 8),
-        ("8 Cu bridge", "2_bridge_8", model_bench.with_bridge(drawn, 8), 8),
-        ("6 Cu bridge", "3_bridge_6", model_bench.with_bridge(drawn, 6), 8),
-        ("3 Cu bridge, 0.3 mV offset sigma", "", model_bench.finer_step(drawn, attenuation), 8),
+        ("fine mode as drawn (the design)", "", fine, 8),
+        ("fine mode as drawn, one repeat", "", fine, 1),
+        ("fine mode, lower plates' wiring equalised", "", equal_wiring(fine), 8),
+        ("coarse mode as drawn", "", coarse, 8),
+        ("coarse, lower plates' wiring equalised", "1_equal_wiring", equal_wiring(coarse), 8),
+        ("coarse, 8 Cu bridge", "2_bridge_8", model_bench.with_bridge(coarse, 8), 8),
+        ("coarse, 6 Cu bridge", "3_bridge_6", model_bench.with_bridge(coarse, 6), 8),
+        ("older model set's sigma, coarse mode", "", older, 8),
+        ("older set's sigma, coarse, wiring equalised", "", equal_wiring(older), 8),
     ]
-
-
-def window_mv(parameters):
-    """Offset at the input that moves the null code by 15 steps."""
-    nominal = model.build(parameters, 1, mismatch=False)
-    step = float(nominal.step.sum() / 31)
-    return WINDOW_STEPS * step * parameters.lsb * 1e3, step
 
 
 def main():
@@ -58,7 +57,8 @@ def main():
 
     # Evaluate every variant on each corner's parameters
     lines = {}
-    header = "corner  seed  variant                             repeats  step   window  calibrated  raw     margin   faults"
+    header = ("corner  seed  variant                                    repeats  step   window  "
+              "calibrated  raw     margin   faults")
     print(header)
     for folder in args.runs:
         record_path = folder / model_bench.RECORD
@@ -66,18 +66,23 @@ def main():
             print(f"no {record_path}", file=sys.stderr)
             return 1
         record = json.loads(record_path.read_text())
-        drawn = model.from_record(record["parameters"])
+        try:
+            variants = variants_of(record)
+        except model.ModelError as error:
+            print(f"{record_path}: {error}", file=sys.stderr)
+            return 1
         corner = record["corner"]
         figures = record["figures"]
         offset_3sigma = abs(figures["offset_nominal_mv"]) + 3 * figures["offset_sigma_mv"]
         print(f"{folder}: {record['instances']} instances, offset |mean| + 3 sigma "
               f"{offset_3sigma:.2f} mV from the bench's own samples", flush=True)
-        for name, key, parameters, repeats in variants_of(drawn, figures["attenuation"]):
-            window, step = window_mv(parameters)
+        for name, key, parameters, repeats in variants:
+            step = model.step_lsb(parameters)
+            window = model_bench.window_mv(parameters)
             for seed in args.seeds if key else [record["seed"]]:
                 result = model.evaluate(parameters, repeats, record["instances"], seed)
                 margin = result.raw_dnl_p95 - result.dnl_p95
-                line = (f"{corner:<7} {seed:>4}  {name:<35} {repeats:>7}  {step:.3f}  {window:5.2f}  "
+                line = (f"{corner:<7} {seed:>4}  {name:<42} {repeats:>7}  {step:.3f}  {window:5.2f}  "
                         f"{result.dnl_p95:>10.4f}  {result.raw_dnl_p95:.4f}  {margin:+.4f}  {result.faults:>6}")
                 print(line, flush=True)
                 if key:

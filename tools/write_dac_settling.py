@@ -44,20 +44,22 @@ lcm vcm_l vcm 1n
 """
 
 TAIL = """
-* Dummy plate low, calibration code 16
+* Dummy plate low, calibration code 16 in fine mode
 vdummy dd_src 0 0
 rdummy dd_src dd 100
 vcal_high cal_high_src 0 {vdd}
 rcal_high cal_high_src cal4 100
 vcal_low cal_low_src 0 0
 rcal_low cal_low_src cal_low 100
+vfine fine_src 0 {vdd}
+rfine fine_src fine 100
 
 * LATCH stays low, so that no latch kickback reaches TOP between a decision and the end of its cycle
 vlatch latch_src 0 0
 rlatch latch_src latch 100
 
 xdut vin vref vcm sample reset d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dd
-+ cal4 cal_low cal_low cal_low cal_low latch comp vdd 0 sar_adc
++ cal4 cal_low cal_low cal_low cal_low fine latch comp vdd 0 sar_adc
 
 .csparam lsb={vref/1024}
 .option method=gear
