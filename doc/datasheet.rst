@@ -25,6 +25,8 @@ Operating conditions
      - 0 V to VREF, from a source of 200 ohm or less
    * - CAL_REPEAT
      - 8 measurements per residue direction (``CAL_REPEAT[1:0] = 3``), the condition of every model figure below unless it says otherwise
+   * - CAL_FINE
+     - High, the fine calibration step, the condition of every figure below unless it says otherwise
 
 Ports
 -----
@@ -59,6 +61,9 @@ Ports
    * - CAL_EN
      - input
      - High: corrections applied. Low: the calibration code is held at 16 (raw conversion).
+   * - CAL_FINE
+     - input
+     - High: fine calibration step. Low: coarse step. Taken at the start of each calibration.
    * - CAL_REPEAT[1:0]
      - input
      - 1, 2, 4 or 8 measurements per residue direction (0 to 3)
@@ -78,7 +83,7 @@ Ports
      - output
      - The item that READ_SEL selects
 
-The analog core (``spice/sar_adc.spice``) and the controller connect through SAMPLE, RESET, D[9:0], DD, CAL[4:0], LATCH and COMP. Each of these lines drives a transistor gate in the analog blocks.
+The analog core (``spice/sar_adc.spice``) and the controller connect through SAMPLE, RESET, D[9:0], DD, CAL[4:0], FINE, LATCH and COMP. Each of these lines drives a transistor gate in the analog blocks.
 
 Conversion
 ----------
@@ -103,7 +108,7 @@ A conversion takes 16 clock cycles. The DAC settles in the first half of each tr
 
 The plate drivers wait about 14 ns after SAMPLE falls for the input switches to open, which is why the first trial is applied a cycle ahead of its decision.
 
-Each trial's calibration code is 16 - round(S), where S is the sum of the correction terms of the upper bits set in the trial code, in calibration steps of about 0.28 LSB. The code is saturated to 0..31, and CAL_FAULT is raised when that happens. The comparator's offset is stored on its coupling capacitors every time RESET is high, so what appears as an offset of the transfer curve is the small remainder that the storage leaves and the charge that the TOP reset switch injects.
+Each trial's calibration code is 16 - round(S), where S is the sum of the correction terms of the upper bits set in the trial code, in calibration steps of about 0.137 LSB in fine mode or 0.274 LSB in coarse mode. The code is saturated to 0..31, and CAL_FAULT is raised when that happens. The comparator's offset is stored on its coupling capacitors every time RESET is high, so what appears as an offset of the transfer curve is the small remainder that the storage leaves and the charge that the TOP reset switch injects.
 
 Calibration
 -----------
@@ -126,6 +131,32 @@ After RST_N is released, and after the current conversion when CALIBRATE is puls
      - 654
      - 40.8 us
 
+CAL_FINE sets the swing of the calibration plates, and with it the step. The controller takes it at the start of each calibration, drives the calibration drivers from that taken bit only, and shows it at READ_SEL 12, because the terms are counted in steps of the mode they were measured in. To change the mode, set CAL_FINE and pulse CALIBRATE. Fine mode is the operating condition of every figure below unless a figure says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - CAL_FINE
+     - Calibration plates
+     - Step at tt
+     - Reach of a correction
+     - Offset window at the input
+   * - Fine
+     - high
+     - VSS to VCM
+     - 0.137 LSB
+     - -2.1 to +2.2 LSB
+     - 2.41 mV
+   * - Coarse
+     - low
+     - VSS to VREF
+     - 0.274 LSB
+     - -4.1 to +4.4 LSB
+     - 4.81 mV
+
+The steps are computed from the extracted array; the cal_settling bench measures 0.134 and 0.267 LSB on TOP at tt. Coarse mode serves arrays whose residues lie beyond the fine reach, such as units that match like the kit's older model set (Linearity).
+
 READY rises when the calibration ends. The null measurement gives the offset code c0, and the residue searches start from the base code 32 - c0 (31 when c0 is 0), which centres them whatever the offset. CAL_FAULT is set when a search ends at 0 or 31 or a correction saturates, and is cleared by the next calibration. The correction terms are e9 = R9 / 2 and e_k = (R_k - e(k+1) - ... - e9) / 2, with R_k the residue in steps. The five lower bits are not corrected.
 
 .. list-table::
@@ -141,6 +172,8 @@ READY rises when the calibration ends. The null measurement gives the offset cod
      - Offset code c0
    * - 11
      - Base code
+   * - 12
+     - Taken mode, 1 for fine
 
 You can read the terms at any time while READY is high. A term in LSB is its reading divided by 16 and multiplied by the calibration step.
 

@@ -102,8 +102,8 @@ Rows 20 to 24 come from the review of the plan's second release and of the block
    * - 18
      - At 0.29% units the raw DNL p95 is 0.19 LSB, and a correction rounded to one step of about 0.26 LSB makes it 0.28 LSB (CAL_REPEAT = 8, behavioural). model_dnl passes even with every term at zero. A finer step needs a smaller comparator offset.
      - The calibration costs DNL on random mismatch, though every limit holds
-     - Open. The calibration is aimed at systematic errors, which the drawn array shows (its bit-weight errors reach 0.13 LSB at tt). The step is kept until a design with offset cancellation and a finer step is reviewed. A project row requires the calibrated DNL p95 to be below the raw one over the same 200 instances on the extracted array.
-     - calibrated_dnl_below_raw (model bench at tt, slow and fast), unmet at tt and slow and listed as out of reach, with the records of three attempts in ``doc/attempts`` (Design failures, Model)
+     - The comparator stores its offset (row 21), which lets a fine step of about 0.137 LSB fit its window, and the lower bits are wired equal to the upper ones. A project row requires the calibrated DNL p95 to be below the raw one over the same 200 instances on the extracted array, in fine mode. The coarse step, kept for arrays that match worse, still costs DNL on random mismatch at tt and slow.
+     - calibrated_dnl_below_raw and model_cal_fault (model bench at tt, slow and fast, fine mode); the coarse figures printed beside them; the records of the three coarse attempts in ``doc/attempts`` (Design failures, Model)
    * - 19
      - An offset of -4.2 LSB puts the null code at 0, so the base 32 - c0 = 32 wraps to 0. Every residue then reads 0 and the part runs uncorrected.
      - Silently disables the calibration
@@ -112,8 +112,8 @@ Rows 20 to 24 come from the review of the plan's second release and of the block
    * - 20
      - The release 1 plate driver cannot swing a calibration plate to VCM. Its regular-Vt PMOS high leg has 0.6 V of Vsg with the body on VDD, so a 100 fF plate is still near 0 V 25 ns after D rises at tt and slow.
      - Blocks the fine step at every corner
-     - The high leg to VCM is an NMOS or a transmission gate, selected from the taken mode (row 28)
-     - Not built yet: the fine step is listed in ``signoff/pending`` (fine_calibration_step)
+     - The calibration driver has an NMOS leg to VCM for fine mode beside the PMOS leg to VREF, selected by FINE (row 28)
+     - cal_settling_fine and cal_settling_coarse (a quarter of a step within 25 ns at slow and fast), fine_step (at most 0.15 LSB); converter in fine mode at every corner with correction_terms
    * - 21
      - An offset of 1.0 mV at 3 sigma is out of reach with the release 1 latch behind coupling capacitors. The latch alone has 3.3 to 4.1 mV sigma, and through the preamp gain, the coupling ratio and the attenuation that leaves 1.2 to 1.7 mV at 3 sigma at the input.
      - Blocks the plan's offset row
@@ -122,8 +122,8 @@ Rows 20 to 24 come from the review of the plan's second release and of the block
    * - 22
      - A skew inside the fine reach cannot tell a working calibration from a half-working one, because the raw error of a level is the sum of its terms, at most 2.2 LSB in fine mode, and terms applied at half weight stay inside a 1 LSB code row.
      - Weakens the only transistor proof of the operating mode
-     - A fine skew judged on the read terms with a tolerance that a factor of 2 fails, and the coarse skew kept (row 27)
-     - Not built yet: listed in ``signoff/pending`` (fine_calibration_step)
+     - A fine skew (1 Cu on C9 and on C7, residues of about 7 fine steps) judged on the read terms within 0.125 LSB, and the coarse skew kept (row 27)
+     - fine_skewed_terms and fine_skewed_calibrated_error (converter_fine_skewed at tt); the planted fault of an inverted step select fails fine_skewed_terms
    * - 23
      - A CALIBRATE pulse during a calibration is lost, because the request is kept only while converting.
      - Silent wrong mode once CAL_FINE exists
@@ -133,7 +133,7 @@ Rows 20 to 24 come from the review of the plan's second release and of the block
      - The fine reach was checked against the subset sum of terms, not against the largest residue, which at the older model set's 1.96% units reaches 2.04 LSB (p99.9) against a fine reach of 2.11 LSB.
      - Costs CAL_FAULT yield
      - The older set's case runs in coarse mode
-     - Not built yet: listed in ``signoff/pending`` (older_set_matching)
+     - older_set_dnl (model bench at tt, slow and fast: the older set's unit sigma from a block run of 200 kit units, the same 200 instances in coarse mode, with the raw DNL and CAL_FAULT count printed)
    * - 25
      - The first trial is not settled at its decision at slow, because SAMPLE falls with it and the drivers wait about 14 ns for the input switches to open.
      - Costs DNL at the mid-scale transition at slow, which the model does not see
@@ -147,13 +147,13 @@ Rows 20 to 24 come from the review of the plan's second release and of the block
    * - 27
      - The read terms are computed during calibration, so a fine skew judged on them cannot see fine terms applied with the coarse step. With e9 at 6 fine steps the code error is 0.84 LSB, inside a 1 LSB code row.
      - Would leave the planted fault of the fine step's logic uncaught
-     - Toggle CAL_FINE after READY and during a calibration in the controller testbench, and check that the step select follows only the taken bit; a code row, if any, on terms that sum to at least 10 fine steps
-     - Not built yet: listed in ``signoff/pending`` (fine_calibration_step)
+     - The controller takes CAL_FINE with the null measurement and drives FINE from that bit only. The fine skew is judged on its read terms in fine steps, which a step select inverted during the calibration halves
+     - Controller testbench: CAL_FINE changed without CALIBRATE, with it and during a calibration, FINE never changing while READY is high, the mode at READ_SEL 12; fine_skewed_terms with its planted fault
    * - 28
      - An NMOS high leg on a rail switched between VREF and VCM does not pass VREF. At ss, -40 C, 1.62 V a 4 um leg charged 87 fF to 0.882 V in 25 ns and 0.953 V in 400 ns, so the coarse step is 20 to 27% short.
      - Blocks coarse mode, converter_skewed and the older set's case
      - Keep the release 1 PMOS leg to VREF and add an NMOS leg to VCM, each enabled from the taken mode
-     - Not built yet: listed in ``signoff/pending`` (fine_calibration_step)
+     - cal_settling_coarse at slow and fast; converter_skewed in coarse mode
    * - 29
      - If the drivers were released before the first trial code is loaded, they would drive the plates to the previous result. Two samples of a full-scale sine 1.13 V apart would take TOP to -0.36 V, where the reset switch leaks enough to move the sample by about 6 LSB at ff, 85 C.
      - Would cost SNDR on silicon, which no row would see
