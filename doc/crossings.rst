@@ -15,7 +15,7 @@ fast_passives_high    ff       1.98 V  85 C   high         high
 slow_passives_low     ss       1.62 V  -40 C  low          low
 ====================  =======  ======  =====  ===========  ===========
 
-The table gives the run of ``make -j7 crossings`` at commit f4aaf50, with the capacitor array extracted and the other cells on the schematic, which took 3 min 45 s. The comparator and comparator_noise benches run at -40 C and 85 C at every crossing, and the worse figure is given. Every row held at every crossing, so no block was mended and nothing was added to the pending list.
+The table gives the run of ``make -j7 crossings`` at commit f4aaf50, with the capacitor array extracted and the other cells on the schematic, which took 3 min 45 s. The comparator and comparator_noise benches run at -40 C and 85 C at every crossing, and the worse figure is given. The three calibration plate rows come from the cal_settling bench, run by ``make crossings`` at commit 759a74b on its own. Every row held at every crossing, so no block was mended and nothing was added to the pending list.
 
 ============================================  ==========  ===================  ==================  =================
 Figure (row, limit)                           slow_cold   fast_hot_low_supply  fast_passives_high  slow_passives_low
@@ -37,6 +37,9 @@ TOP highest (top_swing_high, 1.22 V)          1.062 V     1.062 V              1
 TOP settling near the threshold (0.25 LSB)    0.002 LSB   0.017 LSB            0.014 LSB           0.001 LSB
 TOP settling at any decision (printed)        0.566 LSB   0.163 LSB            0.392 LSB           0.367 LSB
 unit sigma, worst of 3 draws (0.36%)          0.298%      0.316%               0.281%              0.316%
+calibration plates, coarse (0.25 step)        0.0008      0.0020               0.0011              0.0004
+calibration plates, fine (0.25 step)          0.0008      0.0032               0.0022              0.0008
+fine step (fine_step, 0.15 LSB)               0.133 LSB   0.133 LSB            0.135 LSB           0.132 LSB
 ============================================  ==========  ===================  ==================  =================
 
 The settling error at any decision is largest where TOP lies a few hundred millivolts below VCM and the preamp pair's common source slews, far from the threshold (Design failures, Controller). The lowest preamp gain is 10.5 at fast and low supply, within its window of 8 to 15.

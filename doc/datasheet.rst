@@ -218,7 +218,7 @@ The table holds every row of the specification and the project's own rows, with 
 
 .. include:: results.rst
 
-The stretch rows are printed and gate nothing. model_dnl_stretch (0.4 LSB) is missed at every corner. calibrated_dnl_below_raw is missed at tt and slow, as explained under Limitations.
+The stretch rows are printed and gate nothing. Both are met at every corner in fine mode.
 
 DC levels
 ---------
@@ -244,8 +244,8 @@ The converter bench calibrates the whole converter on transistors and then conve
      - 972
      - 15
      - 17
-     - 0.281 LSB
-     - 6.016 pF
+     - 0.137 LSB
+     - 6.017 pF
    * - slow
      - 51
      - 511
@@ -253,7 +253,7 @@ The converter bench calibrates the whole converter on transistors and then conve
      - 972
      - 15
      - 17
-     - 0.281 LSB
+     - 0.137 LSB
      - 7.394 pF
    * - fast
      - 51
@@ -262,10 +262,10 @@ The converter bench calibrates the whole converter on transistors and then conve
      - 972
      - 15
      - 17
-     - 0.281 LSB
+     - 0.136 LSB
      - 4.848 pF
 
-Source: converter bench in the clean-clone CI of commit f4aaf50, transistors with the extracted array. The step and C_all are computed from the extracted netlist at each corner.
+Source: converter bench in fine mode in the clean-clone CI of commit 759a74b, transistors with the extracted array. The step and C_all are computed from the extracted netlist at each corner.
 
 The correction terms read through READ_DATA, converted to LSB with the step, are compared below with the terms that the extracted capacitances give (1024 C_k / C_all - 2^k). The correction_terms row judges them at tt.
 
@@ -280,47 +280,47 @@ The correction terms read through READ_DATA, converted to LSB with the step, are
      - fast, read
      - fast, netlist
    * - e9
-     - +0.070
-     - +0.128
-     - +0.070
-     - +0.104
-     - +0.141
-     - +0.159
+     - +0.000
+     - +0.044
+     - +0.000
+     - +0.036
+     - +0.000
+     - +0.055
    * - e8
-     - +0.175
-     - +0.112
-     - +0.035
-     - +0.091
-     - +0.141
-     - +0.139
+     - +0.068
+     - +0.079
+     - +0.034
+     - +0.064
+     - +0.102
+     - +0.098
    * - e7
-     - -0.053
-     - -0.077
-     - -0.053
-     - -0.062
-     - -0.141
-     - -0.095
+     - -0.137
+     - -0.101
+     - -0.086
+     - -0.082
+     - -0.187
+     - -0.125
    * - e6
-     - -0.018
-     - -0.005
-     - +0.053
-     - -0.004
-     - +0.000
-     - -0.007
+     - -0.034
+     - -0.013
+     - -0.043
+     - -0.011
+     - -0.026
+     - -0.016
    * - e5
-     - -0.018
-     - -0.004
-     - +0.018
-     - -0.004
-     - +0.000
-     - -0.005
+     - -0.017
+     - -0.017
+     - -0.017
+     - -0.014
+     - -0.043
+     - -0.021
 
-Terms are in LSB. Source: the same converter bench runs. READ_DATA resolves a term to 1/16 of a step (0.018 LSB), but each residue is found to a whole step. The transistor benches measure once per direction, because ngspice's devices make no noise in a transient and a repeat would return the same code. Every read term is within a third of a step (0.09 LSB) of its netlist value.
+Terms are in LSB. Source: the same converter bench runs. READ_DATA resolves a term to 1/16 of a step (0.009 LSB in fine mode), but each residue is found to a whole step. The transistor benches measure once per direction, because ngspice's devices make no noise in a transient and a repeat would return the same code. Every read term is within half a fine step (0.068 LSB) of its netlist value.
 
 Linearity before and after calibration
 --------------------------------------
 
-The model bench simulates the blocks at each corner (unit capacitor sigma, attenuation, calibration step, comparator offset and noise, input switch time constant), builds 200 fixed-seed converters (seed 1) around the extracted array, calibrates each as ``rtl/sar_ctrl.sv`` does, and finds every code transition with CAL_EN high and low. DNL and INL are the worst over the codes of each instance, and the table gives the value that 95% of instances stay at or below. An instance with CAL_FAULT counts as failing. The SNDR is the median over the instances for a -0.5 dBFS sine at 490.967 kHz, bin 2011 of a coherent 4096-sample record at 1 MS/s.
+The model bench simulates the blocks at each corner (unit capacitor sigma, attenuation, calibration step, comparator offset and noise, input switch time constant), builds 200 fixed-seed converters (seed 1) around the extracted array, calibrates each as ``rtl/sar_ctrl.sv`` does in both modes, and finds every code transition with CAL_EN high and low. DNL and INL are the worst over the codes of each instance, and the table gives the value that 95% of instances stay at or below. An instance with CAL_FAULT counts as failing. The SNDR is the median over the instances for a -0.5 dBFS sine at 490.967 kHz, bin 2011 of a coherent 4096-sample record at 1 MS/s.
 
 .. list-table::
    :header-rows: 1
@@ -330,47 +330,99 @@ The model bench simulates the blocks at each corner (unit capacitor sigma, atten
      - slow
      - fast
    * - DNL, raw (CAL_EN low)
-     - 0.469
-     - 0.399
-     - 0.554
-   * - DNL, calibrated, CAL_REPEAT = 8
-     - 0.490
-     - 0.457
-     - 0.537
-   * - DNL, calibrated, CAL_REPEAT = 1
-     - 0.598
-     - 0.544
-     - 0.679
+     - 0.315
+     - 0.277
+     - 0.368
+   * - DNL, fine, CAL_REPEAT = 8
+     - 0.184
+     - 0.185
+     - 0.191
+   * - DNL, fine, CAL_REPEAT = 1
+     - 0.317
+     - 0.309
+     - 0.370
+   * - DNL, coarse, CAL_REPEAT = 8
+     - 0.326
+     - 0.314
+     - 0.336
+   * - DNL, coarse, CAL_REPEAT = 1
+     - 0.463
+     - 0.440
+     - 0.507
    * - INL, raw
-     - 0.313
-     - 0.265
-     - 0.373
-   * - INL, calibrated, CAL_REPEAT = 8
-     - 0.461
-     - 0.431
-     - 0.486
-   * - INL, calibrated, CAL_REPEAT = 1
-     - 0.485
-     - 0.458
-     - 0.560
+     - 0.206
+     - 0.179
+     - 0.240
+   * - INL, fine, CAL_REPEAT = 8
+     - 0.139
+     - 0.138
+     - 0.155
+   * - INL, fine, CAL_REPEAT = 1
+     - 0.250
+     - 0.253
+     - 0.276
+   * - INL, coarse, CAL_REPEAT = 8
+     - 0.216
+     - 0.217
+     - 0.232
+   * - INL, coarse, CAL_REPEAT = 1
+     - 0.369
+     - 0.351
+     - 0.386
    * - SNDR median, raw
-     - 59.99 dB
-     - 59.55 dB
-     - 59.58 dB
-   * - SNDR median, calibrated, CAL_REPEAT = 8
-     - 59.88 dB
-     - 59.41 dB
-     - 59.54 dB
-   * - SNDR median, calibrated, CAL_REPEAT = 1
+     - 60.15 dB
+     - 59.65 dB
      - 59.77 dB
-     - 59.33 dB
-     - 59.39 dB
-   * - Instances with CAL_FAULT (8 and 1)
-     - 0 and 0
-     - 0 and 0
-     - 0 and 0
+   * - SNDR median, fine, CAL_REPEAT = 8
+     - 60.25 dB
+     - 59.70 dB
+     - 59.94 dB
+   * - SNDR median, fine, CAL_REPEAT = 1
+     - 60.15 dB
+     - 59.62 dB
+     - 59.84 dB
+   * - SNDR median, coarse, CAL_REPEAT = 8
+     - 60.12 dB
+     - 59.63 dB
+     - 59.79 dB
+   * - SNDR median, coarse, CAL_REPEAT = 1
+     - 59.99 dB
+     - 59.50 dB
+     - 59.64 dB
+   * - Instances with CAL_FAULT, every mode and repeat
+     - 0
+     - 0
+     - 0
 
-DNL and INL are in LSB. Source: model bench in the clean-clone CI of commit f4aaf50. Its block runs gave these parameters.
+DNL and INL are in LSB. Source: model bench in the clean-clone CI of commit 759a74b.
+
+The same 200 instances were also built with the unit sigma of the kit's older ngspice model set, which the model bench measures in a block run of 200 kit units on that set at each corner, and calibrated in coarse mode, because their largest residues lie beyond the fine reach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Older model set, p95 of 200 instances
+     - tt
+     - slow
+     - fast
+   * - Unit capacitor sigma
+     - 1.857%
+     - 1.916%
+     - 1.801%
+   * - DNL, raw
+     - 1.116
+     - 1.148
+     - 1.087
+   * - DNL, coarse, CAL_REPEAT = 8
+     - 0.419
+     - 0.437
+     - 0.411
+   * - Instances with CAL_FAULT
+     - 0
+     - 0
+     - 0
+
+The raw array misses the specification's 0.6 LSB at that matching, and the calibrated one meets it (older_set_dnl). Source: the same model bench runs. The model bench's block runs gave these parameters at the kit's combined models.
 
 .. list-table::
    :header-rows: 1
@@ -387,10 +439,18 @@ DNL and INL are in LSB. Source: model bench in the clean-clone CI of commit f4aa
      - 0.851
      - 0.871
      - 0.825
-   * - Calibration step
-     - 0.282 LSB
-     - 0.282 LSB
-     - 0.283 LSB
+   * - Calibration step, fine and coarse
+     - 0.137 and 0.274 LSB
+     - 0.137 and 0.275 LSB
+     - 0.136 and 0.273 LSB
+   * - Offset window, fine and coarse (15 steps at the input)
+     - 2.41 and 4.81 mV
+     - 2.41 and 4.83 mV
+     - 2.40 and 4.79 mV
+   * - Comparator offset at the input after storage, nominal
+     - -0.082 mV
+     - -0.052 mV
+     - -0.109 mV
    * - Comparator offset sigma at the input after storage, 10 fixed-seed samples
      - 0.286 mV
      - 0.226 mV
@@ -404,7 +464,7 @@ DNL and INL are in LSB. Source: model bench in the clean-clone CI of commit f4aa
      - 0.402 ns
      - 0.079 ns
 
-The plot shows the instance at the median calibrated DNL at tt. The calibration moves the 32-code boundaries of the upper five bits, and the lower five bits keep their raw errors.
+The plot shows the instance at the median calibrated DNL at tt in fine mode. The calibration moves the 32-code boundaries of the upper five bits, and the lower five bits keep their raw errors.
 
 .. image:: model_linearity.png
 
@@ -428,24 +488,24 @@ The converter bench averages the currents of VDD, VREF and VCM over its four con
      - Total
    * - tt
      - 105.0 uA
-     - 10.1 uA
-     - 1.6 uA
-     - 154.2 uA
-     - 271.0 uA
+     - 9.7 uA
+     - 1.4 uA
+     - 155.5 uA
+     - 271.6 uA
    * - slow
      - 92.0 uA
      - 10.8 uA
      - 2.0 uA
-     - 142.9 uA
-     - 247.7 uA
+     - 155.2 uA
+     - 260.1 uA
    * - fast
-     - 126.8 uA
-     - 9.3 uA
-     - 1.3 uA
-     - 138.9 uA
-     - 276.3 uA
+     - 126.3 uA
+     - 8.8 uA
+     - 1.1 uA
+     - 157.8 uA
+     - 294.1 uA
 
-Source: converter bench in the clean-clone CI of commit f4aaf50. OpenSTA reads the controller with the tt_025C_1v80 Liberty file at every corner, so the controller's figure changes with the activity of each corner's run and not with its process, supply or temperature.
+Source: converter bench in fine mode in the clean-clone CI of commit 759a74b. OpenSTA reads the controller with the tt_025C_1v80 Liberty file at every corner, so the controller's figure changes with the activity of each corner's run and not with its process, supply or temperature.
 
 Area
 ----
@@ -460,13 +520,13 @@ Area
      - 106.8 um x 129.2 um, 13,787 um2
      - 1,067 active and 154 dummy cap_mim_m3_1 units of 1.5 um
    * - Controller
-     - 213.1 um x 213.1 um, 45,420 um2
-     - 3,259 sky130_fd_sc_hd cells in the routed netlist, 109 of them flip-flops, 25,926 um2 of cells
+     - 213.4 um x 213.4 um, 45,520 um2
+     - 3,235 sky130_fd_sc_hd cells in the routed netlist, 110 of them flip-flops, 25,842 um2 of cells
    * - Switches, drivers, comparator, coupling capacitors and bias
      - not drawn
      -
 
-Source: the array from ``make layout`` and its extraction, the controller from ``make flow``, both in the clean-clone CI of commit f4aaf50.
+Source: the array from ``make layout`` and its extraction, the controller from ``make flow``, both in the clean-clone CI of commit 759a74b.
 
 .. image:: cap_array_layout.png
 
@@ -475,10 +535,10 @@ Source: the array from ``make layout`` and its extraction, the controller from `
 Limitations
 -----------
 
-The calibration corrects the weights of C9 to C5 only. On random mismatch it costs DNL, because each correction is rounded to a step of 0.28 LSB and the lower five bits, which stay uncorrected, are about 0.8% light in the extracted array. The calibrated DNL p95 is therefore above the raw one at tt and slow (0.490 against 0.469 LSB and 0.457 against 0.399 LSB), while it is below at fast (0.537 against 0.554 LSB). Now that the comparator stores its offset, a finer step fits its window, but this release keeps the 0.28 LSB step. Where the array has a systematic error, the calibration removes it, which the skewed array of converter_skewed shows (raw error 3 LSB, calibrated 0 LSB).
+The calibration corrects the weights of C9 to C5 only, and the lower five bits keep their raw errors. In fine mode the calibrated DNL p95 is 0.184 to 0.191 LSB against a raw 0.277 to 0.368 LSB. Coarse mode rounds each correction to a step of 0.27 LSB, which on the combined models' matching leaves the calibrated DNL p95 (0.314 to 0.336 LSB) near the raw one. Use coarse mode only where the residues exceed the fine reach of about -2.1 to +2.2 LSB, such as the older model set's matching, or where the comparator's offset exceeds the fine window of 2.4 mV.
 
-Use CAL_REPEAT = 8. With one measurement per direction, comparator noise raises the calibrated DNL p95 to 0.679 LSB at fast, above the 0.6 LSB of model_dnl.
+Use CAL_REPEAT = 8. With one measurement per direction, comparator noise raises the calibrated DNL p95 to 0.370 LSB at fast in fine mode and 0.507 LSB in coarse mode.
 
-The comparator stores its offset while RESET is high, and what is left shifts the transfer curve. Its 3 sigma about the mean at the input is 0.742, 0.569 and 1.055 mV at tt, slow and fast (comparator_offset, 30 samples), with the samples between -1.45 and +1.06 mV at fast. The charge that the TOP reset switch injects adds to it. The offset code (READ_SEL = 10) tells you its sign and size in steps.
+The comparator stores its offset while RESET is high, and what is left shifts the transfer curve. Its 3 sigma about the mean at the input is 0.880, 0.673 and 1.252 mV at tt, slow and fast, about means of -0.138, -0.105 and -0.196 mV (comparator_offset, 30 samples in the clean-clone CI of commit 759a74b), so the mean plus and minus 3 sigma lies between -1.448 and +1.056 mV at fast. The charge that the TOP reset switch injects adds to it. The offset code (READ_SEL = 10) tells you its sign and size in steps.
 
 The comparator noise is an estimate from .noise, because ngspice's devices make no noise in a transient.

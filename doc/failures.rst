@@ -243,7 +243,7 @@ Comparator noise referred without the attenuation
    The model divided the comparator's offset at TOP by the attenuation but took its noise at TOP as if it were at the input, so the noise was about 15% low (0.140 LSB against 0.164 LSB at the input at tt). The noise is now referred as the offset is, instance by instance, and a model test with an attenuation of about 0.7 fails when the division is left out. On the block figures of the model bench on the release 1 comparator (signoff sim of commit 670217c at each corner), the median SNDR moves from 60.009, 59.402 and 59.475 dB to 59.733, 59.138 and 58.981 dB at tt, slow and fast, and the calibrated DNL p95 from 0.4906, 0.4565 and 0.5322 LSB to 0.4936, 0.4575 and 0.5419 LSB.
 
 Fine step and equal wiring
-   The stored comparator's offset (mean plus or minus 3 sigma within 1.06 mV at the input, comparator_offset) fits the 15-step window of a step half the coarse one, 2.41 mV at tt. The calibration drivers now swing the calibration plates to VCM in fine mode, a step of 0.137 LSB, and the array's lower bits are wired equal to the upper ones. On the same 200 instances, the model bench then gives a calibrated DNL p95 of 0.184, 0.185 and 0.191 LSB at tt, slow and fast against a raw 0.315, 0.277 and 0.368 LSB, and no instance with CAL_FAULT (signoff sim of the model bench on the work tree that became the next commit). In coarse mode the same instances give 0.326, 0.314 and 0.336 LSB, still at or above the raw figure at tt and slow, because a 0.274 LSB rounding costs more than random mismatch at 0.29% units. calibrated_dnl_below_raw is therefore judged in fine mode, the operating condition, and the records of the three coarse attempts stay in ``doc/attempts`` as the history of that row.
+   The stored comparator's offset (mean plus or minus 3 sigma within 1.06 mV at the input, comparator_offset) fits the 15-step window of a step half the coarse one, 2.41 mV at tt. The calibration drivers now swing the calibration plates to VCM in fine mode, a step of 0.137 LSB, and the array's lower bits are wired equal to the upper ones. On the same 200 instances, the model bench then gives a calibrated DNL p95 of 0.184, 0.185 and 0.191 LSB at tt, slow and fast against a raw 0.315, 0.277 and 0.368 LSB, and no instance with CAL_FAULT (model bench in the clean-clone CI of commit 759a74b). In coarse mode the same instances give 0.326, 0.314 and 0.336 LSB, still at or above the raw figure at tt and slow, because a 0.274 LSB rounding costs more than random mismatch at 0.29% units. calibrated_dnl_below_raw is therefore judged in fine mode, the operating condition, and the records of the three coarse attempts stay in ``doc/attempts`` as the history of that row.
 
 Model step 0.5% larger than the converter bench's
    The model's nominal calibration step read 0.2823 LSB at tt against 0.2808 LSB from the converter bench's array calculation on the same netlist, because the model left X's coupling to the plate nets (about 1.5 fF of 282 fF) out of X's capacitance. It now takes the whole capacitance on X, and both give the same step.
@@ -252,4 +252,4 @@ Older model set above 0.6 LSB with the light lower bits
    At the older model set's unit sigma (1.80% to 1.92% at seed 1) in coarse mode, the calibrated DNL p95 was 0.580, 0.550 and 0.604 LSB at tt, slow and fast on the array whose lower bits were 0.5% light, which misses 0.6 LSB at fast. With the lower bits wired equal it is 0.419, 0.437 and 0.411 LSB against a raw 1.12, 1.15 and 1.09 LSB (project row older_set_dnl). The older set has no section that pairs ss or ff devices with high or low passives and mismatch, so its header takes the process's mismatch section and the corner's passive files; at tt it reproduces ``.lib sky130.lib.spice tt_mm`` digit for digit.
 
 Noise at one repeat
-   With one measurement per direction the calibrated DNL p95 reaches 0.705 LSB at fast (model bench at fast in the clean-clone CI of commit 1607cde), above the 0.6 LSB of model_dnl, because the comparator noise of 0.26 mV at 85 C is about 0.8 of a step at the input. CAL_REPEAT = 8 gives 0.532 LSB and is the operating condition of the datasheet.
+   With one measurement per direction the calibrated DNL p95 reaches 0.705 LSB at fast (model bench at fast in the clean-clone CI of commit 1607cde), above the 0.6 LSB of model_dnl, because the comparator noise of 0.26 mV at 85 C is about 0.8 of a step at the input. CAL_REPEAT = 8 gives 0.532 LSB and is the operating condition of the datasheet. With the stored comparator and the fine step, one repeat gives 0.317, 0.309 and 0.370 LSB at tt, slow and fast, and eight give 0.184, 0.185 and 0.191 LSB (model bench in the clean-clone CI of commit 759a74b).

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 from time import monotonic
@@ -23,6 +24,9 @@ OFFSET_DECK = BENCHES / "comparator_offset.sp"
 SAMPLING_DECK = BENCHES / "sampling.sp"
 
 DECK = "run.sp"
+# The model bench runs this many decks at once, each on one ngspice thread, so that its block
+# runs do not hold a fault's three corners back one after another.
+BLOCK_JOBS = 4
 LOG = "run.log"
 # Print figures to ten digits, as the deck runs of signoff do, where ngspice would print six
 SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
@@ -207,7 +211,7 @@ def read_figures(text, names, run, log):
 
 # Runs
 class Runner:
-    """Runs decks one after another, each in its own folder on one ngspice thread."""
+    """Runs decks, each in its own folder on one ngspice thread."""
 
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder).resolve()
@@ -354,17 +358,27 @@ def measure(folder: Path, header: Path, netlist: Path, offset_samples: int = 10,
     if offset_samples < 2:
         raise ValueError(f"offset_samples is {offset_samples}, a sigma needs at least 2")
     runner = Runner(folder, header, netlist)
+    seeds = range(first_offset_seed, first_offset_seed + offset_samples)
 
-    capacitance, sigma = unit_match(runner, unit_seed)
-    older_sigma = older_unit_match(runner, unit_seed)
-    noise = comparator_noise(runner)
-    nominal = comparator_offset(runner)
-    offsets = [comparator_offset(runner, seed)
-               for seed in range(first_offset_seed, first_offset_seed + offset_samples)]
+    # Start the longest run first
+    with ThreadPoolExecutor(max_workers=BLOCK_JOBS) as pool:
+        sampling_job = pool.submit(sampling_run, runner)
+        unit_job = pool.submit(unit_match, runner, unit_seed)
+        older_job = pool.submit(older_unit_match, runner, unit_seed)
+        noise_job = pool.submit(comparator_noise, runner)
+        nominal_job = pool.submit(comparator_offset, runner)
+        offset_jobs = [pool.submit(comparator_offset, runner, seed) for seed in seeds]
+
+        capacitance, sigma = unit_job.result()
+        older_sigma = older_job.result()
+        noise = noise_job.result()
+        nominal = nominal_job.result()
+        offsets = [job.result() for job in offset_jobs]
+        curve, worst, thd = sampling_job.result()
+
     offset_sigma = float(np.std(offsets, ddof=1))
     print(f"comparator_offset: sigma {offset_sigma * 1e3:.4f} mV at TOP over "
           f"{offset_samples} seeds", flush=True)
-    curve, worst, thd = sampling_run(runner)
 
     return BlockFigures(unit_capacitance=capacitance, unit_sigma=sigma, noise_top=noise,
                         offset_nominal_top=nominal, offset_top=offsets,

@@ -15,6 +15,8 @@ SOURCES = {
     "model": "model, extracted array",
     "converter": "transistors, extracted array",
     "converter_skewed": "transistors, extracted array",
+    "converter_fine_skewed": "transistors, extracted array",
+    "cal_settling": "transistors, extracted array",
     "input_kick": "transistors, extracted array",
     "dac_settling": "transistors, extracted array",
     "sampling": "transistors, extracted array",

@@ -23,29 +23,35 @@ The comparator stores its own offset every time RESET is high: coupling capacito
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing of a conversion and of the calibration, every row at every corner, the DC codes, DNL and INL before and after calibration, the spectrum, the supply current and the area. Unless a row says otherwise, each figure here comes from `signoff run signoff/oursarcal.toml` in `.ci/run` on a clean clone of commit f4aaf50 with an empty HOME (`.ci/run` took 24 min 56 s on 8 cores, 5,000 s of user CPU, and ended SIGNOFF OPEN with only the items of `signoff/pending` failing). The capacitor array in those runs is the drawn array extracted by Magic; every other analog cell is simulated from its schematic with estimated wire loads, which is why signoff's own table labels the runs "schematic". The limits are the specification's; the project's own rows are marked *project*.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing of a conversion and of the calibration, every row at every corner, the DC codes, DNL and INL before and after calibration in both modes, the spectrum, the supply current and the area. Unless a row says otherwise, each figure here comes from `signoff run signoff/oursarcal.toml` in `.ci/run` on a clean clone of commit 759a74b with an empty HOME (`.ci/run` took 35 min 3 s on 8 cores while other simulations shared the machine, 7,500 s of user CPU, and ended SIGNOFF OPEN with only the items of `signoff/pending` failing). The converter runs in fine mode. The capacitor array in those runs is the drawn array extracted by Magic; every other analog cell is simulated from its schematic with estimated wire loads, which is why signoff's own table labels the runs "schematic". The limits are the specification's; the project's own rows are marked *project*.
 
 | Row | Limit | Result | Corner | Run |
 |---|---|---|---|---|
 | conversion_typical: worst error of the code centres 51, 511, 512 and 972 after calibration | at most 3 LSB | 0 LSB | tt | converter, extracted array |
 | conversion: the same at every corner | at most 3 LSB | 0 LSB at each corner (codes 51, 511, 512, 972) | tt, slow, fast | converter, extracted array |
-| correction_terms: five read terms against 1024 C_k / C_all - 2^k from the extracted netlist | at most 0.25 LSB | 0.064 LSB (e9 to e5 read +0.070, +0.176, -0.053, -0.018, -0.018 against +0.128, +0.112, -0.077, -0.005, -0.004) | tt | converter, extracted array |
+| correction_terms: five read terms against 1024 C_k / C_all - 2^k from the extracted netlist | at most 0.25 LSB | 0.044, 0.036, 0.063 LSB (at tt e9 to e5 read 0, +0.068, -0.137, -0.034, -0.017 against +0.044, +0.079, -0.101, -0.013, -0.017) | tt, and slow and fast as printed | converter, extracted array |
 | model_agreement: model against transistors on the four calibrated codes | at most 1 LSB | 0 LSB (offset code 15 at each corner in both) | tt, slow, fast | converter, model on the same extracted capacitances |
-| model_dnl: calibrated DNL p95 of 200 instances, CAL_REPEAT = 8 | at most 0.6 LSB | 0.490, 0.457, 0.537 LSB (stretch 0.4 LSB missed) | tt, slow, fast | model |
-| model_sndr: median SNDR of 200 instances, -0.5 dBFS at 490.967 kHz, bin 2011 of 4096 | at least 55 dB | 59.88, 59.41, 59.54 dB (stretch 57 dB met) | tt, slow, fast | model |
-| calibrated_dnl_below_raw (*project*): raw DNL p95 minus calibrated DNL p95 | at least 0 LSB | -0.021, -0.058, +0.018 LSB (missed at tt and slow, out of reach with the coarse step, see Open items) | tt, slow, fast | model |
-| skewed_calibrated_error (*project*): 3 Cu added to C9, 1 Cu to C6 and 3 Cu to C5, levels 112, 511, 512, 912 | at most 1 LSB | 0 LSB | tt | converter_skewed, extracted array |
+| model_dnl: calibrated DNL p95 of 200 instances, CAL_REPEAT = 8 | at most 0.6 LSB | 0.184, 0.185, 0.191 LSB (stretch 0.4 LSB met) | tt, slow, fast | model |
+| model_sndr: median SNDR of 200 instances, -0.5 dBFS at 490.967 kHz, bin 2011 of 4096 | at least 55 dB | 60.25, 59.70, 59.94 dB (stretch 57 dB met) | tt, slow, fast | model |
+| calibrated_dnl_below_raw (*project*): raw DNL p95 minus calibrated DNL p95 | at least 0 LSB | +0.131, +0.092, +0.177 LSB (raw 0.315, 0.277, 0.368 LSB) | tt, slow, fast | model |
+| model_cal_fault (*project*): instances ending a fine calibration or a correction with CAL_FAULT | 0 | 0 of 200 at each corner | tt, slow, fast | model |
+| older_set_dnl (*project*): calibrated DNL p95 in coarse mode at the older model set's unit sigma | at most 0.6 LSB | 0.419, 0.437, 0.411 LSB (raw 1.12, 1.15, 1.09 LSB; unit sigma 1.86 to 1.92%; no CAL_FAULT) | tt, slow, fast | model |
+| fine_step (*project*): TOP's move per calibration code in fine mode | at most 0.15 LSB | 0.134, 0.134, 0.133 LSB | tt, slow, fast | cal_settling, extracted array |
+| cal_settling_coarse, cal_settling_fine (*project*): TOP 25 ns after the calibration code changes, in steps | at most 0.25 step | coarse 0.0007, 0.0020; fine 0.0007, 0.0031 | slow, fast | cal_settling, extracted array |
+| skewed_calibrated_error (*project*): 3 Cu added to C9, 1 Cu to C6 and 3 Cu to C5, coarse mode, levels 112, 511, 512, 912 | at most 1 LSB | 0 LSB | tt | converter_skewed, extracted array |
 | skewed_raw_error (*project*): the same levels with CAL_EN low | at least 3 LSB | 3 LSB (codes 109, 511, 512, 915) | tt | converter_skewed, extracted array |
-| skewed_terms (*project*) | at most 0.25 LSB | 0.076 LSB | tt | converter_skewed, extracted array |
-| supply_current: VDD, VREF and VCM over four conversions plus the controller | at most 420 uA | 271.0 uA (VDD 105.0, VREF 10.1, VCM 1.6, controller 154.2) | tt | converter, extracted array; controller from OpenSTA on the routed netlist |
+| skewed_terms (*project*) | at most 0.25 LSB | 0.065 LSB | tt | converter_skewed, extracted array |
+| fine_skewed_terms (*project*): 1 Cu added to C9 and to C7, fine mode | at most 0.125 LSB | 0.060 LSB | tt | converter_fine_skewed, extracted array |
+| fine_skewed_calibrated_error (*project*): levels 51, 511, 640, 972 of the same array | at most 1 LSB | 0 LSB | tt | converter_fine_skewed, extracted array |
+| supply_current: VDD, VREF and VCM over four conversions plus the controller | at most 420 uA | 271.6 uA (VDD 105.0, VREF 9.7, VCM 1.4, controller 155.5) | tt | converter, extracted array; controller from OpenSTA on the routed netlist |
 | input_kick_low (*project*): lowest VIN behind 200 ohm after each sampling instant | at least -0.1 V | 0.015 V (tt 0.025, slow 0.032) | fast | converter, extracted array |
 | input_kick_high (*project*): highest VIN after each sampling instant | at most 1.3 V | 1.152 V (tt 1.150, slow 1.145) | fast | converter, extracted array |
 | top_swing_low, top_swing_high (*project*): TOP during the conversions of 51 and 972 | 0 V to 1.22 V | 0.135 to 1.075 V | slow | input_kick, extracted array |
 | dac_settling (*project*): TOP at each decision near the threshold against its settled value | at most 0.25 LSB | 0.003 LSB | slow | dac_settling, extracted array |
-| comparator_resolve: 0.5 LSB after a full-scale opposite decision | at most 31 ns | 12.51 ns at -40 C, 7.87 ns at 85 C | slow | comparator, extracted array |
+| comparator_resolve: 0.5 LSB after a full-scale opposite decision | at most 31 ns | 12.39 ns at -40 C, 7.79 ns at 85 C | slow | comparator, extracted array |
 | comparator_noise: .noise estimate referred to the input, stored noise included | at most 0.4 mV rms | 0.179 mV at 27 C, 0.201 mV at 85 C | tt | comparator_noise, schematic |
-| comparator_offset (stretch, reported): 3 sigma about the mean of 30 fixed-seed samples | 3.5 mV | 0.742 mV | tt | comparator_offset, schematic |
-| comparator_offset_window (*project*): offset left after storage, at every corner | at most 1.5 mV | 0.742, 0.569, 1.055 mV (sigma 0.293, 0.224, 0.417 mV about means of -0.138, -0.105, -0.196 mV; the latch alone 7.29, 6.57, 8.82 mV at 3 sigma at its inputs) | tt, slow, fast | comparator_offset, schematic |
+| comparator_offset (stretch, reported): mean plus and minus 3 sigma of 30 fixed-seed samples | 3.5 mV | -1.018 to +0.742 mV | tt | comparator_offset, schematic |
+| comparator_offset_window (*project*): offset left after storage, at every corner | at most 1.5 mV | mean plus and minus 3 sigma -1.018 to +0.742, -0.778 to +0.569, -1.448 to +1.056 mV (3 sigma 0.880, 0.673, 1.252 mV about means of -0.138, -0.105, -0.196 mV; the latch alone 7.29, 6.57, 8.82 mV at 3 sigma at its inputs) | tt, slow, fast | comparator_offset, schematic |
 | preamp_gain (*project*) | 8 to 15 | 12.32, 13.84, 11.08 | tt, slow, fast | preamp_bias, schematic |
 | preamp_tail_headroom (*project*) | at least 0.15 V | 0.282 V | slow | preamp_bias, schematic |
 | preamp_tail_current (*project*): 60% of the typical tail current | at least 45.3 uA | 67.6 uA | slow | preamp_bias, schematic |
@@ -58,11 +64,12 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timi
 | controller_bench, controller_reset | 0 | 0 failures, 0 unknown outputs | none | Icarus on the RTL |
 | controller_gate | 0 | 0 failures | none | Icarus on the routed netlist |
 | controller_route: detailed-route DRC and antenna violations | 0 | 0 | none | controller_flow, stock OpenROAD flow on sky130_fd_sc_hd |
-| controller_setup_slow, controller_hold_slow | at least 0 ns | setup 3.08 ns, hold 0.42 ns | ss_n40C_1v60 | controller_flow |
-| controller_setup_fast, controller_hold_fast | at least 0 ns | setup 5.20 ns, hold 0.19 ns | ff_100C_1v95 | controller_flow |
-| array_weight_error (*project*, `signoff/cap_array.toml`): largest sum of the upper bit-weight errors over any subset | at most 2.8 LSB | 0.240 LSB | tt | array bench, extracted array |
+| controller_setup_slow, controller_hold_slow | at least 0 ns | setup 3.06 ns, hold 0.50 ns | ss_n40C_1v60 | controller_flow |
+| controller_setup_fast, controller_hold_fast | at least 0 ns | setup 5.19 ns, hold 0.17 ns | ff_100C_1v95 | controller_flow |
+| array_weight_error (*project*, `signoff/cap_array.toml`): largest sum of the upper bit-weight errors over any subset | at most 2.8 LSB | 0.130 LSB | tt | array bench, extracted array |
+| array_lower_sum_error (*project*, `signoff/cap_array.toml`): C4 to C0 with CD against 32 upper units | at most 0.2% | +0.024% | tt | array bench, extracted array |
 
-In the same run `signoff run signoff/cap_array.toml` ends SIGNOFF PASS: the kit's DRC finds no error, LVS matches the 1067 devices and 19 ports, and Magic extracts the array with its wiring. The planted faults are run in the same sign-off: a flipped correction sign in the controller fails controller_bench, crossed latch inputs and storage switches on the latch's clear phase fail comparator_resolve, preamp loads drawn 8 um long instead of 80 um fail model_sndr, and a dropped via on one TOP stripe of the array fails LVS. Preamp loads a quarter of their length are not caught any more, because the stored comparator's quieter latch keeps the SNDR above 55 dB, and that fault is a listed miss in `signoff/pending`.
+In the same run `signoff run signoff/cap_array.toml` ends SIGNOFF PASS: the kit's DRC finds no error, LVS matches the 1067 devices and 19 ports, and Magic extracts the array with its wiring. The planted faults are run in the same sign-off: a flipped correction sign in the controller fails controller_bench, an inverted step select in the controller fails fine_skewed_terms, crossed latch inputs and storage switches on the latch's clear phase fail comparator_resolve, preamp loads drawn 8 um long instead of 80 um fail model_sndr, and a dropped via on one TOP stripe of the array fails LVS. Preamp loads a quarter of their length are not caught any more, because the stored comparator's quieter latch keeps the SNDR above 55 dB, and that fault is a listed miss in `signoff/pending`.
 
 The controller's current in the supply row comes from the routed netlist of `make flow`, which runs on every core. The release 1 controller routed the same way on four cores gives 155.7 uA, against the 138.0 uA of its one-core route in the release 1 CI, so the current follows the route more than the changes to the controller. The 30-sample offset can read low; `make offset90` runs 90 samples at each corner outside CI, and doc/crossings.rst records that run. The same document records `make crossings`, the blocks' short benches at four crossings of the specification's ranges.
 
@@ -80,7 +87,7 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`.ci/run` installs make, patch and git where they are missing, prints `signoff/pending`, and runs `make check`. In the sign-off run the controller_flow bench takes the controller through the stock flow again on one core, beside the other benches. The clean-clone CI of commit f4aaf50 took 24 min 56 s on 8 cores and 5,000 s of user CPU, which would come to about 45 minutes on two cores; no 2-core machine was tried.
+`.ci/run` installs make, patch and git where they are missing, prints `signoff/pending`, and runs `make check`. In the sign-off run the controller_flow bench takes the controller through the stock flow again on one core, beside the other benches. The clean-clone CI of commit 759a74b took 35 min 3 s on 8 cores and 7,500 s of user CPU while other simulations shared the machine, which would come to about 70 minutes on two cores; no 2-core machine was tried. The model bench's block runs then ran one after another, so each model-row fault held its three corners for about 11 minutes; they now run four at a time.
 
 Other targets:
 
