@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := input_switch reset_switch plate_driver cal_driver cap_array preamp coupling_caps latch bias bias_amp
+CELLS := input_switch reset_switch_top reset_switch_x plate_driver cal_driver cap_array preamp coupling_caps latch bias bias_amp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -82,18 +82,38 @@ $(ROUTED)/6_final.v: $(FLOW_SOURCES) | preflight
 	@test -s $@ -a -s $(ROUTED)/6_final.spef || { tail -30 build/flow.log; echo "the flow wrote no routed netlist"; exit 1; }
 	@tail -22 build/flow.log
 
-# Capacitor array layout, rebuilt on every call because Magic takes about a second
-.PHONY: layout layout_plot
+# Layouts, rebuilt on every call because Magic takes seconds a cell
+LAYOUTS := cap_array bias bias_amp reset_switch_top reset_switch_x latch preamp coupling_caps
+# Further drawn cells, one script each: add the cell's name above once layout/CELL.tcl exists
+MAGIC := PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout_plot FORCE
 all check: layout
 
-layout: | preflight
+layout: $(LAYOUTS:%=build/layout/%.gds) build/extracted/preamp_merged.spice
+
+FORCE:
+
+# The converter simulates the preamp with each device's parallel fingers merged into one,
+# because the extracted pair's 16 separate fingers double the converter bench's time points.
+build/extracted/preamp_merged.spice: build/layout/preamp.gds build/netlist/preamp.spice tools/merge_fingers.py | venv
+	signoff extract signoff/preamp.toml preamp > build/layout/preamp_extract.log 2>&1 || { tail -20 build/layout/preamp_extract.log; exit 1; }
+	python3 tools/merge_fingers.py build/extracted/preamp.spice $@
+
+build/layout/%.gds: layout/%.tcl FORCE | preflight
 	@mkdir -p build/layout
-	rm -f build/layout/cap_array.gds
-	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cap_array.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@test -s build/layout/cap_array.gds || { tail -20 build/layout/magic.log; echo "magic wrote no layout"; exit 1; }
+	rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no layout for $*"; exit 1; }
+
+# The two reset switch scripts source layout/reset_switch.tcl, which is no cell of its own
+build/layout/reset_switch_top.gds build/layout/reset_switch_x.gds: layout/reset_switch.tcl
+
+build/layout/reset_switch.gds:
+	@echo "layout/reset_switch.tcl is sourced by the reset_switch_top and reset_switch_x scripts and draws no cell"; exit 1
 
 layout_plot: layout
-	$${PYTHON_EXE:-python3} tools/plot_layout.py
+	$${PYTHON_EXE:-python3} tools/plot_layout.py cap_array
+	@for cell in $(filter-out cap_array,$(LAYOUTS)); do $${PYTHON_EXE:-python3} tools/plot_layout.py $$cell --pixels 450 || exit 1; done
 
 # Converter at typical
 sim: preflight venv netlist rtl flow layout
@@ -149,8 +169,17 @@ build/crossings/%.txt: venv netlist rtl layout
 test: preflight venv netlist rtl flow
 	python3 -m pytest -q tests
 
+# The drawn cells' configurations are short, so they run four at a time ahead of the
+# converter's, each printed whole when it ends.
+CELL_CONFIGS := $(filter-out signoff/oursarcal.toml,$(CONFIGS))
+.PHONY: $(CELL_CONFIGS:signoff/%.toml=signoff-%)
+
 check: preflight venv test
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory -j4 --output-sync=target $(CELL_CONFIGS:signoff/%.toml=signoff-%)
+	@echo "signoff run signoff/oursarcal.toml"; signoff run signoff/oursarcal.toml
+
+$(CELL_CONFIGS:signoff/%.toml=signoff-%): signoff-%: | preflight
+	@echo "signoff run signoff/$*.toml"; signoff run signoff/$*.toml
 
 clean:
 	rm -rf build

@@ -39,12 +39,13 @@ cwire_sense sense 0 3f
 op
 echo "SENSE at $&v(sense) V against VREF $&v(vref) V, bias line at $&v(bias) V"
 
-* Start as failed so a missing value cannot pass
+ac dec 50 1 10G
+
+* Start as failed so a missing value cannot pass. The values live in the ac plot, where the
+* lines below print them.
 let phase_margin_deg = -1
 let loop_gain_db = -1
 let unity_gain_mhz = -1
-
-ac dec 50 1 10G
 let loop = -v(sense) / v(amp_in)
 let loop_db = db(loop)
 let loop_phase = cph(loop) * 180 / pi

@@ -33,6 +33,9 @@ xdut inp vcm vcm vref reset 0 comp vdd 0 comparator
 vlatch_signal latch_inp vcm dc 0 ac 1
 xlatch latch_inp vcm 0 vcm latch_clock latch_comp vdd 0 latch
 vlatch_clock latch_clock 0 {vdd}
+* Start the solver from equal outputs, because a drawn latch's small asymmetries can
+* otherwise lead the operating point to a decided state
+.nodeset v(xlatch.outp)={vdd/2} v(xlatch.outn)={vdd/2}
 
 * Converter for the attenuation, as in the model bench: plates high, calibration plates
 * low in fine mode, switches open. 1 Gohm from TOP and X to VCM sets their operating
@@ -43,6 +46,11 @@ rfine fine_src adc_fine 100
 xadc 0 vref_dac vcm 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 adc_fine 0 adc_comp vdd 0 sar_adc
 rtop xadc.top vcm 1g
 rx xadc.xcdac.x vcm 1g
+
+* A load resistor's like, fed from a current source, for the check that the kit's poly
+* resistors make noise in .noise. The drawn preamp's own loads carry other names.
+icheck 0 check_node dc 5u ac 1
+xcheck_resistor check_node 0 0 sky130_fd_pr__res_high_po W=1 L=80
 
 * Sparse 1.3 rather than KLU, which breaks .noise
 .option sparse
@@ -77,12 +85,16 @@ echo "preamp outputs at $&v(xdut.outp) V, latch outputs $&v(xlatch.outp) V and $
 * Integrate the noise on the floating latch inputs and read A k at 1 kHz
 noise v(xdut.latp,xdut.latn) vsignal dec 20 1k 10G 1
 let preamp_latch = onoise_total
-let load_resistor = onoise_total_r.xdut.xpreamp.xr1.rbody
 set preamp_latch = "$&preamp_latch"
-set load_resistor = "$&load_resistor"
 setplot previous
 let gain = onoise_spectrum[0] / inoise_spectrum[0]
 set gain = "$&gain"
+
+* Check that a poly resistor makes noise
+noise v(check_node) icheck dec 20 1k 10G 1
+let load_resistor = onoise_total_r.xcheck_resistor.rbody
+set load_resistor = "$&load_resistor"
+setplot previous
 
 * Read the preamp gain A at 1 kHz, for k
 noise v(xdut.outp,xdut.outn) vsignal dec 20 1k 10G 1
@@ -123,7 +135,7 @@ let latch_top_mv = latch_top * 1e3
 let load_resistor_mv = $load_resistor * 1e3
 echo "preamp gain $gain_out, A k $gain, k $&coupling, latch density read at $density_frequency Hz"
 echo "at TOP: preamp $&preamp_top_mv mV, stored $&stored_top_mv mV, latch $&latch_top_mv mV"
-echo "one load resistor gives $&load_resistor_mv mV rms at the latch inputs"
+echo "a lone load resistor gives $&load_resistor_mv mV rms across itself"
 
 * Fail on a latch that left its metastable point, on silent load resistors or on a
 * missing attenuation

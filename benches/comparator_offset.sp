@@ -22,7 +22,7 @@ xarray top bottom sky130_fd_pr__cap_mim_m3_1 W=52 L=52 MF=1 m=1
 ctopwire top 0 200f
 vreset reset_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 rreset reset_src reset 100
-xreset top reset vcm vdd 0 reset_switch width=16
+xreset top reset vcm vdd 0 reset_switch_top
 
 * Two decisions after the offset is stored, the second one on the searched input
 vlatch latch_src 0 pulse(0 {vdd} 31.25n 100p 100p 31.15n 62.5n)
@@ -51,7 +51,7 @@ while step lt 12
   let decision = -1
   meas tran decision find v(comp) at=124n
   let threshold = v(vdd)[0] / 2
-  if decision lt 0
+  if decision lt -0.5
     let failed = 1
   end
   if decision gt threshold

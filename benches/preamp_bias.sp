@@ -2,6 +2,9 @@
 
 * Supply, reference and common mode
 vsupply vdd 0 {vdd}
+vsupply_preamp vdd_preamp 0 {vdd}
+vsupply_bias vdd_bias 0 {vdd}
+vsupply_amp vdd_amp 0 {vdd}
 vrefsrc vref_src 0 {vref}
 rref vref_src vref_l 2
 lref vref_l vref 1n
@@ -13,18 +16,18 @@ lcm vcm_l vcm 1n
 vstep inp vcm 0
 
 * Bias loop, preamp and its load: the coupling capacitors and
-* the latch, held in reset with its inputs stored at VCM
-xbias_amp sense vref bias vdd 0 bias_amp
-xbias bias sense nbias vdd 0 bias
-xpreamp inp vcm outp outn bias nbias vdd 0 preamp
+* the latch, held in reset with its inputs stored at VCM.
+* The preamp and the bias cells have supply sources of their own, which give their currents,
+* because the drawn cells' devices carry other names than the schematic's.
+xbias_amp sense vref bias vdd_amp 0 bias_amp
+xbias bias sense nbias vdd_bias 0 bias
+xpreamp inp vcm outp outn bias nbias vdd_preamp 0 preamp
 xcoupling outp outn latp latn coupling_caps
 xlatch latp latn reset vcm latch comp vdd 0 latch
 vreset reset 0 {vdd}
 vlatch latch 0 0
 cwire_outp outp 0 10f
 cwire_outn outn 0 10f
-cplate_outp outp 0 5f
-cplate_outn outn 0 5f
 cwire_latp latp 0 4f
 cwire_latn latn 0 4f
 cwire_bias bias 0 5f
@@ -43,19 +46,15 @@ let bias_supply_ua = -1
 
 * Read the tail and the loads at the operating point
 let tail_vsd_v = v(vdd) - v(xpreamp.source)
-let tail_current_ua = abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let tail_current_ua = -i(vsupply_preamp) * 1e6
 let load_drop_v = (v(outp) + v(outn)) / 2
 let pair_vsd_v = v(xpreamp.source) - load_drop_v
 echo "bias line at $&v(bias) V, SENSE at $&v(sense) V against VREF $&v(vref) V"
 echo "pair Vsd $&pair_vsd_v V"
 
-* Add the supply current of the preamp and bias from their devices. The operating point
-* leaves the SR latch halfway, so the supply source also carries its NOR crowbar current.
-let bias_supply_ua = (abs(@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
-+ + abs(@m.xbias.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
-+ + abs(@m.xbias.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
-+ + abs(@m.xbias_amp.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
-+ + abs(@m.xbias_amp.xm4.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
+* Add the supply currents of the preamp and bias. The operating point leaves the SR latch
+* halfway, so the latch's supply, which also carries its NOR crowbar current, is left out.
+let bias_supply_ua = -(i(vsupply_preamp) + i(vsupply_bias) + i(vsupply_amp)) * 1e6
 echo "bias_supply_ua = $&bias_supply_ua"
 echo "tail_vsd_v = $&tail_vsd_v"
 echo "tail_current_ua = $&tail_current_ua"

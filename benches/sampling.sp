@@ -1,6 +1,5 @@
 * input switch sampling bench
 
-.include $ROOT/spice/sar_adc.spice
 .include $ROOT/spice/cdac.spice
 .include $ROOT/spice/comparator.spice
 
@@ -42,17 +41,20 @@ vlow low 0 0
 vfine fine_src 0 {vdd}
 rfine fine_src fine 100
 
-xdut vin vref vcm sample reset low low low low low low low low low low low
-+ cal4 low low low low fine latch comp vdd vss sar_adc
+* The core as sar_adc joins it. The DAC and comparator are placed here, so that the MSB
+* plate is probed one level down, where signoff keeps the name with drawn cells present.
+xcdac vin vref vcm top sample reset low low low low low low low low low low low
++ cal4 low low low low fine vdd vss cdac
+xcomparator top vcm vcm vref reset latch comp vdd vss comparator
 
 * Tighten reltol with a 1 ns step ceiling, so the solver's own error stays far below
 * the distortion being measured (reltol 1e-5 moved thd_dbc by under 0.1 dB at tt).
 .options reltol=1e-4
-.save v(stair) v(source) v(vin) v(xdut.xcdac.b9)
+.save v(stair) v(source) v(vin) v(xcdac.b9)
 
 .control
 tran 0.2n 10u 0 1n
-wrdata sampling.txt v(stair) v(source) v(vin) v(xdut.xcdac.b9)
+wrdata sampling.txt v(stair) v(source) v(vin) v(xcdac.b9)
 .endc
 
 .end

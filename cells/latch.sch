@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 480 -820 0 1 {name=l14 lab=latch_buf}
 C {devices/lab_pin.sym} 480 -790 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 480 -760 0 1 {name=l16 lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8.sym} 620 -880 0 0 {name=M5 W=4 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -880 0 0 {name=M5 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -880 0 0 {name=l17 lab=latch_buf}
 C {devices/lab_pin.sym} 640 -910 0 1 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 640 -880 0 1 {name=l19 lab=VDD}
@@ -59,26 +59,27 @@ C {devices/lab_pin.sym} 820 -610 0 1 {name=l28 lab=tail}
 T {1/0.5 limits the tail current, so the input pair keeps a lower overdrive
 at fast and M10, M11 add less offset. 0.5/1 resolves in 28 ns at slow, -40 C.} 860 -660 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -540 0 0 {name=M8 W=48 L=1 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -540 0 0 {name=M8 W=48 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 680 -540 0 0 {name=l29 lab=INP}
 C {devices/lab_pin.sym} 720 -570 0 1 {name=l30 lab=tail}
 C {devices/lab_pin.sym} 720 -540 0 1 {name=l31 lab=tail}
 C {devices/lab_pin.sym} 720 -510 0 1 {name=l32 lab=xn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -540 0 0 {name=M9 W=48 L=1 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -540 0 0 {name=M9 W=48 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 880 -540 0 0 {name=l33 lab=INN}
 C {devices/lab_pin.sym} 920 -570 0 1 {name=l34 lab=tail}
 C {devices/lab_pin.sym} 920 -540 0 1 {name=l35 lab=tail}
 C {devices/lab_pin.sym} 920 -510 0 1 {name=l36 lab=xp}
 T {lvt, so the pair conducts from VCM at 1.62 V, -40 C. 48 um2 each
 (1.6 mV sigma at 10.9 mV um) leaves 2.2 to 2.9 mV of latch offset
-sigma, which the preamp and k = 0.8 divide by 8.5 (fast) to 11 (slow)} 960 -580 0 0 0.2 0.2 {}
+sigma, which the preamp and k = 0.8 divide by 8.5 (fast) to 11 (slow).
+Drawn as four 12 um fingers a side in A B B A units with a dummy at each end.} 960 -580 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 700 -440 0 0 {name=M10 W=4 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -440 0 0 {name=M10 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -440 0 0 {name=l37 lab=outp}
 C {devices/lab_pin.sym} 720 -470 0 1 {name=l38 lab=xn}
 C {devices/lab_pin.sym} 720 -440 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 720 -410 0 1 {name=l40 lab=outn}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -440 0 0 {name=M11 W=4 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -440 0 0 {name=M11 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 -440 0 0 {name=l41 lab=outn}
 C {devices/lab_pin.sym} 920 -470 0 1 {name=l42 lab=xp}
 C {devices/lab_pin.sym} 920 -440 0 1 {name=l43 lab=VDD}

@@ -214,7 +214,7 @@ Every figure below comes from one of three corners of process, supply and temper
 Results
 -------
 
-The table holds every row of the specification and the project's own rows, with the worst figure at each corner. A row that the specification names at one corner only is left empty at the others. The column "From" says what was simulated: the Python model, the transistors with the drawn and extracted capacitor array, the schematic of a block alone, or the routed controller. Only the capacitor array is drawn, so every other analog block is simulated from its schematic with estimated wire loads.
+The table holds every row of the specification and the project's own rows, with the worst figure at each corner. A row that the specification names at one corner only is left empty at the others. The column "From" says what was simulated: the Python model, the transistors, a block alone, or the routed controller. The capacitor array, the preamp, the coupling capacitors, the latch, the bias cell, the bias loop amplifier and both reset switches are drawn, and every figure simulates them from their extractions, with estimated loads for the wires between them. The input switches, plate drivers and calibration drivers are simulated from their schematics with estimated wire loads.
 
 .. include:: results.rst
 
@@ -522,15 +522,33 @@ Area
    * - Controller
      - 213.4 um x 213.4 um, 45,520 um2
      - 3,235 sky130_fd_sc_hd cells in the routed netlist, 110 of them flip-flops, 25,842 um2 of cells
-   * - Switches, drivers, comparator, coupling capacitors and bias
+   * - Preamp
+     - 43.5 um x 167.6 um, 7,297 um2
+     - input pair of 16 fingers of 50 um in a common centroid with 4 dummies, tail of 8 fingers, loads of 2 x 40 um a side with 2 dummies, bleed sinks
+   * - Coupling capacitors
+     - 41.8 um x 25.7 um, 1,074 um2
+     - 8 cap_mim_m3_1 units of 7.5 um in a common centroid, 16 dummies
+   * - Latch
+     - 34.2 um x 31.0 um, 1,060 um2
+     - StrongARM, NOR latch and storage switches, input pair of 8 fingers of 12 um with 2 dummies
+   * - Bias cell
+     - 24.2 um x 65.7 um, 1,588 um2
+     - mirror of 10 fingers with 2 dummies, string of 4 res_high_po segments with 2 dummies
+   * - Bias loop amplifier
+     - 33.7 um x 26.3 um, 887 um2
+     - pair, mirror and a 600 um res_high_po tail in 30 segments
+   * - Reset switches
+     - 20.4 um x 19.2 um (TOP) and 16.0 um x 11.2 um (X), 392 and 180 um2
+     - switch and dummy on one diffusion, three inverters
+   * - Input switches, plate drivers and calibration drivers
      - not drawn
      -
 
-Source: the array from ``make layout`` and its extraction, the controller from ``make flow``, both in the clean-clone CI of commit 759a74b.
+Source: the drawn cells from ``make layout`` and the cell sizes of their scripts, the controller from ``make flow`` in the clean-clone CI of commit 759a74b.
 
 .. image:: cap_array_layout.png
 
-``tools/plot_layout.py`` draws the array plot from the GDS that ``make layout`` writes.
+``tools/plot_layout.py`` draws each cell's plot from the GDS that ``make layout`` writes. The plots of the comparator's cells and the reset switches are in ``layout/README.md``.
 
 Limitations
 -----------

@@ -253,3 +253,50 @@ Older model set above 0.6 LSB with the light lower bits
 
 Noise at one repeat
    With one measurement per direction the calibrated DNL p95 reaches 0.705 LSB at fast (model bench at fast in the clean-clone CI of commit 1607cde), above the 0.6 LSB of model_dnl, because the comparator noise of 0.26 mV at 85 C is about 0.8 of a step at the input. CAL_REPEAT = 8 gives 0.532 LSB and is the operating condition of the datasheet. With the stored comparator and the fine step, one repeat gives 0.317, 0.309 and 0.370 LSB at tt, slow and fast, and eight give 0.184, 0.185 and 0.191 LSB (model bench in the clean-clone CI of commit 759a74b).
+
+Drawn comparator and reset switches
+-----------------------------------
+
+The figures below come from ``signoff run`` of each cell's own configuration and from ``signoff sim`` of the converter's benches with the drawn cells, on the work tree before the drawn cells were committed.
+
+Preamp well rings missing
+   The first preamp had no well ring and every pair unit sat in its own floating well, so LVS found 9 device groups against 3. The script had set ``units microns``, and the kit's well and guard generators then read their boxes in the wrong units. Boxes are now given with an explicit ``um``.
+
+Preamp loads short of their length
+   The loads were first drawn as two 39.42 um segments, chosen to match the single strip's resistance, but LVS compares the summed length (78.84 against 80 um). They are two 40 um segments now, and the second head adds about 1.3% to each load.
+
+Preamp latch-up spacing
+   50 um fingers left the middle of the pair more than 15 um from an n-tap (LU.3). An n-tap strip now runs between every pair unit and on each side of the tail.
+
+Preamp outputs loaded by their own wiring
+   With met1 over the drain strips and 60 um output drops, the drawn preamp added 66 fF to each output, and the dummy capacitors tied to the outputs 23 fF more. The output time constant after a full-scale trial rose from about 5.0 to 6.5 ns, and the comparator decided 0.5 LSB wrong after a full-scale opposite decision at slow (comparator bench). The drains now keep only their li strip, the loads sit under the pair with 6 um drops, and the dummy ring is 2 um deep: 39 fF on each output, 17 fF from the capacitors. With the drawn latch as well, the comparator resolves in 22.0 ns at slow and -40 C and in 11.5 ns at 85 C.
+
+Converter bench twice as long with the drawn preamp
+   With the drawn cells the converter bench took 61,400 time points and 716 s at tt in a loaded sign-off run, against 30,800 points and 248 s on the schematic cells. Runs with one cell drawn at a time put all of it on the preamp (56,400 points), and runs on schematic variants put it on the input pair's separate fingers: one device of 8 fingers gave 31,000 points, 4 separate devices a side 40,700, 8 separate devices a side 47,000, whatever the wiring capacitance. Gear integration (46,500) and an abstol of 10 pA (56,300) did not help. The converter's configuration now simulates the preamp from Magic's extraction with each set of parallel fingers merged into one device (``tools/merge_fingers.py``, every wiring capacitance kept), which gave 31,900 points and 237 s at tt with the same codes and terms. The preamp's own configuration signs off Magic's netlist as extracted.
+
+Coupling capacitor sides coupled through their straps
+   met5 straps crossed the other side's plates and gave 12.9 fF between LATP and LATN. met4 straps in the row gaps and one corner link each bring it to 5.35 fF.
+
+Latch slower than its schematic
+   The first drawn latch resolved in 19.0 ns in its cell bench at slow and -40 C against 7.8 ns for the schematic. About 8 ns came from wiring capacitance, and the rest from the input pair's fingers: the floating tail starts from a lower leakage level with narrow fingers (0.18 V with 12 um fingers, 0.54 V with one 48 um device), which moves the floating latch inputs once RESET opens. The pair is now four 12 um fingers a side with the input buses outside the tail well. The cell bench gives one LATCH pulse during the storage phase, as a conversion does, and resolves in 10.0 ns at slow. The comparator bench's first frame, which starts from the DC state, takes 22.0 ns at slow and -40 C, within the 31 ns of comparator_resolve.
+
+Latch inputs kicked unequally
+   RESET and qb tracks crossed the INN riser only, and the discharge track ran beside outp but not outn, so the storage switches left +0.66 mV on the latch inputs and the first LATCH edge kicked INP 1.3 mV more than INN. The channel tracks now read the same from both ends and run out equally on both sides.
+
+Drawn latch's operating point latched in the noise bench
+   Magic writes each transistor's right-hand strip as its drain, so mirrored twins come out with drain and source in opposite orders, and the noise bench's metastable latch once came out decided (1000 mV). The bench now starts the solver with both latch outputs at VDD / 2.
+
+Dummy gate hook beside X
+   The X reset switch's dummy gate hook ran 2.8 um along NODE at 0.16 um, so X stepped by 1.05 mV at tt and 1.94 mV at fast when RESET fell. The hook now runs outside the guard ring, and X steps by 0.0009 to 0.0097 mV at the input.
+
+Device probes lost in the extracted cells
+   preamp_bias and bias_startup read the tail and bias currents from device names, which the extraction renumbers, and comparator_noise read a load resistor's noise by name. The preamp and the bias cells now have supply sources of their own in those benches, and the noise bench checks a lone resistor of the loads' kind.
+
+Three-level probes renamed with drawn cells
+   With any cell drawn, signoff rewrote the probes ``v(xdut.xcdac.b9)`` and ``v(xdut.xcdac.x)`` of the sampling and input_kick benches to names that do not exist, although neither path enters a drawn cell. The two benches now place the DAC and the comparator themselves, as sar_adc does, and probe ``xcdac.b9`` and ``xcdac.x``.
+
+Offset search failed at slow on a negative zero
+   The offset bench counted a decision below 0 V as a failed measure, and the drawn latch's COMP settles at -12 nV at slow. A failed measure leaves -1 V, so the bench now fails below -0.5 V.
+
+Planted faults of the schematic no longer simulated
+   The planted preamp load faults and the storage switch fault patched schematics, which the converter no longer simulates once the cells are drawn. The load faults were first moved to the preamp's layout script alone, and then ``make layout`` stopped on them, because the LVS of the preamp's extraction compares the loads' summed length with the schematic's. A load length slipped in the layout alone is thus refused by the build; the load faults now patch the schematic and the layout script alike, so that only a simulation can catch them. The 8 um loads fail model_sndr (50.9 to 51.8 dB), and the 20 um loads stay a listed miss (55.6 to 56.5 dB; ``signoff run --only faults`` on the work tree before the drawn cells were committed). The storage switch fault stays a schematic slip, which the LVS of the drawn latch catches.

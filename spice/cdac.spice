@@ -46,8 +46,8 @@ xcaldriver0 k0 CAL0 FINE VREF VCM VDD VSS cal_driver units=1
 * Reset switches
 * TOP needs a 16 um switch to settle while the whole array tracks. X carries only 43 Cu, so
 * 4 um serves it and its charge injection stays small.
-xresettop TOP RESET VCM VDD VSS reset_switch width=16
-xresetx x RESET VCM VDD VSS reset_switch width=4
+xresettop TOP RESET VCM VDD VSS reset_switch_top
+xresetx x RESET VCM VDD VSS reset_switch_x
 
 * Array
 xarray TOP x b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd k4 k3 k2 k1 k0 VSS cap_array

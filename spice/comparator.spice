@@ -18,9 +18,6 @@ xlatch latp latn RESET VCM LATCH COMP VDD VSS latch
 * About 60 um of metal 2 from the preamp loads to the coupling capacitors, one each side.
 cwire_outp outp VSS 10f
 cwire_outn outn VSS 10f
-* The coupling capacitors' bottom plates, 234 um2 of metal 3 a side, about 12 aF/um2 to substrate plus their edges.
-cplate_outp outp VSS 5f
-cplate_outn outn VSS 5f
 * About 30 um of metal 4 from the top plates to the latch inputs.
 cwire_latp latp VSS 4f
 cwire_latn latn VSS 4f

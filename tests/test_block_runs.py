@@ -13,7 +13,7 @@ from oursarcal.block_runs import BlockRunError
 CASES = Path(__file__).parent / "cases" / "blocks"
 ROOT = Path(__file__).parent.parent
 # Cells of the noise deck, which holds the converter for its attenuation
-NOISE_CELLS = ("input_switch", "reset_switch", "plate_driver", "cal_driver", "cap_array",
+NOISE_CELLS = ("input_switch", "reset_switch_top", "reset_switch_x", "plate_driver", "cal_driver", "cap_array",
                "preamp", "coupling_caps", "latch", "bias", "bias_amp")
 
 
@@ -337,9 +337,9 @@ def test_unit_match_and_noise_reproduce_signoff_at_tt(tmp_path):
     capacitance, sigma = block_runs.unit_match(runs, 1)
     assert capacitance == pytest.approx(5.4459398241e-15, rel=1e-9)
     assert sigma == pytest.approx(0.29337041427e-2, rel=1e-9)
-    # signoff sim comparator_noise --corner tt --schematic printed 0.17532218756 mV and an
-    # attenuation of 0.8699849679. The deck divides by the attenuation rounded to six digits.
-    assert block_runs.comparator_noise(runs) == pytest.approx(0.17532218756e-3 * 0.8699849679,
+    # signoff sim comparator_noise --corner tt --schematic printed 0.174590723 mV and an
+    # attenuation of 0.86983333477. The deck divides by the attenuation rounded to six digits.
+    assert block_runs.comparator_noise(runs) == pytest.approx(0.174590723e-3 * 0.86983333477,
                                                               rel=1e-6)
 
 

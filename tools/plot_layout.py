@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot of the drawn capacitor array"""
+"""Plot of a drawn cell"""
 
 import argparse
 import hashlib
@@ -14,24 +14,25 @@ LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 SIZE_LIMIT = 150_000
 
 
-def source_commit():
+def source_commit(script):
     """Commit of the layout script, marked when the script differs from it."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                                 capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "layout/cap_array.tcl"],
+        changed = subprocess.run(["git", "status", "--porcelain", script],
                                  cwd=ROOT, capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         return "unknown commit"
-    return commit + (" with layout/cap_array.tcl changed" if changed.strip() else "")
+    return commit + (f" with {script} changed" if changed.strip() else "")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", default="build/layout/cap_array.gds")
-    parser.add_argument("--out", default="doc/cap_array_layout.png")
+    parser.add_argument("cell", nargs="?", default="cap_array", help="drawn cell (default cap_array)")
     parser.add_argument("--pixels", type=int, default=900, help="height of the image")
     args = parser.parse_args()
+    args.gds = f"build/layout/{args.cell}.gds"
+    args.out = f"doc/{args.cell}_layout.png"
 
     try:
         import klayout.lay as lay
@@ -46,7 +47,7 @@ def main():
     digest = hashlib.sha256(gds.read_bytes()).hexdigest()[:12]
     written = datetime.fromtimestamp(gds.stat().st_mtime, timezone.utc)
     print(f"plotting {args.gds} (sha256 {digest}, written {written:%Y-%m-%d %H:%M} UTC, "
-          f"layout script at {source_commit()})")
+          f"layout script at {source_commit(f'layout/{args.cell}.tcl')})")
 
     # Draw every layer of the top cell
     view = lay.LayoutView()

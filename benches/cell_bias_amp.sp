@@ -1,0 +1,80 @@
+* bias loop amplifier, drawn: phase margin of the loop it closes
+
+.include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/preamp.spice
+.include $ROOT/build/netlist/coupling_caps.spice
+.include $ROOT/build/netlist/latch.spice
+
+* Supply, reference and common mode
+vsupply vdd 0 {vdd}
+vrefsrc vref_src 0 {vref}
+rref vref_src vref_l 2
+lref vref_l vref 1n
+vcmsrc vcm_src 0 {vcm}
+rcm vcm_src vcm_l 2
+lcm vcm_l vcm 1n
+
+* Break the loop at the amplifier's INP. The inductor closes it at DC and the capacitor
+* lets the test signal in, so every node keeps its operating point.
+lbreak sense amp_in 1e9
+cinject amp_in inject 1
+vinject inject 0 dc 0 ac 1
+
+* Drawn amplifier, the bias cell and the preamp tail gate it drives, and the preamp's
+* own load: the coupling capacitors and the latch held in reset
+xdut amp_in vref bias vdd 0 bias_amp
+xbias bias sense nbias vdd 0 bias
+xpreamp vcm vcm outp outn bias nbias vdd 0 preamp
+xcoupling outp outn latp latn coupling_caps
+xlatch latp latn reset vcm latch comp vdd 0 latch
+vreset reset 0 {vdd}
+vlatch latch 0 0
+
+* Wires between the cells, as estimated in the comparator
+cwire_outp outp 0 10f
+cwire_outn outn 0 10f
+cplate_outp outp 0 5f
+cplate_outn outn 0 5f
+cwire_latp latp 0 4f
+cwire_latn latn 0 4f
+cwire_bias bias 0 5f
+cwire_nbias nbias 0 5f
+cwire_sense sense 0 3f
+
+.control
+op
+echo "SENSE at $&v(sense) V against VREF $&v(vref) V, bias line at $&v(bias) V"
+
+ac dec 50 1 10G
+
+* Start as failed so a missing value cannot pass. The figures are made after the ac run,
+* in its plot, where the echo below looks for them.
+let phase_margin_deg = -1
+let loop_gain_db = -1
+let unity_gain_mhz = -1
+let loop = -v(sense) / v(amp_in)
+let loop_db = db(loop)
+let loop_phase = cph(loop) * 180 / pi
+let low_db = -1
+let low_phase = 180
+let unity = -1
+let unity_phase = 0
+meas ac low_db find loop_db at=10
+meas ac low_phase find loop_phase at=10
+meas ac unity when loop_db=0
+meas ac unity_phase find loop_phase at=unity
+
+* Positive feedback starts near 180 degrees: leave the margin failed then
+if (abs(low_phase) lt 45) and (unity gt 0)
+  let loop_gain_db = low_db
+  let unity_gain_mhz = unity / 1e6
+  let phase_margin_deg = 180 + unity_phase
+else
+  echo "loop phase at 10 Hz is $&low_phase deg or no unity-gain crossing"
+end
+echo "loop_gain_db = $&loop_gain_db"
+echo "unity_gain_mhz = $&unity_gain_mhz"
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc
+
+.end

@@ -1,10 +1,27 @@
-# Capacitor array layout
+# Layout
+
+The capacitor array, the comparator's cells and the two reset switches are drawn by short Magic scripts in this folder, one a cell. Each script places the kit's devices (the array paints its MIM units as plain layers, the other cells take the kit's device generators through `magic::gencell`), joins them with painted metal, labels every port on metal and writes `build/layout/CELL.gds`, which is never committed. Each cell has its own sign-off configuration, `signoff/CELL.toml`, with the kit's DRC, LVS against the cell's schematic and one row on the cell alone.
+
+| Cell | Script | Size | Area | Row of its own configuration |
+|---|---|---|---|---|
+| cap_array | `cap_array.tcl` | 106.8 um x 129.2 um | 13,787 um2 | array_weight_error, array_lower_sum_error |
+| preamp | `preamp.tcl` | 43.5 um x 167.6 um | 7,297 um2 | preamp_drawn_gain |
+| coupling_caps | `coupling_caps.tcl` | 41.8 um x 25.7 um | 1,074 um2 | coupling_ratio_mismatch |
+| latch | `latch.tcl` | 34.2 um x 31.0 um | 1,060 um2 | latch_resolve |
+| bias | `bias.tcl` | 24.2 um x 65.7 um | 1,588 um2 | bias_tail_current |
+| bias_amp | `bias_amp.tcl` | 33.7 um x 26.3 um | 887 um2 | bias_amp_phase_margin |
+| reset_switch_top | `reset_switch_top.tcl`, `reset_switch.tcl` | 20.4 um x 19.2 um | 392 um2 | reset_top_injection |
+| reset_switch_x | `reset_switch_x.tcl`, `reset_switch.tcl` | 16.0 um x 11.2 um | 180 um2 | reset_x_injection |
+
+The converter's configuration, `signoff/oursarcal.toml`, simulates every drawn cell from its extraction. The wires between the cells are not drawn and stay estimated loads in `spice/comparator.spice` and `spice/cdac.spice`: the preamp outputs to the coupling capacitors, the top plates to the latch, the bias lines, the routes to the block edge and TOP's route from the array to the preamp. Magic extracts capacitance only.
+
+## Capacitor array
 
 The binary array, the dummy LSB, the calibration DAC and the bridge are drawn as one array of 1.5 um x 1.5 um cap_mim_m3_1 units by `layout/cap_array.tcl`, a Magic script. It paints plain layers and writes `build/layout/cap_array.gds`, which is never committed.
 
 ![cap_array](../doc/cap_array_layout.png)
 
-## Design
+### Design
 
 The 1067 active units sit on a 3.00 um x 3.46 um pitch in 31 columns and 35 rows, inside a ring of dummy units. With the 18 dummies that fill the centre rows there are 154 dummies and 1221 units in all. Each dummy has both plates on VSS. The cell is 106.8 um x 129.2 um (13,787 um2), of which the units take 97.8 um x 126.8 um and the bit-line spines on the left the rest.
 
@@ -30,7 +47,7 @@ A unit at the end of a TOP stripe sees about 0.045 fF less capacitance from TOP 
 
 No wire of a bottom plate runs beside or under TOP or X. The bit lines lie under the VSS plane and each jumper lies under its own plate. Beyond the units themselves, TOP then reaches a plate only where a stripe crosses its own unit's plate and by fringe to the neighbouring plates. In the extraction with each plate as its own net, a unit that its stripe passes sees 0.428 fF of wiring from TOP at tt, and every lower unit and the dummy LSB lies within 0.004 fF of that. The bit lines add at most 0.007 fF a unit, through the holes in the plane.
 
-## Ports
+### Ports
 
 | Port | Layer | Place |
 |---|---|---|
@@ -39,7 +56,7 @@ No wire of a bottom plate runs beside or under TOP or X. The bit lines lie under
 | B9 to B0, BD, K4 to K0 | met2 | bottom ends of the spines, left of the array |
 | VSS | met2 | lower left corner of the plane |
 
-## Results
+### Results
 
 The extracted array gives these figures through its bench (`python3 -m oursarcal.array_bench`). Each e_k is 1024 C_k / C_all - 2^k, where C_k counts every capacitance between TOP and plate k. The worst subset sum is the largest absolute sum of e_k over any set of upper bits. The lower-bit sum error compares C4 + C3 + C2 + C1 + C0 + CD with 32 times the mean capacitance per unit of C9 to C5, and is negative when the lower bits are light.
 
@@ -56,11 +73,102 @@ The extracted array gives these figures through its bench (`python3 -m oursarcal
 
 Both rows are judged at tt in `signoff run signoff/cap_array.toml`. The slow and fast columns come from `signoff sim signoff/cap_array.toml array --corner slow` and `--corner fast`. The wiring does not follow the MIM corner, so the errors grow as the units shrink. Of the bridge, 11.5 fF at tt is wiring from TOP to X beside its 12 units. The Cp figures are the array's own and leave out the route from TOP to the comparator.
 
-## Building and checking
+### Building and checking
 
 Build the layout and run its sign-off:
 
     make layout
     signoff run signoff/cap_array.toml
 
-`make layout_plot` redraws `doc/cap_array_layout.png` with `$PYTHON_EXE`'s klayout module and prints which build it plotted. The planted fault `tests/faults/dropped_top_via.patch` leaves out the via4 that joins the lower TOP stripes to their bus, and LVS must catch it.
+The planted fault `tests/faults/dropped_top_via.patch` leaves out the via4 that joins the lower TOP stripes to their bus, and LVS must catch it.
+
+## Preamp
+
+![preamp](../doc/preamp_layout.png)
+
+The input pair is one row of ten two-finger pfet_01v8_lvt units of 50 um x 1 um, each with its drain in the middle and its sources outside. The eight inner units follow A B B A B A A B (A is M1 on INP, B is M2 on INN), a pattern that is its own mirror image with A and B exchanged, so both devices share one centroid. A dummy unit at each end has every terminal on VDD, and an n-tap strip runs between every pair of units, so each unit sees the same neighbours. The drains keep only their li strip and meet met1 below the row, because met1 over them would add about 20 fF to each output. Every gate riser runs to the top of both gate buses, so INP and INN carry the same metal.
+
+The loads lie directly under the pair's well, and OUTP and OUTN reach them through 6 um drops on met3. Each load is two res_high_po segments of 1 um x 40 um in series, in the order dummy, R1, R2, R2, R1, dummy, with both dummies on VSS. The second head of each load adds about 1.3% to the resistance of the schematic's single 80 um strip. The bleed sinks stand mirrored on either side of the loads. The tail is one row of eight 50 um x 2 um fingers in its own well below the loads, and its drains rise to the pair's source bus on two met3 risers, one each side.
+
+| Port | Layer | Place |
+|---|---|---|
+| INP, INN | met2 | left ends of the gate buses above the pair |
+| OUTN, OUTP | met2 | left end of the OUTN bus and right end of the OUTP bus under the pair |
+| BIAS | met1 | tail gate bar at the bottom |
+| NBIAS | met2 | line under the bleed sinks |
+| VDD, VSS | met1 | top of the pair's well ring, bottom of the substrate ring around the loads |
+
+The extraction holds 36 devices: 20 pair fingers (4 of them dummies), 8 tail fingers, 6 resistor segments and 2 bleed sinks. Its wiring puts 46 fF on each input, 39 fF on each output and 63 fF on BIAS. About 13 fF of each output is coupling to its own gates and about 15 fF goes to the pair's common source, both inherent in 400 um of contacted fingers.
+
+## Coupling capacitors
+
+![coupling_caps](../doc/coupling_caps_layout.png)
+
+The eight 7.5 um cap_mim_m3_1 units lie in two rows of four, A B B A over B A A B (A is LATP over OUTP, B is LATN over OUTN), inside a ring of dummy units 2 um deep. The cell is symmetric under a half turn about the array centre, which maps every A unit and its wiring onto a B unit, so the two sides match in capacitance, wiring included. The dummies have both plates shorted and each is tied to the bottom-plate net of the row beside it, because the cell has no VSS port. The shallow ring gives every active edge the neighbour it would have inside a larger array for a quarter of the plate area that the preamp must drive.
+
+| Port | Layer | Place |
+|---|---|---|
+| OUTP, OUTN | met2 | west end of the strap under row 0, east end of the strap over row 1 |
+| LATP, LATN | met4 | west end of the strap under row 0, east end of the strap over row 1 |
+
+Each output carries 53 fF of wiring (17 fF to the substrate, 7.6 fF to the other output and 27 fF to its own top plate beside the capacitors) and each latch input 35 fF. Each side comes to 496 fF at tt.
+
+## Latch
+
+![latch](../doc/latch_layout.png)
+
+From the bottom up the cell holds the VCM bus, the VSS rail with its substrate tap, the NMOS row, a routing channel, the PMOS row in its well with the VDD rail along its top, and the input pair in its own well, which is tied to tail. Every transistor outside the pair has one finger. Where a PMOS and an NMOS share a gate, the PMOS stands over the NMOS and the gate and drain cross the channel as straight met1 columns.
+
+The core is symmetric about its centre line, with M7 on it and every other device of the StrongARM and the NOR latch beside its twin. The channel carries seven met2 tracks in the order discharge, q, outn, RESET, outp, qb, discharge, which reads the same from both ends once outn and outp, q and qb are exchanged, so outn and outp have the same neighbours. The clock buffer sits at the left end and the output driver at the right end.
+
+The input pair M8 and M9 is one row of ten 12 um x 1 um lvt fingers: a dummy at each end with every terminal on tail, and four two-finger units in the order A B B A (A is M8), so the centroids coincide. xn and xp come down on met3 between an A and a B unit and are drawn alike. INP and INN run above the pair on two met2 tracks with a twist at the centre, so the two buses are mirror images, and come down at the cell's sides to the storage switches M28 and M29, whose sources reach the VCM bus.
+
+| Port | Layer | Place |
+|---|---|---|
+| INP, INN | met2 | left and right ends of the input buses, top of the cell |
+| LATCH, RESET, COMP | met2 | left end, right end and right end of their channel tracks |
+| VCM | met2 | left end of the VCM bus, bottom of the cell |
+| VDD, VSS | met1 | left ends of the rails |
+
+The extraction holds 37 transistors and 136 fF of wiring, about 14.5 fF on each input. The largest differences left between mirror nets are INP and INN to tail (4.68 and 4.49 fF, because the A units sit beside the tail dummies). The planted fault `tests/faults/merged_tail_well.patch` draws the tail well down from the VDD rail, so that it merges with the PMOS well and ties tail to VDD, and LVS must catch it.
+
+## Bias cell and loop amplifier
+
+![bias](../doc/bias_layout.png)
+
+The bias cell's mirror M1 and M2 is one pfet_01v8_lvt diffusion of twelve 10 um x 2 um fingers, the two end fingers dummies on VDD. M2's two fingers sit in the middle with four of M1's on each side. The mirror stands upright beside the load string, six res_high_po segments of 1 um x 60 um drawn upright like the preamp loads with the same generator and width: R1 to R4 in series in the middle and a dummy segment on each side. The diode M3 lies below the mirror.
+
+![bias_amp](../doc/bias_amp_layout.png)
+
+The loop amplifier's nfet_01v8_lvt pair and its pfet_01v8_lvt mirror are each one two-finger diffusion with the shared node in the middle, both centred on one vertical axis, so the mirror node and OUT run down to the pair on metal2 paths of the same shape. The tail resistor is 30 res_high_po segments of 0.35 um x 20 um in series, 600 um of body exactly. LVS adds up the series segments and compares their length with the schematic's 600 um: 30 segments of 19 um fail it with 570 um.
+
+| Cell | Port | Layer | Place |
+|---|---|---|---|
+| bias | BIAS | met2 | left edge, level with the mirror's middle |
+| bias | SENSE, NBIAS | met2, met3 | top of R1, diode drain |
+| bias_amp | INP, INN | met2 | below the pair, left and right |
+| bias_amp | OUT | met2 | above the mirror |
+| both | VDD, VSS | met1 | guard rings and straps |
+
+## Reset switches
+
+![reset_switch_top](../doc/reset_switch_top_layout.png)
+
+Both widths are drawn by `reset_switch.tcl`, which `reset_switch_top.tcl` and `reset_switch_x.tcl` source after setting the finger counts and drive widths. The gate drive is three inverters in columns, each a PMOS over an NMOS. The switch MN3 and its dummy MN5 share one diffusion of 2 um fingers: the dummy takes the left fingers, every one of its diffusions on NODE, and the switch's fingers follow with NODE at both ends, so their channel charges come from the same diffusion. NODE and VCM run on metal2 through the fingers and leave to the right. The switch's gate arrives on metal3 from above and around the left end, and the dummy's gate is closed by a metal1 hook outside the guard ring, so no gate wire crosses NODE. Keep that hook clear of NODE: at 0.16 um from it, the dummy gate coupled twice as much to X as the switch gate did, and X moved by 1 to 2 mV when RESET fell.
+
+| Port | Layer | Place |
+|---|---|---|
+| RESET | met2 | left end |
+| NODE, VCM | met2 | right end, NODE below VCM |
+| VDD, VSS | met1 | rails along the top and bottom |
+
+TOP's switch has eight 2 um fingers and its dummy four, X's switch two and its dummy one. NODE carries 5.2 fF of wiring in the TOP switch and 1.8 fF in the X switch.
+
+## Building and checking every cell
+
+Build every layout and run each cell's sign-off:
+
+    make layout
+    make signoff-preamp          # or any cell: signoff run signoff/CELL.toml
+
+`make layout_plot` redraws each cell's PNG in `doc/` with `$PYTHON_EXE`'s klayout module and prints which build it plotted. `make check` runs every cell's configuration, four at a time, before the converter's.
