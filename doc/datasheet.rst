@@ -108,7 +108,7 @@ A conversion takes 16 clock cycles. The DAC settles in the first half of each tr
 
 The plate drivers wait about 14 ns after SAMPLE falls for the input switches to open, which is why the first trial is applied a cycle ahead of its decision.
 
-Each trial's calibration code is 16 - round(S), where S is the sum of the correction terms of the upper bits set in the trial code, in calibration steps of about 0.137 LSB in fine mode or 0.274 LSB in coarse mode. The code is saturated to 0..31, and CAL_FAULT is raised when that happens. The comparator's offset is stored on its coupling capacitors every time RESET is high, so what appears as an offset of the transfer curve is the small remainder that the storage leaves and the charge that the TOP reset switch injects.
+Each trial's calibration code is 16 - round(S), where S is the sum of the correction terms of the upper bits set in the trial code, in calibration steps of about 0.136 LSB in fine mode or 0.272 LSB in coarse mode. The code is saturated to 0..31, and CAL_FAULT is raised when that happens. The comparator's offset is stored on its coupling capacitors every time RESET is high, so what appears as an offset of the transfer curve is the small remainder that the storage leaves and the charge that the TOP reset switch injects.
 
 Calibration
 -----------
@@ -145,17 +145,17 @@ CAL_FINE sets the swing of the calibration plates, and with it the step. The con
    * - Fine
      - high
      - VSS to VCM
-     - 0.137 LSB
+     - 0.136 LSB
      - -2.1 to +2.2 LSB
-     - 2.41 mV
+     - 2.39 mV
    * - Coarse
      - low
      - VSS to VREF
-     - 0.274 LSB
+     - 0.272 LSB
      - -4.1 to +4.4 LSB
-     - 4.81 mV
+     - 4.78 mV
 
-The steps are computed from the extracted array; the cal_settling bench measures 0.134 and 0.267 LSB on TOP at tt. Coarse mode serves arrays whose residues lie beyond the fine reach, such as units that match like the kit's older model set (Linearity).
+The steps are computed from the extracted array and the extracted X reset switch. The cal_settling bench measures 0.132 and 0.263 LSB on TOP at tt. Coarse mode serves arrays whose residues lie beyond the fine reach, such as units that match like the kit's older model set (Linearity).
 
 READY rises when the calibration ends. The null measurement gives the offset code c0, and the residue searches start from the base code 32 - c0 (31 when c0 is 0), which centres them whatever the offset. CAL_FAULT is set when a search ends at 0 or 31 or a correction saturates, and is cleared by the next calibration. The correction terms are e9 = R9 / 2 and e_k = (R_k - e(k+1) - ... - e9) / 2, with R_k the residue in steps. The five lower bits are not corrected.
 
@@ -244,7 +244,7 @@ The converter bench calibrates the whole converter on transistors and then conve
      - 972
      - 15
      - 17
-     - 0.137 LSB
+     - 0.136 LSB
      - 6.017 pF
    * - slow
      - 51
@@ -262,10 +262,10 @@ The converter bench calibrates the whole converter on transistors and then conve
      - 972
      - 15
      - 17
-     - 0.136 LSB
+     - 0.135 LSB
      - 4.848 pF
 
-Source: converter bench in fine mode in the clean-clone CI of commit 759a74b, transistors with the extracted array. The step and C_all are computed from the extracted netlist at each corner.
+Source: converter bench in fine mode in the clean-clone CI of commit fd93086, transistors with the drawn cells extracted. The step and C_all are computed from the extracted netlist at each corner.
 
 The correction terms read through READ_DATA, converted to LSB with the step, are compared below with the terms that the extracted capacitances give (1024 C_k / C_all - 2^k). The correction_terms row judges them at tt.
 
@@ -284,38 +284,38 @@ The correction terms read through READ_DATA, converted to LSB with the step, are
      - +0.044
      - +0.000
      - +0.036
-     - +0.000
+     - -0.034
      - +0.055
    * - e8
-     - +0.068
+     - +0.102
      - +0.079
      - +0.034
      - +0.064
-     - +0.102
+     - +0.085
      - +0.098
    * - e7
-     - -0.137
-     - -0.101
-     - -0.086
-     - -0.082
      - -0.187
+     - -0.101
+     - -0.085
+     - -0.082
+     - -0.228
      - -0.125
    * - e6
-     - -0.034
+     - -0.059
      - -0.013
      - -0.043
      - -0.011
-     - -0.026
+     - +0.025
      - -0.016
    * - e5
-     - -0.017
+     - +0.043
      - -0.017
      - -0.017
      - -0.014
-     - -0.043
+     - +0.008
      - -0.021
 
-Terms are in LSB. Source: the same converter bench runs. READ_DATA resolves a term to 1/16 of a step (0.009 LSB in fine mode), but each residue is found to a whole step. The transistor benches measure once per direction, because ngspice's devices make no noise in a transient and a repeat would return the same code. Every read term is within half a fine step (0.068 LSB) of its netlist value.
+Terms are in LSB. Source: the same converter bench runs. READ_DATA resolves a term to 1/16 of a step (0.009 LSB in fine mode), but each residue is found to a whole step. The transistor benches measure once per direction, because ngspice's devices make no noise in a transient and a repeat would return the same code. Every read term is within 0.104 LSB of its netlist value, less than one fine step.
 
 Linearity before and after calibration
 --------------------------------------
@@ -334,67 +334,67 @@ The model bench simulates the blocks at each corner (unit capacitor sigma, atten
      - 0.277
      - 0.368
    * - DNL, fine, CAL_REPEAT = 8
-     - 0.184
+     - 0.183
      - 0.185
-     - 0.191
+     - 0.188
    * - DNL, fine, CAL_REPEAT = 1
-     - 0.317
-     - 0.309
-     - 0.370
+     - 0.349
+     - 0.321
+     - 0.327
    * - DNL, coarse, CAL_REPEAT = 8
-     - 0.326
-     - 0.314
-     - 0.336
+     - 0.328
+     - 0.319
+     - 0.334
    * - DNL, coarse, CAL_REPEAT = 1
-     - 0.463
-     - 0.440
-     - 0.507
+     - 0.454
+     - 0.456
+     - 0.467
    * - INL, raw
      - 0.206
      - 0.179
      - 0.240
    * - INL, fine, CAL_REPEAT = 8
-     - 0.139
-     - 0.138
-     - 0.155
+     - 0.135
+     - 0.142
+     - 0.151
    * - INL, fine, CAL_REPEAT = 1
-     - 0.250
      - 0.253
-     - 0.276
+     - 0.259
+     - 0.272
    * - INL, coarse, CAL_REPEAT = 8
-     - 0.216
-     - 0.217
-     - 0.232
+     - 0.219
+     - 0.233
+     - 0.227
    * - INL, coarse, CAL_REPEAT = 1
-     - 0.369
-     - 0.351
-     - 0.386
+     - 0.349
+     - 0.349
+     - 0.365
    * - SNDR median, raw
      - 60.15 dB
-     - 59.65 dB
-     - 59.77 dB
+     - 59.47 dB
+     - 59.82 dB
    * - SNDR median, fine, CAL_REPEAT = 8
      - 60.25 dB
-     - 59.70 dB
-     - 59.94 dB
+     - 59.52 dB
+     - 59.98 dB
    * - SNDR median, fine, CAL_REPEAT = 1
-     - 60.15 dB
-     - 59.62 dB
-     - 59.84 dB
+     - 60.16 dB
+     - 59.43 dB
+     - 59.87 dB
    * - SNDR median, coarse, CAL_REPEAT = 8
-     - 60.12 dB
-     - 59.63 dB
-     - 59.79 dB
+     - 60.13 dB
+     - 59.46 dB
+     - 59.83 dB
    * - SNDR median, coarse, CAL_REPEAT = 1
      - 59.99 dB
-     - 59.50 dB
-     - 59.64 dB
+     - 59.29 dB
+     - 59.69 dB
    * - Instances with CAL_FAULT, every mode and repeat
      - 0
      - 0
      - 0
 
-DNL and INL are in LSB. Source: model bench in the clean-clone CI of commit 759a74b.
+DNL and INL are in LSB. Source: model bench in the clean-clone CI of commit fd93086, whose block runs simulate the extracted comparator.
 
 The same 200 instances were also built with the unit sigma of the kit's older ngspice model set, which the model bench measures in a block run of 200 kit units on that set at each corner, and calibrated in coarse mode, because their largest residues lie beyond the fine reach.
 
@@ -414,9 +414,9 @@ The same 200 instances were also built with the unit sigma of the kit's older ng
      - 1.148
      - 1.087
    * - DNL, coarse, CAL_REPEAT = 8
-     - 0.419
-     - 0.437
-     - 0.411
+     - 0.420
+     - 0.424
+     - 0.417
    * - Instances with CAL_FAULT
      - 0
      - 0
@@ -436,29 +436,29 @@ The raw array misses the specification's 0.6 LSB at that matching, and the calib
      - 0.277%
      - 0.311%
    * - Attenuation a at TOP
-     - 0.851
-     - 0.871
-     - 0.825
+     - 0.837
+     - 0.857
+     - 0.807
    * - Calibration step, fine and coarse
-     - 0.137 and 0.274 LSB
-     - 0.137 and 0.275 LSB
-     - 0.136 and 0.273 LSB
+     - 0.136 and 0.272 LSB
+     - 0.137 and 0.273 LSB
+     - 0.135 and 0.270 LSB
    * - Offset window, fine and coarse (15 steps at the input)
-     - 2.41 and 4.81 mV
-     - 2.41 and 4.83 mV
-     - 2.40 and 4.79 mV
+     - 2.39 and 4.78 mV
+     - 2.40 and 4.80 mV
+     - 2.38 and 4.75 mV
    * - Comparator offset at the input after storage, nominal
-     - -0.082 mV
-     - -0.052 mV
-     - -0.109 mV
+     - +0.020 mV
+     - -0.066 mV
+     - +0.097 mV
    * - Comparator offset sigma at the input after storage, 10 fixed-seed samples
-     - 0.286 mV
-     - 0.226 mV
-     - 0.394 mV
+     - 0.220 mV
+     - 0.193 mV
+     - 0.282 mV
    * - Comparator noise at the input (.noise estimate, stored noise included)
-     - 0.179 mV
-     - 0.181 mV
-     - 0.209 mV
+     - 0.178 mV
+     - 0.201 mV
+     - 0.205 mV
    * - Input switch time constant, worst
      - 0.157 ns
      - 0.402 ns
@@ -487,25 +487,25 @@ The converter bench averages the currents of VDD, VREF and VCM over its four con
      - Controller
      - Total
    * - tt
-     - 105.0 uA
+     - 106.8 uA
      - 9.7 uA
      - 1.4 uA
-     - 155.5 uA
-     - 271.6 uA
+     - 153.3 uA
+     - 271.3 uA
    * - slow
-     - 92.0 uA
+     - 94.6 uA
      - 10.8 uA
      - 2.0 uA
      - 155.2 uA
-     - 260.1 uA
+     - 262.6 uA
    * - fast
-     - 126.3 uA
+     - 127.5 uA
      - 8.8 uA
-     - 1.1 uA
-     - 157.8 uA
-     - 294.1 uA
+     - 1.2 uA
+     - 150.6 uA
+     - 288.1 uA
 
-Source: converter bench in fine mode in the clean-clone CI of commit 759a74b. OpenSTA reads the controller with the tt_025C_1v80 Liberty file at every corner, so the controller's figure changes with the activity of each corner's run and not with its process, supply or temperature.
+Source: converter bench in fine mode in the clean-clone CI of commit fd93086. OpenSTA reads the controller with the tt_025C_1v80 Liberty file at every corner, so the controller's figure changes with the activity of each corner's run and not with its process, supply or temperature.
 
 Area
 ----
@@ -544,7 +544,7 @@ Area
      - not drawn
      -
 
-Source: the drawn cells from ``make layout`` and the cell sizes of their scripts, the controller from ``make flow`` in the clean-clone CI of commit 759a74b.
+Source: the areas that each drawn cell's sign-off prints and the controller from ``make flow``, in the clean-clone CI of commit fd93086.
 
 .. image:: cap_array_layout.png
 
@@ -553,10 +553,12 @@ Source: the drawn cells from ``make layout`` and the cell sizes of their scripts
 Limitations
 -----------
 
-The calibration corrects the weights of C9 to C5 only, and the lower five bits keep their raw errors. In fine mode the calibrated DNL p95 is 0.184 to 0.191 LSB against a raw 0.277 to 0.368 LSB. Coarse mode rounds each correction to a step of 0.27 LSB, which on the combined models' matching leaves the calibrated DNL p95 (0.314 to 0.336 LSB) near the raw one. Use coarse mode only where the residues exceed the fine reach of about -2.1 to +2.2 LSB, such as the older model set's matching, or where the comparator's offset exceeds the fine window of 2.4 mV.
+The calibration corrects the weights of C9 to C5 only, and the lower five bits keep their raw errors. In fine mode the calibrated DNL p95 is 0.183 to 0.188 LSB against a raw 0.277 to 0.368 LSB. Coarse mode rounds each correction to a step of 0.27 LSB, which on the combined models' matching leaves the calibrated DNL p95 (0.319 to 0.334 LSB) near the raw one. Use coarse mode only where the residues exceed the fine reach of about -2.1 to +2.2 LSB, such as the older model set's matching, or where the comparator's offset exceeds the fine window of 2.4 mV.
 
-Use CAL_REPEAT = 8. With one measurement per direction, comparator noise raises the calibrated DNL p95 to 0.370 LSB at fast in fine mode and 0.507 LSB in coarse mode.
+Use CAL_REPEAT = 8. With one measurement per direction, comparator noise raises the calibrated DNL p95 to as much as 0.349 LSB in fine mode and 0.467 LSB in coarse mode.
 
-The comparator stores its offset while RESET is high, and what is left shifts the transfer curve. Its 3 sigma about the mean at the input is 0.880, 0.673 and 1.252 mV at tt, slow and fast, about means of -0.138, -0.105 and -0.196 mV (comparator_offset, 30 samples in the clean-clone CI of commit 759a74b), so the mean plus and minus 3 sigma lies between -1.448 and +1.056 mV at fast. The charge that the TOP reset switch injects adds to it. The offset code (READ_SEL = 10) tells you its sign and size in steps.
+The comparator stores its offset while RESET is high, and what is left shifts the transfer curve. Its 3 sigma about the mean at the input is 0.768, 0.670 and 0.962 mV at tt, slow and fast, about means of +0.030, -0.065 and +0.110 mV (comparator_offset, 30 samples in the clean-clone CI of commit fd93086), so the mean plus and minus 3 sigma lies between -0.853 and +1.072 mV at fast. The means are the offset that the drawn layout adds, since mismatch gives none. The charge that the TOP reset switch injects adds to it. The offset code (READ_SEL = 10) tells you its sign and size in steps.
 
 The comparator noise is an estimate from .noise, because ngspice's devices make no noise in a transient.
+
+At ff with a 1.62 V supply, 85 C and low resistors and capacitors, a crossing inside the specification's ranges but outside the three corners of the results, the comparator decides the wrong way for 0.5 LSB after a full-scale decision of the other sign (``make crossings`` on commit fd93086). The drawn preamp's outputs recover too slowly from the full-scale trial there. The converter bench has not been run at that crossing, so the effect on the codes is not measured.

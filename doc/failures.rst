@@ -269,16 +269,16 @@ Preamp latch-up spacing
    50 um fingers left the middle of the pair more than 15 um from an n-tap (LU.3). An n-tap strip now runs between every pair unit and on each side of the tail.
 
 Preamp outputs loaded by their own wiring
-   With met1 over the drain strips and 60 um output drops, the drawn preamp added 66 fF to each output, and the dummy capacitors tied to the outputs 23 fF more. The output time constant after a full-scale trial rose from about 5.0 to 6.5 ns, and the comparator decided 0.5 LSB wrong after a full-scale opposite decision at slow (comparator bench). The drains now keep only their li strip, the loads sit under the pair with 6 um drops, and the dummy ring is 2 um deep: 39 fF on each output, 17 fF from the capacitors. With the drawn latch as well, the comparator resolves in 22.0 ns at slow and -40 C and in 11.5 ns at 85 C.
+   With met1 over the drain strips and 60 um output drops, the drawn preamp added 66 fF to each output, and the dummy capacitors tied to the outputs 23 fF more. The output time constant after a full-scale trial rose from about 5.0 to 6.5 ns, and the comparator decided 0.5 LSB wrong after a full-scale opposite decision at slow (comparator bench). The drains now keep only their li strip, the loads sit under the pair with 6 um drops, and the dummy ring is 2 um deep: 39 fF on each output, 17 fF from the capacitors. With the drawn latch as well, the comparator resolves in 22.99 ns at slow and -40 C and in 11.48 ns at 85 C (comparator_resolve in the clean-clone CI of commit fd93086).
 
 Converter bench twice as long with the drawn preamp
-   With the drawn cells the converter bench took 61,400 time points and 716 s at tt in a loaded sign-off run, against 30,800 points and 248 s on the schematic cells. Runs with one cell drawn at a time put all of it on the preamp (56,400 points), and runs on schematic variants put it on the input pair's separate fingers: one device of 8 fingers gave 31,000 points, 4 separate devices a side 40,700, 8 separate devices a side 47,000, whatever the wiring capacitance. Gear integration (46,500) and an abstol of 10 pA (56,300) did not help. The converter's configuration now simulates the preamp from Magic's extraction with each set of parallel fingers merged into one device (``tools/merge_fingers.py``, every wiring capacitance kept), which gave 31,900 points and 237 s at tt with the same codes and terms. The preamp's own configuration signs off Magic's netlist as extracted.
+   With the drawn cells the converter bench took 61,400 time points and 716 s at tt in a loaded sign-off run, against 30,800 points and 248 s on the schematic cells. Runs with one cell drawn at a time put all of it on the preamp (56,400 points), and runs on schematic variants put it on the input pair's separate fingers: one device of 8 fingers gave 31,000 points, 4 separate devices a side 40,700, 8 separate devices a side 47,000, whatever the wiring capacitance. Gear integration (46,500) and an abstol of 10 pA (56,300) did not help. The converter's configuration now simulates the preamp from Magic's extraction with each set of parallel fingers merged into one device (``tools/merge_fingers.py``, every wiring capacitance kept), which gave 31,900 points and 237 s at tt with the same codes and terms. In the clean-clone CI of commit fd93086 the converter bench took 32,763, 31,365 and 34,697 points and 275, 290 and 298 s at tt, slow and fast, within 6 minutes a corner. The preamp's own configuration signs off Magic's netlist as extracted.
 
 Coupling capacitor sides coupled through their straps
    met5 straps crossed the other side's plates and gave 12.9 fF between LATP and LATN. met4 straps in the row gaps and one corner link each bring it to 5.35 fF.
 
 Latch slower than its schematic
-   The first drawn latch resolved in 19.0 ns in its cell bench at slow and -40 C against 7.8 ns for the schematic. About 8 ns came from wiring capacitance, and the rest from the input pair's fingers: the floating tail starts from a lower leakage level with narrow fingers (0.18 V with 12 um fingers, 0.54 V with one 48 um device), which moves the floating latch inputs once RESET opens. The pair is now four 12 um fingers a side with the input buses outside the tail well. The cell bench gives one LATCH pulse during the storage phase, as a conversion does, and resolves in 10.0 ns at slow. The comparator bench's first frame, which starts from the DC state, takes 22.0 ns at slow and -40 C, within the 31 ns of comparator_resolve.
+   The first drawn latch resolved in 19.0 ns in its cell bench at slow and -40 C against 7.8 ns for the schematic. About 8 ns came from wiring capacitance, and the rest from the input pair's fingers: the floating tail starts from a lower leakage level with narrow fingers (0.18 V with 12 um fingers, 0.54 V with one 48 um device), which moves the floating latch inputs once RESET opens. The pair is now four 12 um fingers a side with the input buses outside the tail well. The cell bench gives one LATCH pulse during the storage phase, as a conversion does, and resolves in 10.0 ns at slow. The comparator bench's first frame, which starts from the DC state, takes 22.99 ns at slow and -40 C in the same CI, within the 31 ns of comparator_resolve.
 
 Latch inputs kicked unequally
    RESET and qb tracks crossed the INN riser only, and the discharge track ran beside outp but not outn, so the storage switches left +0.66 mV on the latch inputs and the first LATCH edge kicked INP 1.3 mV more than INN. The channel tracks now read the same from both ends and run out equally on both sides.
@@ -300,3 +300,6 @@ Offset search failed at slow on a negative zero
 
 Planted faults of the schematic no longer simulated
    The planted preamp load faults and the storage switch fault patched schematics, which the converter no longer simulates once the cells are drawn. The load faults were first moved to the preamp's layout script alone, and then ``make layout`` stopped on them, because the LVS of the preamp's extraction compares the loads' summed length with the schematic's. A load length slipped in the layout alone is thus refused by the build; the load faults now patch the schematic and the layout script alike, so that only a simulation can catch them. The 8 um loads fail model_sndr (50.9 to 51.8 dB), and the 20 um loads stay a listed miss (55.6 to 56.5 dB; ``signoff run --only faults`` on the work tree before the drawn cells were committed). The storage switch fault stays a schematic slip, which the LVS of the drawn latch catches.
+
+Wrong decision after a full-scale trial at fast, low supply and 85 C
+   ``make crossings`` on commit fd93086 found the comparator deciding the wrong way at the fast_hot_low_supply crossing (ff, 1.62 V, 85 C, passives low) for 0.5 LSB below the threshold after a full-scale decision of the other sign. The same bench with the preamp's schematic in place of its extraction, every other cell still extracted, resolves in 6.66 ns. During the full-scale trial the steered side's output rises to 1.35 V, which drives the pair and its tail into triode with the common source near VDD. When the next trial brings TOP back near VCM, the common source discharges into both loads, and both outputs rise to about 1.15 V. The output common mode then recovers with the loads' time constant, which the drawn preamp's wiring lengthens (0.945 V against 0.872 V on the schematic 22.5 ns after the trial), and it pulls TOP through the pair's gate-drain coupling. At the decision TOP is still 0.52 mV from its final value, more than the 0.48 mV that 0.5 LSB gives at TOP. In a copy of that run, two nfet_01v8_lvt of 1 um x 0.5 um, each diode connected from one preamp output to the other, clamp the differential output near 0.85 V, and the comparator resolves in 6.44 ns (6.29 ns with 4 um devices). The clamp is not in the preamp yet: it must be drawn, and its effect on the gain, noise and offset checked at every corner. The miss is listed in ``signoff/pending``.

@@ -23,43 +23,44 @@ The comparator stores its own offset every time RESET is high: coupling capacito
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing of a conversion and of the calibration, every row at every corner, the DC codes, DNL and INL before and after calibration in both modes, the spectrum, the supply current and the area. Unless a row says otherwise, each figure here comes from `signoff run signoff/oursarcal.toml` in `.ci/run` on a clean clone of commit 759a74b with an empty HOME (`.ci/run` took 35 min 3 s on 8 cores while other simulations shared the machine, 7,500 s of user CPU, and ended SIGNOFF OPEN with only the items of `signoff/pending` failing). The converter runs in fine mode. The capacitor array in those runs is the drawn array extracted by Magic; every other analog cell is simulated from its schematic with estimated wire loads, which is why signoff's own table labels the runs "schematic". The limits are the specification's; the project's own rows are marked *project*.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing of a conversion and of the calibration, every row at every corner, the DC codes, DNL and INL before and after calibration in both modes, the spectrum, the supply current and the area. Unless a row says otherwise, each figure here comes from `signoff run signoff/oursarcal.toml` in `.ci/run` on a clean clone of commit fd93086 with an empty HOME (`.ci/run` took 26 min 7 s on 8 cores, 7,610 s of user CPU, and ended SIGNOFF OPEN with only the items of `signoff/pending` failing). The converter runs in fine mode. The capacitor array, the preamp, the coupling capacitors, the latch, the bias cell, the bias loop amplifier and both reset switches are simulated from Magic's extractions. The input switches, plate drivers and calibration drivers are simulated from their schematics with estimated wire loads, which is why signoff's own table still labels the runs "schematic". In the Run column, "extracted" means those drawn cells. The limits are the specification's; the project's own rows are marked *project*.
 
 | Row | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| conversion_typical: worst error of the code centres 51, 511, 512 and 972 after calibration | at most 3 LSB | 0 LSB | tt | converter, extracted array |
-| conversion: the same at every corner | at most 3 LSB | 0 LSB at each corner (codes 51, 511, 512, 972) | tt, slow, fast | converter, extracted array |
-| correction_terms: five read terms against 1024 C_k / C_all - 2^k from the extracted netlist | at most 0.25 LSB | 0.044, 0.036, 0.063 LSB (at tt e9 to e5 read 0, +0.068, -0.137, -0.034, -0.017 against +0.044, +0.079, -0.101, -0.013, -0.017) | tt, and slow and fast as printed | converter, extracted array |
-| model_agreement: model against transistors on the four calibrated codes | at most 1 LSB | 0 LSB (offset code 15 at each corner in both) | tt, slow, fast | converter, model on the same extracted capacitances |
-| model_dnl: calibrated DNL p95 of 200 instances, CAL_REPEAT = 8 | at most 0.6 LSB | 0.184, 0.185, 0.191 LSB (stretch 0.4 LSB met) | tt, slow, fast | model |
-| model_sndr: median SNDR of 200 instances, -0.5 dBFS at 490.967 kHz, bin 2011 of 4096 | at least 55 dB | 60.25, 59.70, 59.94 dB (stretch 57 dB met) | tt, slow, fast | model |
-| calibrated_dnl_below_raw (*project*): raw DNL p95 minus calibrated DNL p95 | at least 0 LSB | +0.131, +0.092, +0.177 LSB (raw 0.315, 0.277, 0.368 LSB) | tt, slow, fast | model |
+| conversion_typical: worst error of the code centres 51, 511, 512 and 972 after calibration | at most 3 LSB | 0 LSB | tt | converter, extracted |
+| conversion: the same at every corner | at most 3 LSB | 0 LSB at each corner (codes 51, 511, 512, 972) | tt, slow, fast | converter, extracted |
+| correction_terms: five read terms against 1024 C_k / C_all - 2^k from the extracted netlist | at most 0.25 LSB | 0.086, 0.036, 0.103 LSB (at tt e9 to e5 read 0, +0.102, -0.187, -0.060, +0.043 against +0.044, +0.079, -0.101, -0.013, -0.017) | tt, and slow and fast as printed | converter, extracted |
+| model_agreement: model against transistors on the four calibrated codes | at most 1 LSB | 0 LSB (offset code 15 at each corner in both) | tt, slow, fast | converter, extracted; model on the same extracted capacitances |
+| model_dnl: calibrated DNL p95 of 200 instances, CAL_REPEAT = 8 | at most 0.6 LSB | 0.184, 0.185, 0.188 LSB (stretch 0.4 LSB met) | tt, slow, fast | model, block runs on the extracted comparator |
+| model_sndr: median SNDR of 200 instances, -0.5 dBFS at 490.967 kHz, bin 2011 of 4096 | at least 55 dB | 60.25, 59.52, 59.98 dB (stretch 57 dB met) | tt, slow, fast | model, block runs on the extracted comparator |
+| calibrated_dnl_below_raw (*project*): raw DNL p95 minus calibrated DNL p95 | at least 0 LSB | +0.131, +0.092, +0.180 LSB (raw 0.315, 0.277, 0.368 LSB) | tt, slow, fast | model |
 | model_cal_fault (*project*): instances ending a fine calibration or a correction with CAL_FAULT | 0 | 0 of 200 at each corner | tt, slow, fast | model |
-| older_set_dnl (*project*): calibrated DNL p95 in coarse mode at the older model set's unit sigma | at most 0.6 LSB | 0.419, 0.437, 0.411 LSB (raw 1.12, 1.15, 1.09 LSB; unit sigma 1.86 to 1.92%; no CAL_FAULT) | tt, slow, fast | model |
-| fine_step (*project*): TOP's move per calibration code in fine mode | at most 0.15 LSB | 0.134, 0.134, 0.133 LSB | tt, slow, fast | cal_settling, extracted array |
-| cal_settling_coarse, cal_settling_fine (*project*): TOP 25 ns after the calibration code changes, in steps | at most 0.25 step | coarse 0.0007, 0.0020; fine 0.0007, 0.0031 | slow, fast | cal_settling, extracted array |
-| skewed_calibrated_error (*project*): 3 Cu added to C9, 1 Cu to C6 and 3 Cu to C5, coarse mode, levels 112, 511, 512, 912 | at most 1 LSB | 0 LSB | tt | converter_skewed, extracted array |
-| skewed_raw_error (*project*): the same levels with CAL_EN low | at least 3 LSB | 3 LSB (codes 109, 511, 512, 915) | tt | converter_skewed, extracted array |
-| skewed_terms (*project*) | at most 0.25 LSB | 0.065 LSB | tt | converter_skewed, extracted array |
-| fine_skewed_terms (*project*): 1 Cu added to C9 and to C7, fine mode | at most 0.125 LSB | 0.060 LSB | tt | converter_fine_skewed, extracted array |
-| fine_skewed_calibrated_error (*project*): levels 51, 511, 640, 972 of the same array | at most 1 LSB | 0 LSB | tt | converter_fine_skewed, extracted array |
-| supply_current: VDD, VREF and VCM over four conversions plus the controller | at most 420 uA | 271.6 uA (VDD 105.0, VREF 9.7, VCM 1.4, controller 155.5) | tt | converter, extracted array; controller from OpenSTA on the routed netlist |
-| input_kick_low (*project*): lowest VIN behind 200 ohm after each sampling instant | at least -0.1 V | 0.015 V (tt 0.025, slow 0.032) | fast | converter, extracted array |
-| input_kick_high (*project*): highest VIN after each sampling instant | at most 1.3 V | 1.152 V (tt 1.150, slow 1.145) | fast | converter, extracted array |
-| top_swing_low, top_swing_high (*project*): TOP during the conversions of 51 and 972 | 0 V to 1.22 V | 0.135 to 1.075 V | slow | input_kick, extracted array |
-| dac_settling (*project*): TOP at each decision near the threshold against its settled value | at most 0.25 LSB | 0.003 LSB | slow | dac_settling, extracted array |
-| comparator_resolve: 0.5 LSB after a full-scale opposite decision | at most 31 ns | 12.39 ns at -40 C, 7.79 ns at 85 C | slow | comparator, extracted array |
-| comparator_noise: .noise estimate referred to the input, stored noise included | at most 0.4 mV rms | 0.179 mV at 27 C, 0.201 mV at 85 C | tt | comparator_noise, schematic |
-| comparator_offset (stretch, reported): mean plus and minus 3 sigma of 30 fixed-seed samples | 3.5 mV | -1.018 to +0.742 mV | tt | comparator_offset, schematic |
-| comparator_offset_window (*project*): offset left after storage, at every corner | at most 1.5 mV | mean plus and minus 3 sigma -1.018 to +0.742, -0.778 to +0.569, -1.448 to +1.056 mV (3 sigma 0.880, 0.673, 1.252 mV about means of -0.138, -0.105, -0.196 mV; the latch alone 7.29, 6.57, 8.82 mV at 3 sigma at its inputs) | tt, slow, fast | comparator_offset, schematic |
-| preamp_gain (*project*) | 8 to 15 | 12.32, 13.84, 11.08 | tt, slow, fast | preamp_bias, schematic |
-| preamp_tail_headroom (*project*) | at least 0.15 V | 0.282 V | slow | preamp_bias, schematic |
-| preamp_tail_current (*project*): 60% of the typical tail current | at least 45.3 uA | 67.6 uA | slow | preamp_bias, schematic |
-| preamp_bias_supply (*project*): preamp, bias cell and loop amplifier | at most 120 uA | 95.6 uA | tt | preamp_bias, schematic |
-| bias_loop_phase_margin (*project*) | at least 45 degrees | 71.1, 66.6, 74.5 degrees | tt, slow, fast | bias_loop, schematic |
-| bias_startup (*project*): tail current 9 to 10 us after the supplies ramp from zero in 1 us, over its operating point | 0.99 to 1.01 | 1.000 at each corner | tt, slow, fast | bias_startup, schematic |
-| sampling_time_constant (*project*): MSB plate, worst over 0 to 1.2 V | at most 0.5 ns | 0.157, 0.402, 0.079 ns | tt, slow, fast | sampling, extracted array |
-| sampling_distortion (*project*): -0.5 dBFS sine at 490 kHz behind 200 ohm | at most -65 dBc | -68.6, -66.0, -69.8 dBc | tt, slow, fast | sampling, extracted array |
+| older_set_dnl (*project*): calibrated DNL p95 in coarse mode at the older model set's unit sigma | at most 0.6 LSB | 0.420, 0.424, 0.417 LSB (raw 1.12, 1.15, 1.09 LSB; unit sigma 1.80 to 1.92%; no CAL_FAULT) | tt, slow, fast | model |
+| fine_step (*project*): TOP's move per calibration code in fine mode | at most 0.15 LSB | 0.132, 0.133, 0.130 LSB | tt, slow, fast | cal_settling, extracted |
+| cal_settling_coarse, cal_settling_fine (*project*): TOP 25 ns after the calibration code changes, in steps | at most 0.25 step | coarse 0.020, 0.004; fine 0.017, 0.009 | slow, fast | cal_settling, extracted |
+| skewed_calibrated_error (*project*): 3 Cu added to C9, 1 Cu to C6 and 3 Cu to C5, coarse mode, levels 112, 511, 512, 912 | at most 1 LSB | 0 LSB | tt | converter_skewed, extracted |
+| skewed_raw_error (*project*): the same levels with CAL_EN low | at least 3 LSB | 3 LSB (codes 109, 511, 513, 915) | tt | converter_skewed, extracted |
+| skewed_terms (*project*) | at most 0.25 LSB | 0.124 LSB | tt | converter_skewed, extracted |
+| fine_skewed_terms (*project*): 1 Cu added to C9 and to C7, fine mode | at most 0.125 LSB | 0.058 LSB | tt | converter_fine_skewed, extracted |
+| fine_skewed_calibrated_error (*project*): levels 51, 511, 640, 972 of the same array | at most 1 LSB | 1 LSB (code 639 for 640) | tt | converter_fine_skewed, extracted |
+| supply_current: VDD, VREF and VCM over four conversions plus the controller | at most 420 uA | 271.3 uA (VDD 106.8, VREF 9.7, VCM 1.4, controller 153.3) | tt | converter, extracted; controller from OpenSTA on the routed netlist |
+| input_kick_low (*project*): lowest VIN behind 200 ohm after each sampling instant | at least -0.1 V | 0.015 V (tt 0.025, slow 0.032) | fast | converter, extracted |
+| input_kick_high (*project*): highest VIN after each sampling instant | at most 1.3 V | 1.151 V (tt 1.150, slow 1.145) | fast | converter, extracted |
+| top_swing_low, top_swing_high (*project*): TOP during the conversions of 51 and 972 | 0 V to 1.22 V | 0.139 to 1.071 V (tt 0.159 to 1.069, fast 0.179 to 1.059) | slow | input_kick, extracted |
+| dac_settling (*project*): TOP at each decision near the threshold against its settled value | at most 0.25 LSB | 0.044 LSB | slow | dac_settling, extracted |
+| comparator_resolve: 0.5 LSB after a full-scale opposite decision | at most 31 ns | 22.99 ns at -40 C, 11.48 ns at 85 C | slow | comparator, extracted |
+| comparator_noise: .noise estimate referred to the input, stored noise included | at most 0.4 mV rms | 0.178 mV at 27 C, 0.199 mV at 85 C | tt | comparator_noise, extracted |
+| comparator_offset (stretch, reported): mean plus and minus 3 sigma of 30 fixed-seed samples | 3.5 mV | -0.739 to +0.798 mV | tt | comparator_offset, extracted |
+| comparator_offset_window (*project*): offset left after storage, at every corner | at most 1.5 mV | mean plus and minus 3 sigma -0.739 to +0.798, -0.735 to +0.605, -0.853 to +1.072 mV (3 sigma 0.768, 0.670, 0.962 mV; the latch alone 5.88, 5.90, 6.16 mV at 3 sigma at its inputs) | tt, slow, fast | comparator_offset, extracted |
+| comparator_systematic_offset (*project*): the offset that the layout adds, the mean over the samples | -0.33 to +0.33 mV | +0.030, -0.065, +0.110 mV | tt, slow, fast | comparator_offset, extracted |
+| preamp_gain (*project*) | 8 to 15 | 12.53, 14.24, 11.12 | tt, slow, fast | preamp_bias, extracted |
+| preamp_tail_headroom (*project*) | at least 0.15 V | 0.281 V | slow | preamp_bias, extracted |
+| preamp_tail_current (*project*): 60% of the typical tail current | at least 45.3 uA | 69.3 uA | slow | preamp_bias, extracted |
+| preamp_bias_supply (*project*): preamp, bias cell and loop amplifier | at most 120 uA | 96.4 uA | tt | preamp_bias, extracted |
+| bias_loop_phase_margin (*project*) | at least 45 degrees | 69.2, 64.7, 72.7 degrees | tt, slow, fast | bias_loop, extracted |
+| bias_startup (*project*): tail current 9 to 10 us after the supplies ramp from zero in 1 us, over its operating point | 0.99 to 1.01 | 1.000 at each corner | tt, slow, fast | bias_startup, extracted |
+| sampling_time_constant (*project*): MSB plate, worst over 0 to 1.2 V | at most 0.5 ns | 0.157, 0.402, 0.079 ns | tt, slow, fast | sampling, extracted |
+| sampling_distortion (*project*): -0.5 dBFS sine at 490 kHz behind 200 ohm | at most -65 dBc | -68.6, -66.0, -69.8 dBc | tt, slow, fast | sampling, extracted |
 | unit_mismatch (*project*): sigma of 200 separate 1.5 um MIM units | at most 0.36% | 0.293, 0.266, 0.298% (three fixed-seed draws) | tt | unit_match, kit units |
 | controller_bench, controller_reset | 0 | 0 failures, 0 unknown outputs | none | Icarus on the RTL |
 | controller_gate | 0 | 0 failures | none | Icarus on the routed netlist |
@@ -68,8 +69,15 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timi
 | controller_setup_fast, controller_hold_fast | at least 0 ns | setup 5.19 ns, hold 0.17 ns | ff_100C_1v95 | controller_flow |
 | array_weight_error (*project*, `signoff/cap_array.toml`): largest sum of the upper bit-weight errors over any subset | at most 2.8 LSB | 0.130 LSB | tt | array bench, extracted array |
 | array_lower_sum_error (*project*, `signoff/cap_array.toml`): C4 to C0 with CD against 32 upper units | at most 0.2% | +0.024% | tt | array bench, extracted array |
+| preamp_drawn_gain (*project*, `signoff/preamp.toml`): differential gain at VCM loaded by the coupling capacitors and the latch | 8 to 15 | 12.53, 14.15, 11.13 | tt, slow, fast | cell_preamp, extracted preamp |
+| coupling_ratio_mismatch (*project*, `signoff/coupling_caps.toml`): difference of the two sides' coupling ratio | at most 0.01% | 0.00015% | tt, slow, fast (worst) | cell_coupling_caps, extracted capacitors |
+| latch_resolve (*project*, `signoff/latch.toml`): 0.5 LSB after a full-scale opposite decision, latch alone | at most 15 ns | 5.76, 10.01, 4.00 ns | tt, slow, fast | cell_latch, extracted latch |
+| bias_tail_current (*project*, `signoff/bias.toml`): tail current that the bias cell sets | at least 45.3 uA | 76.3, 69.3, 85.5 uA | tt, slow, fast | tail, extracted bias cell |
+| bias_amp_phase_margin (*project*, `signoff/bias_amp.toml`): bias loop through the drawn amplifier | at least 45 degrees | 70.5, 66.1, 73.9 degrees | tt, slow, fast | loop, extracted amplifier |
+| reset_top_injection (*project*, `signoff/reset_switch_top.toml`): step on TOP when RESET falls, at the input | at most 0.30 mV | 0.053, 0.002, 0.158 mV | tt, slow, fast | release, extracted switch |
+| reset_x_injection (*project*, `signoff/reset_switch_x.toml`): step on X when RESET falls, at the input | at most 0.03 mV | 0.0022, 0.0009, 0.0097 mV | tt, slow, fast | release, extracted switch |
 
-In the same run `signoff run signoff/cap_array.toml` ends SIGNOFF PASS: the kit's DRC finds no error, LVS matches the 1067 devices and 19 ports, and Magic extracts the array with its wiring. The planted faults are run in the same sign-off: a flipped correction sign in the controller fails controller_bench, an inverted step select in the controller fails fine_skewed_terms, crossed latch inputs and storage switches on the latch's clear phase fail comparator_resolve, preamp loads drawn 8 um long instead of 80 um fail model_sndr, and a dropped via on one TOP stripe of the array fails LVS. Preamp loads a quarter of their length are not caught any more, because the stored comparator's quieter latch keeps the SNDR above 55 dB, and that fault is a listed miss in `signoff/pending`.
+In the same run every drawn cell's own configuration ends SIGNOFF PASS: the kit's DRC finds no error, LVS matches the layout to the cell's schematic, and Magic extracts the cell with its wiring. DRC took 3 to 6 s a cell, LVS and extraction at most 3 s each. The planted faults are run in the same sign-offs: a flipped correction sign in the controller fails controller_bench, an inverted step select in the controller fails fine_skewed_terms, crossed latch inputs fail comparator_resolve, preamp loads of 8 um instead of 80 um in the schematic and the layout script alike fail model_sndr, a dropped via on one TOP stripe of the array fails the array's LVS, and a latch tail well merged with the PMOS well and storage switches on the latch's clear phase fail the latch's LVS. Preamp loads a quarter of their length are not caught, because the stored comparator's quieter latch keeps the SNDR above 55 dB, and that fault is a listed miss in `signoff/pending`.
 
 The controller's current in the supply row comes from the routed netlist of `make flow`, which runs on every core. The release 1 controller routed the same way on four cores gives 155.7 uA, against the 138.0 uA of its one-core route in the release 1 CI, so the current follows the route more than the changes to the controller. The 30-sample offset can read low; `make offset90` runs 90 samples at each corner outside CI, and doc/crossings.rst records that run. The same document records `make crossings`, the blocks' short benches at four crossings of the specification's ranges.
 
@@ -77,17 +85,17 @@ The controller's current in the supply row comes from the routed netlist of `mak
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, OpenSTA (`sta`), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, netgen, KLayout, patch, Python 3.10 or newer with its venv module, and the `signoff` command, which judges every figure against the specification. The project needs `signoff`: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`. Both commands below first check that these tools and the kit are there, and stop within seconds with the name of what is missing. They then make the Python environment in `build/venv` with numpy, scipy and pytest from PyPI, and run every Python step from it.
 
-Run the converter at the typical corner (Python environment, netlists, controller build and flow, array layout and extraction, calibration and four conversions):
+Run the converter at the typical corner (Python environment, netlists, controller build and flow, layouts and extractions, calibration and four conversions):
 
     make sim
 
-It prints the four codes, their errors, the offset and base codes, the five read terms against the extracted array's, the model's codes on the same capacitances, the supply current, the lowest and highest VIN after sampling, then each row of the converter bench. The stock flow takes every core of the machine here, since nothing else runs. On a fresh clone of commit f4aaf50 with an empty HOME, `make sim` took 6 min 47 s on 8 cores, from the Python environment to the converter's rows.
+It prints the four codes, their errors, the offset and base codes, the five read terms against the extracted array's, the model's codes on the same capacitances, the supply current, the lowest and highest VIN after sampling, then each row of the converter bench. The stock flow takes every core of the machine here, since nothing else runs. On a checkout with no build folder that held the drawn cells of commit fd93086, `make sim` took 7 min 54 s on 8 cores, from the Python environment to the converter's rows, of which the converter took 166 s. `make layout` alone, which draws every cell and extracts the preamp, takes about 6 s.
 
 Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`.ci/run` installs make, patch and git where they are missing, prints `signoff/pending`, and runs `make check`. In the sign-off run the controller_flow bench takes the controller through the stock flow again on one core, beside the other benches. The clean-clone CI of commit 759a74b took 35 min 3 s on 8 cores and 7,500 s of user CPU while other simulations shared the machine, which would come to about 70 minutes on two cores; no 2-core machine was tried. The model bench's block runs then ran one after another, so each model-row fault held its three corners for about 11 minutes; they now run four at a time.
+`.ci/run` installs make, patch and git where they are missing, prints `signoff/pending`, and runs `make check`. In the sign-off run the controller_flow bench takes the controller through the stock flow again on one core, beside the other benches. The clean-clone CI of commit fd93086 took 26 min 7 s on 8 cores and 7,610 s of user CPU, which would come to about 65 minutes on two cores; no 2-core machine was tried. In it the converter's sign-off spent 883 s on its rows and 302 s on its faults, and the converter bench took 275, 290 and 298 s at tt, slow and fast.
 
 Other targets:
 
@@ -127,7 +135,7 @@ The preamp's tail current is VREF across the bias string, so the load drop, a cu
 
 The storage switches are driven by RESET directly, while the TOP reset switch takes RESET through two inverters, so the storage switches always open first and the sampling instant stays where the TOP switch opens.
 
-The unit capacitor is a 1.5 um x 1.5 um cap_mim_m3_1 (about 5.45 fF). The coarse calibration step is 1024 C_bridge C_unit / (C_all C_X), where C_X is the whole capacitance on X, and the fine step is VCM / VREF of it. The converter bench computes them from the extracted array as 0.274 and 0.137 LSB at tt (C_all = 6.017 pF); the cal_settling bench measures 0.267 and 0.134 LSB on TOP, because the reset switch on X and the devices on TOP load the bridge as well.
+The unit capacitor is a 1.5 um x 1.5 um cap_mim_m3_1 (about 5.45 fF). The coarse calibration step is 1024 C_bridge C_unit / (C_all C_X), where C_X is the whole capacitance on X, and the fine step is VCM / VREF of it. The converter bench computes them from the extracted array and the extracted X reset switch as 0.272 and 0.136 LSB at tt (C_all = 6.017 pF). The cal_settling bench measures 0.263 and 0.132 LSB on TOP, because the devices on TOP load the bridge as well (clean-clone CI of commit fd93086).
 
 ### Conversion frame
 
@@ -153,8 +161,8 @@ CAL_FINE selects the step. The controller takes it at the start of each calibrat
 
 | Mode | CAL_FINE | Calibration plates | Step at tt | Reach of the terms | Offset window (15 steps at the input) |
 |---|---|---|---|---|---|
-| fine, the operating condition | high | VSS to VCM | 0.137 LSB | about -2.1 to +2.2 LSB | 2.41 mV |
-| coarse | low | VSS to VREF | 0.274 LSB | about -4.1 to +4.4 LSB | 4.81 mV |
+| fine, the operating condition | high | VSS to VCM | 0.136 LSB | about -2.1 to +2.2 LSB | 2.39 mV |
+| coarse | low | VSS to VREF | 0.272 LSB | about -4.1 to +4.4 LSB | 4.78 mV |
 
 Coarse mode serves arrays that match worse than the combined models give, such as the older model set's 1.9% units, whose largest residues lie beyond the fine reach.
 
@@ -248,4 +256,4 @@ controller_flow runs `flow/run_flow.sh` into its run folder and times the routed
 
 ## Open items
 
-Everything not met or not built is listed with its reason in `signoff/pending`, which CI prints. The planted fault of preamp loads a quarter of their length is a listed miss, and the input switches, plate drivers and calibration drivers are not drawn yet. calibrated_dnl_below_raw is met in fine mode; in coarse mode the calibrated DNL stays at or above the raw one at tt and slow, which the model bench prints, and the records of the three coarse attempts are kept in `doc/attempts`. The design review of the plan is kept in `doc/design_review.rst`, the failures met during design in `doc/failures.rst`, the corner crossings and the 90-sample offset in `doc/crossings.rst`, and the layouts in `layout/README.md`.
+Everything not met or not built is listed with its reason in `signoff/pending`, which CI prints. The planted fault of preamp loads a quarter of their length is a listed miss, and the input switches, plate drivers and calibration drivers are not drawn yet. With the drawn preamp, `make crossings` finds comparator_resolve missed at one crossing of the specification's ranges (ff, 1.62 V, 85 C, passives low), where the comparator decides 0.5 LSB wrong after a full-scale decision of the other sign; the corners that CI judges hold. calibrated_dnl_below_raw is met in fine mode; in coarse mode the calibrated DNL stays at or above the raw one at tt and slow, which the model bench prints, and the records of the three coarse attempts are kept in `doc/attempts`. The design review of the plan is kept in `doc/design_review.rst`, the failures met during design in `doc/failures.rst`, the corner crossings and the 90-sample offset in `doc/crossings.rst`, and the layouts in `layout/README.md`.

@@ -2,18 +2,20 @@
 
 The capacitor array, the comparator's cells and the two reset switches are drawn by short Magic scripts in this folder, one a cell. Each script places the kit's devices (the array paints its MIM units as plain layers, the other cells take the kit's device generators through `magic::gencell`), joins them with painted metal, labels every port on metal and writes `build/layout/CELL.gds`, which is never committed. Each cell has its own sign-off configuration, `signoff/CELL.toml`, with the kit's DRC, LVS against the cell's schematic and one row on the cell alone.
 
-| Cell | Script | Size | Area | Row of its own configuration |
-|---|---|---|---|---|
-| cap_array | `cap_array.tcl` | 106.8 um x 129.2 um | 13,787 um2 | array_weight_error, array_lower_sum_error |
-| preamp | `preamp.tcl` | 43.5 um x 167.6 um | 7,297 um2 | preamp_drawn_gain |
-| coupling_caps | `coupling_caps.tcl` | 41.8 um x 25.7 um | 1,074 um2 | coupling_ratio_mismatch |
-| latch | `latch.tcl` | 34.2 um x 31.0 um | 1,060 um2 | latch_resolve |
-| bias | `bias.tcl` | 24.2 um x 65.7 um | 1,588 um2 | bias_tail_current |
-| bias_amp | `bias_amp.tcl` | 33.7 um x 26.3 um | 887 um2 | bias_amp_phase_margin |
-| reset_switch_top | `reset_switch_top.tcl`, `reset_switch.tcl` | 20.4 um x 19.2 um | 392 um2 | reset_top_injection |
-| reset_switch_x | `reset_switch_x.tcl`, `reset_switch.tcl` | 16.0 um x 11.2 um | 180 um2 | reset_x_injection |
+| Cell | Script | Size | Area | Row of its own configuration | Limit | tt, slow, fast |
+|---|---|---|---|---|---|---|
+| cap_array | `cap_array.tcl` | 106.8 um x 129.2 um | 13,787 um2 | array_weight_error, array_lower_sum_error | 2.8 LSB, 0.2% | 0.130 LSB, +0.024% (tt only) |
+| preamp | `preamp.tcl` | 43.5 um x 167.6 um | 7,297 um2 | preamp_drawn_gain | 8 to 15 | 12.53, 14.15, 11.13 |
+| coupling_caps | `coupling_caps.tcl` | 41.8 um x 25.7 um | 1,074 um2 | coupling_ratio_mismatch | at most 0.01% | 0.00014, 0.00013, 0.00015% |
+| latch | `latch.tcl` | 34.2 um x 31.0 um | 1,060 um2 | latch_resolve | at most 15 ns | 5.76, 10.01, 4.00 ns |
+| bias | `bias.tcl` | 24.2 um x 65.7 um | 1,588 um2 | bias_tail_current | at least 45.3 uA | 76.3, 69.3, 85.5 uA |
+| bias_amp | `bias_amp.tcl` | 33.7 um x 26.3 um | 887 um2 | bias_amp_phase_margin | at least 45 degrees | 70.5, 66.1, 73.9 degrees |
+| reset_switch_top | `reset_switch_top.tcl`, `reset_switch.tcl` | 20.4 um x 19.2 um | 392 um2 | reset_top_injection | at most 0.30 mV | 0.053, 0.002, 0.158 mV |
+| reset_switch_x | `reset_switch_x.tcl`, `reset_switch.tcl` | 16.0 um x 11.2 um | 180 um2 | reset_x_injection | at most 0.03 mV | 0.0022, 0.0009, 0.0097 mV |
 
-The converter's configuration, `signoff/oursarcal.toml`, simulates every drawn cell from its extraction. The wires between the cells are not drawn and stay estimated loads in `spice/comparator.spice` and `spice/cdac.spice`: the preamp outputs to the coupling capacitors, the top plates to the latch, the bias lines, the routes to the block edge and TOP's route from the array to the preamp. Magic extracts capacitance only.
+The figures are those of each cell's `signoff run` in the clean-clone CI of commit fd93086, where every configuration ended SIGNOFF PASS. DRC took 3 to 6 s a cell, LVS and extraction at most 3 s each. The rows are the project's own, each derived from a row or budget of the converter in its configuration's comment.
+
+The converter's configuration, `signoff/oursarcal.toml`, simulates every drawn cell from its extraction. The wires between the cells are not drawn and stay estimated loads in `spice/comparator.spice` and `spice/cdac.spice`: the preamp outputs to the coupling capacitors, the top plates to the latch, the bias lines, the routes to the block edge and TOP's route from the array to the preamp. Magic extracts capacitance only. The wiring capacitances given for each cell below come from Magic's extraction of the cell in commit fd93086 (`signoff extract signoff/CELL.toml CELL`).
 
 ## Capacitor array
 
@@ -99,6 +101,8 @@ The loads lie directly under the pair's well, and OUTP and OUTN reach them throu
 | VDD, VSS | met1 | top of the pair's well ring, bottom of the substrate ring around the loads |
 
 The extraction holds 36 devices: 20 pair fingers (4 of them dummies), 8 tail fingers, 6 resistor segments and 2 bleed sinks. Its wiring puts 46 fF on each input, 39 fF on each output and 63 fF on BIAS. About 13 fF of each output is coupling to its own gates and about 15 fF goes to the pair's common source, both inherent in 400 um of contacted fingers.
+
+A load drawn unlike the schematic stops `make layout`, because the LVS of the preamp's extraction compares the loads' summed length. The planted faults `tests/faults/dropped_zero_preamp_loads.patch` and `tests/faults/short_preamp_loads.patch` therefore shorten the loads to 8 um and 20 um in the schematic and the script alike, and the converter's configuration must catch them with model_sndr. It catches the 8 um loads. The 20 um loads are a listed miss in `signoff/pending`.
 
 ## Coupling capacitors
 
