@@ -302,4 +302,4 @@ Planted faults of the schematic no longer simulated
    The planted preamp load faults and the storage switch fault patched schematics, which the converter no longer simulates once the cells are drawn. The load faults were first moved to the preamp's layout script alone, and then ``make layout`` stopped on them, because the LVS of the preamp's extraction compares the loads' summed length with the schematic's. A load length slipped in the layout alone is thus refused by the build; the load faults now patch the schematic and the layout script alike, so that only a simulation can catch them. The 8 um loads fail model_sndr (50.9 to 51.8 dB), and the 20 um loads stay a listed miss (55.6 to 56.5 dB; ``signoff run --only faults`` on the work tree before the drawn cells were committed). The storage switch fault stays a schematic slip, which the LVS of the drawn latch catches.
 
 Wrong decision after a full-scale trial at fast, low supply and 85 C
-   ``make crossings`` on commit fd93086 found the comparator deciding the wrong way at the fast_hot_low_supply crossing (ff, 1.62 V, 85 C, passives low) for 0.5 LSB below the threshold after a full-scale decision of the other sign. The same bench with the preamp's schematic in place of its extraction, every other cell still extracted, resolves in 6.66 ns. During the full-scale trial the steered side's output rises to 1.35 V, which drives the pair and its tail into triode with the common source near VDD. When the next trial brings TOP back near VCM, the common source discharges into both loads, and both outputs rise to about 1.15 V. The output common mode then recovers with the loads' time constant, which the drawn preamp's wiring lengthens (0.945 V against 0.872 V on the schematic 22.5 ns after the trial), and it pulls TOP through the pair's gate-drain coupling. At the decision TOP is still 0.52 mV from its final value, more than the 0.48 mV that 0.5 LSB gives at TOP. In a copy of that run, two nfet_01v8_lvt of 1 um x 0.5 um, each diode connected from one preamp output to the other, clamp the differential output near 0.85 V, and the comparator resolves in 6.44 ns (6.29 ns with 4 um devices). The clamp is not in the preamp yet: it must be drawn, and its effect on the gain, noise and offset checked at every corner. The miss is listed in ``signoff/pending``.
+   ``make crossings`` on commit fd93086 found the comparator deciding the wrong way at the fast_hot_low_supply crossing (ff, 1.62 V, 85 C, passives low) for 0.5 LSB below the threshold after a full-scale decision of the other sign. The same bench with the preamp's schematic in place of its extraction, every other cell still extracted, resolves in 6.66 ns. During the full-scale trial the steered side's output rises to 1.35 V, which drives the pair and its tail into triode with the common source near VDD. When the next trial brings TOP back near VCM, the common source discharges into both loads, and both outputs rise to about 1.15 V. The output common mode then recovers with the loads' time constant, which the drawn preamp's wiring lengthens (0.945 V against 0.872 V on the schematic 22.5 ns after the trial), and it pulls TOP through the pair's gate-drain coupling. At the decision TOP is still 0.52 mV from its final value, more than the 0.48 mV that 0.5 LSB gives at TOP. A first remedy was tried in a copy of the project. Two nfet_01v8_lvt of 1 um x 0.5 um, each diode connected from one preamp output to the other, clamp the differential output near 0.85 V. Drawn beside the bleed sinks, they pass the preamp's own sign-off with its gain unchanged (12.53 at tt), and the comparator resolves at the crossing in 6.44 ns at 85 C and 9.03 ns at -40 C. At the slow corner and 85 C, however, the comparator then decides the wrong way (19.7 ns at -40 C). Without the flood from the common source, the differential output decays from the clamp level with the output time constant alone, about 8 ns (loads of about 26 kOhm against the coupling capacitors in series with the latch inputs), and 31 ns after the trial 28 mV are left at the preamp output against the 7 mV that 0.5 LSB gives there. The clamp was therefore not kept. A remedy must shorten the preamp's output time constant or clear the preamp outputs at the start of each trial, and hold at every corner and crossing. The miss is listed in ``signoff/pending``.
