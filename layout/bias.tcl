@@ -1,40 +1,8 @@
 # oursarcal preamp bias cell
 
 set output build/layout
+source layout/draw.tcl
 units microns
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc tag {text layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $text c $layer
-}
-
-# Place one of the kit's devices with its centre at x y
-proc place {device name x y args} {
-    box values 0um 0um 0um 0um
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [format %.3fum [expr {$x - ($x2 - $x1) / 2.0}]] [format %.3fum [expr {$y - ($y2 - $y1) / 2.0}]]
-    select clear
-}
-
-# Vias with their pads
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
 
 cellname rename (UNNAMED) bias
 
@@ -49,7 +17,7 @@ set half 5.0
 set drain(SENSE) {2 4 8 10}
 set drain(NBIAS) {6}
 set source {0 1 3 5 7 9 11 12}
-place sky130_fd_pr__pfet_01v8_lvt mirror 0 0 w 10 l 2 nf $fingers guard 1 viagt 100 viagb 100
+place_centred sky130_fd_pr__pfet_01v8_lvt mirror 0 0 w 10 l 2 nf $fingers guard 1 viagt 100 viagb 100
 select cell mirror
 rotate 270
 select cell mirror
@@ -123,7 +91,7 @@ set segment_length 60
 set sense_y [expr {[stripe $fingers] + 1.86}]
 set resistor_x 12.2
 set resistor_y [expr {$sense_y - 31.0}]
-place sky130_fd_pr__res_high_po_0p69 string $resistor_x $resistor_y w 1.0 wmin 1.0 wmax 1.0 l $segment_length nx $segments guard 1 viagl 100 viagr 100
+place_centred sky130_fd_pr__res_high_po_0p69 string $resistor_x $resistor_y w 1.0 wmin 1.0 wmax 1.0 l $segment_length nx $segments guard 1 viagl 100 viagr 100
 proc segment_x {index} {
     global resistor_x segments segment_pitch
     expr {$resistor_x + ($index - ($segments - 1) / 2.0) * $segment_pitch}
@@ -162,7 +130,7 @@ tag SENSE metal2 [expr {$x - 0.16}] [expr {$sense_y - 0.16}] [expr {$x + 0.16}] 
 set nbias_x -2.5
 set diode_y [expr {[stripe 0] - 4.96}]
 set diode_x [expr {$nbias_x + 1.145}]
-place sky130_fd_pr__nfet_01v8 diode $diode_x $diode_y w 4 l 2 nf 1 guard 1 botc 0 viagr 100
+place_centred sky130_fd_pr__nfet_01v8 diode $diode_x $diode_y w 4 l 2 nf 1 guard 1 botc 0 viagr 100
 set drain_x [expr {$diode_x - 1.145}]
 rect metal1 [expr {$drain_x - 0.115}] [expr {$diode_y + 1.8}] [expr {$diode_x - 0.9}] [expr {$diode_y + 2.39}]
 rect metal1 [expr {$diode_x + 1.03}] [expr {$diode_y - 0.3}] [expr {$diode_x + 1.8}] [expr {$diode_y + 0.3}]

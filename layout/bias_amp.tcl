@@ -1,34 +1,8 @@
 # oursarcal bias loop amplifier
 
 set output build/layout
+source layout/draw.tcl
 units microns
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc tag {text layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $text c $layer
-}
-
-# Place one of the kit's devices with its centre at x y
-proc place {device name x y args} {
-    box values 0um 0um 0um 0um
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [format %.3fum [expr {$x - ($x2 - $x1) / 2.0}]] [format %.3fum [expr {$y - ($y2 - $y1) / 2.0}]]
-    select clear
-}
-
-# Via from metal1 to metal2 with its pads
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
 
 cellname rename (UNNAMED) bias_amp
 
@@ -38,11 +12,11 @@ cellname rename (UNNAMED) bias_amp
 set pair_y 0
 set pair_half 2.0
 set pair_pitch 1.29
-place sky130_fd_pr__nfet_01v8_lvt pair 0 $pair_y w 4 l 1 nf 2 guard 1 viagl 100 viagr 100
+place_centred sky130_fd_pr__nfet_01v8_lvt pair 0 $pair_y w 4 l 1 nf 2 guard 1 viagl 100 viagr 100
 set mirror_y 6.2
 set mirror_half 1.0
 set mirror_pitch 2.29
-place sky130_fd_pr__pfet_01v8_lvt mirror 0 $mirror_y w 2 l 2 nf 2 guard 1 viagt 100
+place_centred sky130_fd_pr__pfet_01v8_lvt mirror 0 $mirror_y w 2 l 2 nf 2 guard 1 viagt 100
 
 # Tail resistor
 # R1 is 30 straight segments of 20 um in series, so the extracted length is 600 um exactly.
@@ -52,7 +26,7 @@ set segment_length 20
 set segment_pitch 0.83
 set resistor_x 17.6
 set resistor_y 9.86
-place sky130_fd_pr__res_high_po_0p35 tail_resistor $resistor_x $resistor_y w 0.35 l $segment_length nx $segments guard 1 viagl 100 viagr 100
+place_centred sky130_fd_pr__res_high_po_0p35 tail_resistor $resistor_x $resistor_y w 0.35 l $segment_length nx $segments guard 1 viagl 100 viagr 100
 proc segment_x {index} {
     global resistor_x segments segment_pitch
     expr {$resistor_x + ($index - ($segments - 1) / 2.0) * $segment_pitch}

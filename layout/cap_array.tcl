@@ -22,20 +22,11 @@ set hole_high [expr {$track_first + 4 * $track_pitch + $track_width / 2 + 0.045 
 
 set plate_nets {B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BD K4 K3 K2 K1 K0}
 set output build/layout
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
+source layout/draw.tcl
 
 proc clear {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     erase $layer
-}
-
-proc tag {text layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $text c $layer
 }
 
 # Rank of a position in a 32 x 32 ordered-dither (Bayer) matrix

@@ -7,6 +7,7 @@ set pitch_x 9.00
 set surround 0.14
 set active {{A B B A} {B A A B}}
 set output build/layout
+source layout/draw.tcl
 
 # Each plate runs 0.6 um past its capm on the side away from the array centre, where its
 # via2 sits clear of the capm. That side needs 2.0 um to the next capm for capm.11.
@@ -22,16 +23,6 @@ set dummy_gap(y) 2.00
 # The layout has 180 degree symmetry about the array centre, which maps A onto B
 set span_x [expr {3 * $pitch_x + $unit}]
 set span_y [expr {[dict get $row_y 1] + $unit}]
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc tag {text layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $text c $layer
-}
 
 # Paint a rectangle and its image under the half turn
 proc pair {layer x1 y1 x2 y2} {

@@ -1,6 +1,7 @@
 # oursarcal StrongARM latch
 
 set output build/layout
+source layout/draw.tcl
 
 # Levels in um
 # The NMOS row hangs from its diffusion tops and the PMOS row stands on its diffusion
@@ -28,28 +29,8 @@ array set track_end {LATCH left RESET right COMP right}
 # INP and INN see the same edges of RESET, discharge and qb.
 set mirrored {RESET discharge qb}
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc tag {text layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $text c $layer
-}
-
-# Square via pads, met1 to met2 and met2 to met3
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+# Via2 pads here are 0.40 um square
+set via2_pad 0.20
 
 # Tap strip with its contacts, li and met1
 proc tap {kind x1 x2 y} {
@@ -351,8 +332,8 @@ if {abs($inp_column + $riser) > 0.001} {error "the storage switches are not mirr
 set far [expr {[pair_strip [expr {$fingers - 2}]] + 0.16}]
 rect metal2 [expr {-$riser - 0.2}] [expr {$lower - 0.16}] -0.4 [expr {$lower + 0.16}]
 rect metal2 0.4 [expr {$upper - 0.16}] $far [expr {$upper + 0.16}]
-via2 -0.6 $lower
-via2 0.6 $upper
+via2 -0.6 $lower $via2_pad
+via2 0.6 $upper $via2_pad
 rect metal3 -0.8 [expr {$lower - 0.2}] 0.8 [expr {$upper + 0.2}]
 rect metal2 [expr {-$far}] [expr {$upper - 0.16}] 0.16 [expr {$upper + 0.16}]
 rect metal2 -0.16 [expr {$lower - 0.16}] 0.16 [expr {$upper + 0.16}]
@@ -393,27 +374,27 @@ foreach {net upper column} [list xn M10 $xn_column xp M11 $xp_column] {
     set x [strip $upper S]
     set y [expr {[lindex $device($upper) 6] - 0.5}]
     via1 $x $y
-    via2 $x $y
+    via2 $x $y $via2_pad
     rect metal3 [expr {$x - 0.2}] [expr {$landing - 0.2}] [expr {$x + 0.2}] [expr {$bus(xn) + 0.2}]
-    via2 $x $bus($net)
+    via2 $x $bus($net) $via2_pad
     rect metal3 [expr {min($x, $column) - 0.2}] [expr {$landing - 0.2}] [expr {max($x, $column) + 0.2}] [expr {$landing + 0.2}]
-    via2 $column $landing
+    via2 $column $landing $via2_pad
 }
 
 # Feed the tail from M7 into the lower tap strip, which the end strips join to the sources
 set x [strip M7 D]
 set y [expr {[lindex $device(M7) 6] - 0.25}]
 via1 $x $y
-via2 $x $y
+via2 $x $y $via2_pad
 rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $tail_low
-via2 $x $tail_low
+via2 $x $tail_low $via2_pad
 via1 $x $tail_low
 
 # Take the inputs down the sides to the storage switches
 foreach {net x} [list INP [expr {-$riser}] INN $riser] {
-    via2 $x $landing
+    via2 $x $landing $via2_pad
     rect metal3 [expr {$x - 0.2}] $landing [expr {$x + 0.2}] $bus($net)
-    via2 $x $bus($net)
+    via2 $x $bus($net) $via2_pad
 }
 
 # Write the layout

@@ -6,6 +6,7 @@ set unit_width 3.23
 set finger_w 50
 set pattern {A B B A B A A B}
 set output build/layout
+source layout/draw.tcl
 
 set gate_net(A) INP
 set gate_net(B) INN
@@ -47,16 +48,6 @@ set tail_tap 10.20
 set tail_bus(VDD) -60.00
 set tail_bus(source) -59.20
 set riser_x 14.50
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc tag {text layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $text c $layer
-}
 
 proc place {device name x y args} {
     box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]

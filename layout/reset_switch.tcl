@@ -1,40 +1,8 @@
 # oursarcal reset switch, both widths
 
 set output build/layout
+source layout/draw.tcl
 units microns
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc tag {text layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $text c $layer
-}
-
-# Place one of the kit's devices with its centre at x y
-proc place {device name x y args} {
-    box values 0um 0um 0um 0um
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [format %.3fum [expr {$x - ($x2 - $x1) / 2.0}]] [format %.3fum [expr {$y - ($y2 - $y1) / 2.0}]]
-    select clear
-}
-
-# Vias with their pads
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
 
 proc hbar {layer x1 x2 y half} {
     rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
@@ -82,8 +50,8 @@ foreach stage $stages {
     set x [expr {$column * $column_pitch}]
     set drain($column) [expr {$x + 0.7}]
     set gate_x($column) $x
-    place sky130_fd_pr__pfet_01v8 $p $x $pmos_y w $width($p) l 0.15 nf 1 guard 1 viagl 100
-    place sky130_fd_pr__nfet_01v8 $n $x 0 w $width($n) l 0.15 nf 1 guard 1 viagl 100
+    place_centred sky130_fd_pr__pfet_01v8 $p $x $pmos_y w $width($p) l 0.15 nf 1 guard 1 viagl 100
+    place_centred sky130_fd_pr__nfet_01v8 $n $x 0 w $width($n) l 0.15 nf 1 guard 1 viagl 100
     foreach {y ring rail} [list $pmos_y [expr {$pmos_y + $width($p) / 2.0 + 0.5}] $vdd_y 0 [expr {-$width($n) / 2.0 - 0.5}] $vss_y] {
         hbar metal1 [expr {$x - 0.8}] [expr {$x - 0.2}] $y 0.15
         vbar metal1 [expr {$x - 0.79}] $ring $rail 0.115
@@ -113,7 +81,7 @@ set fingers [expr {$dummy_fingers + $switch_fingers}]
 set finger_pitch 0.48
 set first_stripe [expr {$drain(2) + 3.3}]
 set switch_x [expr {$first_stripe + $fingers * $finger_pitch / 2.0}]
-place sky130_fd_pr__nfet_01v8 switch $switch_x 0 w 2 l 0.15 nf $fingers guard 1 viagb 100
+place_centred sky130_fd_pr__nfet_01v8 switch $switch_x 0 w 2 l 0.15 nf $fingers guard 1 viagb 100
 proc stripe {index} {
     global first_stripe finger_pitch
     expr {$first_stripe + $index * $finger_pitch}

@@ -7,6 +7,11 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from oursarcal.netlist import NetlistError, spice_number  # noqa: E402
+
 # Kit transistors whose fingers are merged; resistors, capacitors and other devices are kept
 MERGED_MODELS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
@@ -27,12 +32,10 @@ def parameters(words, line):
 
 
 def number(text, line):
-    """A SPICE number with an optional scale suffix."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(k|m|u|n|p|f)?", text.lower())
-    if not match:
-        raise MergeError(f"not a number: {text} in: {line}")
-    scale = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, None: 1.0}
-    return float(match.group(1)) * scale[match.group(2)]
+    try:
+        return spice_number(text)
+    except NetlistError as error:
+        raise MergeError(f"{error} in: {line}") from None
 
 
 def merge(text):

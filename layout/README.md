@@ -1,6 +1,6 @@
 # Layout
 
-The capacitor array, the comparator's cells and the two reset switches are drawn by short Magic scripts in this folder, one a cell. Each script places the kit's devices (the array paints its MIM units as plain layers, the other cells take the kit's device generators through `magic::gencell`), joins them with painted metal, labels every port on metal and writes `build/layout/CELL.gds`, which is never committed. Each cell has its own sign-off configuration, `signoff/CELL.toml`, with the kit's DRC, LVS against the cell's schematic and one row on the cell alone.
+The capacitor array, the comparator's cells and the two reset switches are drawn by short Magic scripts in this folder, one a cell. Each script places the kit's devices (the array paints its MIM units as plain layers, the other cells take the kit's device generators through `magic::gencell`), joins them with painted metal, labels every port on metal and writes `build/layout/CELL.gds`, which is never committed. The helpers they share, painted and labelled boxes, a device placed by its centre and square vias, are in `draw.tcl`. Each cell has its own sign-off configuration, `signoff/CELL.toml`, with the kit's DRC, LVS against the cell's schematic and one row on the cell alone.
 
 | Cell | Script | Size | Area | Row of its own configuration | Limit | tt, slow, fast |
 |---|---|---|---|---|---|---|
