@@ -95,7 +95,7 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`.ci/run` installs make, patch and git where they are missing, prints `signoff/pending`, and runs `make check`. In the sign-off run the controller_flow bench takes the controller through the stock flow again on one core, beside the other benches. The clean-clone CI of commit fd93086 took 26 min 7 s on 8 cores and 7,610 s of user CPU, which would come to about 65 minutes on two cores; no 2-core machine was tried. In it the converter's sign-off spent 883 s on its rows and 302 s on its faults, and the converter bench took 275, 290 and 298 s at tt, slow and fast.
+`.ci/run` installs make, patch and git where they are missing, prints `signoff/pending`, and runs `make check`. In the sign-off run the controller_flow bench takes the controller through the stock flow again on one core, beside the other benches. The clean-clone CI of commit fd93086 took 26 min 7 s on 8 cores and 7,610 s of user CPU, which would come to about 65 minutes on two cores; no 2-core machine was tried. The clean-clone CI of commit 71de0dc took 27 min 33 s and 8,273 s of user CPU, about 70 minutes on two cores. In it the converter's sign-off spent 883 s on its rows and 302 s on its faults, and the converter bench took 275, 290 and 298 s at tt, slow and fast. In the clean-clone CI of commit 71de0dc, where every bench ran slower, the same simulations took 352, 358 and 371 s, so the fast corner went 11 s past 6 minutes; `signoff/pending` lists it.
 
 Other targets:
 
