@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := input_switch reset_switch_top reset_switch_x plate_driver cal_driver cap_array preamp coupling_caps latch bias bias_amp
+CELLS := input_switch reset_switch_top reset_switch_x plate_driver cal_driver cap_array preamp equaliser coupling_caps latch bias bias_amp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -83,7 +83,7 @@ $(ROUTED)/6_final.v: $(FLOW_SOURCES) | preflight
 	@tail -22 build/flow.log
 
 # Layouts, rebuilt on every call because Magic takes seconds a cell
-LAYOUTS := cap_array bias bias_amp reset_switch_top reset_switch_x latch preamp coupling_caps
+LAYOUTS := cap_array bias bias_amp reset_switch_top reset_switch_x latch preamp equaliser coupling_caps
 # Further drawn cells, one script each: add the cell's name above once layout/CELL.tcl exists
 MAGIC := PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout layout_plot FORCE

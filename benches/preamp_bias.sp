@@ -15,19 +15,20 @@ lcm vcm_l vcm 1n
 * Small differential step on INP for the gain
 vstep inp vcm 0
 
-* Bias loop, preamp and its load: the coupling capacitors and
+* Bias loop, preamp and its load: the equaliser between trials, the coupling capacitors and
 * the latch, held in reset with its inputs stored at VCM.
 * The preamp and the bias cells have supply sources of their own, which give their currents,
 * because the drawn cells' devices carry other names than the schematic's.
 xbias_amp sense vref bias vdd_amp 0 bias_amp
 xbias bias sense nbias vdd_bias 0 bias
 xpreamp inp vcm outp outn bias nbias vdd_preamp 0 preamp
+xequaliser latch outp outn vdd 0 equaliser
 xcoupling outp outn latp latn coupling_caps
 xlatch latp latn reset vcm latch comp vdd 0 latch
 vreset reset 0 {vdd}
 vlatch latch 0 0
-cwire_outp outp 0 10f
-cwire_outn outn 0 10f
+cwire_outp outp 0 12f
+cwire_outn outn 0 12f
 cwire_latp latp 0 4f
 cwire_latn latn 0 4f
 cwire_bias bias 0 5f

@@ -214,7 +214,7 @@ Every figure below comes from one of three corners of process, supply and temper
 Results
 -------
 
-The table holds every row of the specification and the project's own rows, with the worst figure at each corner. A row that the specification names at one corner only is left empty at the others. The column "From" says what was simulated: the Python model, the transistors, a block alone, or the routed controller. The capacitor array, the preamp, the coupling capacitors, the latch, the bias cell, the bias loop amplifier and both reset switches are drawn, and every figure simulates them from their extractions, with estimated loads for the wires between them. The input switches, plate drivers and calibration drivers are simulated from their schematics with estimated wire loads.
+The table holds every row of the specification and the project's own rows, with the worst figure at each corner. A row that the specification names at one corner only is left empty at the others. The column "From" says what was simulated: the Python model, the transistors, a block alone, or the routed controller. The capacitor array, the preamp, the preamp output equaliser, the coupling capacitors, the latch, the bias cell, the bias loop amplifier and both reset switches are drawn, and every figure simulates them from their extractions, with estimated loads for the wires between them. The input switches, plate drivers and calibration drivers are simulated from their schematics with estimated wire loads.
 
 .. include:: results.rst
 
@@ -525,6 +525,9 @@ Area
    * - Preamp
      - 43.5 um x 167.6 um, 7,297 um2
      - input pair of 16 fingers of 50 um in a common centroid with 4 dummies, tail of 8 fingers, loads of 2 x 40 um a side with 2 dummies, bleed sinks
+   * - Preamp output equaliser
+     - 15.2 um x 13.9 um, 211 um2
+     - transmission gate and two lvt clamp diodes on the preamp outputs, one-shot of a res_high_po of 4 segments and a MIM capacitor, NOR and three inverters
    * - Coupling capacitors
      - 41.8 um x 25.7 um, 1,074 um2
      - 8 cap_mim_m3_1 units of 7.5 um in a common centroid, 16 dummies
@@ -560,5 +563,3 @@ Use CAL_REPEAT = 8. With one measurement per direction, comparator noise raises 
 The comparator stores its offset while RESET is high, and what is left shifts the transfer curve. Its 3 sigma about the mean at the input is 0.768, 0.670 and 0.962 mV at tt, slow and fast, about means of +0.030, -0.065 and +0.110 mV (comparator_offset, 30 samples in the clean-clone CI of commit fd93086), so the mean plus and minus 3 sigma lies between -0.853 and +1.072 mV at fast. The means are the offset that the drawn layout adds, since mismatch gives none. The charge that the TOP reset switch injects adds to it. The offset code (READ_SEL = 10) tells you its sign and size in steps.
 
 The comparator noise is an estimate from .noise, because ngspice's devices make no noise in a transient.
-
-At ff with a 1.62 V supply, 85 C and low resistors and capacitors, a crossing inside the specification's ranges but outside the three corners of the results, the comparator decides the wrong way for 0.5 LSB after a full-scale decision of the other sign (``make crossings`` on commit fd93086). The drawn preamp's outputs recover too slowly from the full-scale trial there. The converter bench has not been run at that crossing, so the effect on the codes is not measured.

@@ -302,4 +302,24 @@ Planted faults of the schematic no longer simulated
    The planted preamp load faults and the storage switch fault patched schematics, which the converter no longer simulates once the cells are drawn. The load faults were first moved to the preamp's layout script alone, and then ``make layout`` stopped on them, because the LVS of the preamp's extraction compares the loads' summed length with the schematic's. A load length slipped in the layout alone is thus refused by the build; the load faults now patch the schematic and the layout script alike, so that only a simulation can catch them. The 8 um loads fail model_sndr (50.9 to 51.8 dB), and the 20 um loads stay a listed miss (55.6 to 56.5 dB; ``signoff run --only faults`` on the work tree before the drawn cells were committed). The storage switch fault stays a schematic slip, which the LVS of the drawn latch catches.
 
 Wrong decision after a full-scale trial at fast, low supply and 85 C
-   ``make crossings`` on commit fd93086 found the comparator deciding the wrong way at the fast_hot_low_supply crossing (ff, 1.62 V, 85 C, passives low) for 0.5 LSB below the threshold after a full-scale decision of the other sign. The same bench with the preamp's schematic in place of its extraction, every other cell still extracted, resolves in 6.66 ns. During the full-scale trial the steered side's output rises to 1.35 V, which drives the pair and its tail into triode with the common source near VDD. When the next trial brings TOP back near VCM, the common source discharges into both loads, and both outputs rise to about 1.15 V. The output common mode then recovers with the loads' time constant, which the drawn preamp's wiring lengthens (0.945 V against 0.872 V on the schematic 22.5 ns after the trial), and it pulls TOP through the pair's gate-drain coupling. At the decision TOP is still 0.52 mV from its final value, more than the 0.48 mV that 0.5 LSB gives at TOP. A first remedy was tried in a copy of the project. Two nfet_01v8_lvt of 1 um x 0.5 um, each diode connected from one preamp output to the other, clamp the differential output near 0.85 V. Drawn beside the bleed sinks, they pass the preamp's own sign-off with its gain unchanged (12.53 at tt), and the comparator resolves at the crossing in 6.44 ns at 85 C and 9.03 ns at -40 C. At the slow corner and 85 C, however, the comparator then decides the wrong way (19.7 ns at -40 C). Without the flood from the common source, the differential output decays from the clamp level with the output time constant alone, about 8 ns (loads of about 26 kOhm against the coupling capacitors in series with the latch inputs), and 31 ns after the trial 28 mV are left at the preamp output against the 7 mV that 0.5 LSB gives there. The clamp was therefore not kept. A remedy must shorten the preamp's output time constant or clear the preamp outputs at the start of each trial, and hold at every corner and crossing. The miss is listed in ``signoff/pending``.
+   ``make crossings`` on commit fd93086 found the comparator deciding the wrong way at the fast_hot_low_supply crossing (ff, 1.62 V, 85 C, passives low) for 0.5 LSB below the threshold after a full-scale decision of the other sign. The same bench with the preamp's schematic in place of its extraction, every other cell still extracted, resolves in 6.66 ns. During the full-scale trial the steered side's output rises to 1.35 V, which drives the pair and its tail into triode with the common source near VDD. When the next trial brings TOP back near VCM, the common source discharges into both loads, and both outputs rise to about 1.15 V. The output common mode then recovers with the loads' time constant, which the drawn preamp's wiring lengthens (0.945 V against 0.872 V on the schematic 22.5 ns after the trial), and it pulls TOP through the pair's gate-drain coupling. At the decision TOP is still 0.52 mV from its final value, more than the 0.48 mV that 0.5 LSB gives at TOP. A first remedy was tried in a copy of the project. Two nfet_01v8_lvt of 1 um x 0.5 um, each diode connected from one preamp output to the other, clamp the differential output near 0.85 V. Drawn beside the bleed sinks, they pass the preamp's own sign-off with its gain unchanged (12.53 at tt), and the comparator resolves at the crossing in 6.44 ns at 85 C and 9.03 ns at -40 C. At the slow corner and 85 C, however, the comparator then decides the wrong way (19.7 ns at -40 C). Without the flood from the common source, the differential output decays from the clamp level with the output time constant alone, about 8 ns (loads of about 26 kOhm against the coupling capacitors in series with the latch inputs), and 31 ns after the trial 28 mV are left at the preamp output against the 7 mV that 0.5 LSB gives there. The clamp was therefore not kept. A remedy had to shorten the preamp's output time constant or clear the preamp outputs at the start of each trial, and hold at every corner and crossing. The equaliser and clamp of the next section do both, and the crossing resolves in 7.10 ns at -40 C and 5.67 ns at 85 C.
+
+Preamp output equaliser
+-----------------------
+
+The figures below come from ``signoff sim`` of the comparator bench and the equaliser's cell bench on the work tree before the equaliser was committed, and from study runs of the converter deck described in the last entry.
+
+Wrong decision after a 256 LSB trial at slow and 85 C
+   The comparator bench preceded its 0.5 LSB decisions with a full-scale trial only. With two more frames, code 768 then 512 and code 256 then 512, the drawn comparator decided the 768 frame the wrong way at slow at both -40 C and 85 C (resolve_ns of 1000). The 256 LSB trial steers the whole tail current into one load and leaves 0.99 V between the preamp outputs at 85 C. After the next trial the difference decays with the preamp's output time constant of about 7 ns (26 kOhm loads against the pair's drains, the wiring and the coupling capacitors in series with the latch inputs), 608 mV 5 ns into the trial, 216 mV at 12.5 ns, 60 mV at 22.5 ns and still +17.9 mV when LATCH rises, where 0.5 LSB gives about -6 mV. After a full-scale trial the common source floods both outputs, so their difference collapses within 5 ns, which is why the full-scale frames passed. The converter bench's four levels never leave a residue below 1 LSB right after a large one of the other sign, and dac_settling holds LATCH low, so it sees TOP and not the preamp. A study run of the converter deck at slow and 85 C, calibrated in fine mode, with 21 inputs from 255 to 257.5 LSB in 1/8 LSB steps (the converter bench's plan with those levels) gave code 255 from 255 to 257.25 LSB and no code 256 at all, against the 0.6 LSB of DNL.
+
+Equaliser without a clamp
+   A transmission gate across the preamp outputs, closed for a few nanoseconds after each LATCH fall by a one-shot in the comparator, clears the previous trial before the next decision. With a 9 ns pulse the 768 and 256 frames resolved in 8.5 ns at -40 C and 7.1 ns at 85 C at slow. At the fast_hot_low_supply crossing (ff, 1.62 V, 85 C, passives low), however, the full-scale frame still decided the wrong way, because the flood from the common source lifts both outputs together, and their common mode recovers with the same time constant and pulls TOP through the pair's gate-drain capacitance, as Wrong decision after a full-scale trial at fast, low supply and 85 C describes.
+
+Equaliser with a clamp
+   Two diode-connected nfet_01v8_lvt of 1 um x 0.5 um across the outputs, the clamp tried before at that crossing, keep a saturating trial from driving the pair and its tail into triode. The clamp alone failed at slow and 85 C. With the equaliser the two together resolve every frame at slow (13.9 ns at -40 C, 7.8 ns at 85 C) and at the crossing (7.1 ns at -40 C, 5.7 ns at 85 C) with the equaliser's schematic.
+
+Pulse timer following the devices
+   The first one-shot charged a 55 fF MIM capacitor through a weak pfet of 0.42/1 um. Its pulse was 9.5 ns at slow but 2.7 ns at ff, 1.98 V, -40 C, a spread of 3.6 across the corners. The timer now charges a 0.18 pF MIM capacitor through a 36 kOhm res_high_po, switched by a pfet of 1/0.15 um, so the pulse follows the passives. The drawn equaliser gives 6.4, 9.1 and 5.0 ns at tt, slow and fast with C1 at 10 um x 10 um, 0.9 ns inside the 10 ns of equaliser_pulse at slow, and 8.0 ns at slow with C1 at 10 um x 8.6 um.
+
+Converter across code 256 with the equaliser
+   The same study run of the converter deck at slow and 85 C with the drawn equaliser gives code 255 from 255 to 256.125 LSB, code 256 from 256.25 to 256.875 LSB (0.75 LSB wide, DNL -0.25 LSB) and code 257 from 257 LSB on. Bit 8's decision after the 256 LSB trial turns between TOP 0.082 and 0.208 mV below VCM, where without the equaliser it still took TOP for above VCM at 1.17 mV below (0.1 mV of TOP is about 0.1 LSB at the input). The comparator bench with the drawn equaliser resolves in 14.22 ns at -40 C and 7.85 ns at 85 C at slow, and in 7.10 and 5.67 ns at the fast_hot_low_supply crossing.

@@ -33,3 +33,20 @@ proc via2 {x y {pad 0.19}} {
     rect metal3 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
+
+# Bars of a given half width along a line
+proc hbar {layer x1 x2 y half} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc vbar {layer x y1 y2 half} {
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# Wire through a list of points, each leg with square ends
+proc route {layer half args} {
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}

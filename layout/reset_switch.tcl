@@ -4,22 +4,6 @@ set output build/layout
 source layout/draw.tcl
 units microns
 
-proc hbar {layer x1 x2 y half} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vbar {layer x y1 y2 half} {
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# Wire through a list of points, each leg with square ends
-proc route {layer half args} {
-    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-        if {$x2 eq ""} break
-        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-    }
-}
-
 cellname rename (UNNAMED) $cell
 
 # Rows and columns

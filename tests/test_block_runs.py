@@ -14,7 +14,7 @@ CASES = Path(__file__).parent / "cases" / "blocks"
 ROOT = Path(__file__).parent.parent
 # Cells of the noise deck, which holds the converter for its attenuation
 NOISE_CELLS = ("input_switch", "reset_switch_top", "reset_switch_x", "plate_driver", "cal_driver", "cap_array",
-               "preamp", "coupling_caps", "latch", "bias", "bias_amp")
+               "preamp", "equaliser", "coupling_caps", "latch", "bias", "bias_amp")
 
 
 def read(name, figures, run="comparator_offset_seed_1"):
@@ -337,9 +337,9 @@ def test_unit_match_and_noise_reproduce_signoff_at_tt(tmp_path):
     capacitance, sigma = block_runs.unit_match(runs, 1)
     assert capacitance == pytest.approx(5.4459398241e-15, rel=1e-9)
     assert sigma == pytest.approx(0.29337041427e-2, rel=1e-9)
-    # signoff sim comparator_noise --corner tt --schematic printed 0.174590723 mV and an
-    # attenuation of 0.86983333477. The deck divides by the attenuation rounded to six digits.
-    assert block_runs.comparator_noise(runs) == pytest.approx(0.174590723e-3 * 0.86983333477,
+    # signoff sim comparator_noise --corner tt --schematic printed 0.17391503102 mV and an
+    # attenuation of 0.86983341702. The deck divides by the attenuation rounded to six digits.
+    assert block_runs.comparator_noise(runs) == pytest.approx(0.17391503102e-3 * 0.86983341702,
                                                               rel=1e-6)
 
 

@@ -410,3 +410,60 @@ def test_coupling_with_an_open_side_fails(tmp_path, side):
     figures = run_control(tmp_path, "cell_coupling_caps.sp",
                           coupling_stand_in(kit_header(tmp_path), p_widths, n_widths))
     assert figures["ratio_mismatch_pct"] == 100
+
+
+# Equaliser bench: EQ pulses after LATCH falls at 375 ns, and the preamp outputs carry the
+# decision's own swing plus a share that scales with the trial before it
+def equaliser_stand_in(pulse_ns, residual_mv, alone_mv=-6.0, high=1.8):
+    start = 375.1
+    end = start + pulse_ns
+    share = residual_mv / 1000 / 0.26
+    decision = f"{{{alone_mv / 1000} + {share} * trial}}"
+    return "\n".join([
+        ".param trial=0.26",
+        "vvdd vdd 0 1.8",
+        ".subckt stand_in",
+        f"veq eq 0 pwl(0 0 {start}n 0 {start + 0.1}n {high} {end}n {high} {end + 0.1}n 0)",
+        ".ends",
+        "xdut stand_in",
+        "voutn outn 0 0.75",
+        f"voutp outp 0 pwl(0 0.75 374n {{0.75 + trial}} 376n 0.75 400n {{0.75 + {decision}}})",
+    ])
+
+
+@pytest.mark.ngspice
+def test_equaliser_pulse_and_residual(tmp_path):
+    print("running the equaliser measure on a 5 ns pulse and a 0.5 mV residual")
+    figures = run_control(tmp_path, "cell_equaliser.sp", equaliser_stand_in(5.0, 0.5))
+    assert figures["pulse_ns"] == pytest.approx(5.0, abs=0.01)
+    assert figures["residual_mv"] == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.ngspice
+def test_equaliser_pulse_twice_as_long_reads_twice(tmp_path):
+    print("running the equaliser measure on a 10 ns pulse and a 1 mV residual")
+    figures = run_control(tmp_path, "cell_equaliser.sp", equaliser_stand_in(10.0, 1.0))
+    assert figures["pulse_ns"] == pytest.approx(10.0, abs=0.01)
+    assert figures["residual_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.ngspice
+def test_equaliser_residual_of_the_other_sign_reads_its_size(tmp_path):
+    print("running the equaliser measure on a residual against the decision's own swing")
+    figures = run_control(tmp_path, "cell_equaliser.sp", equaliser_stand_in(5.0, -0.8))
+    assert figures["residual_mv"] == pytest.approx(0.8, rel=1e-3)
+
+
+@pytest.mark.ngspice
+def test_equaliser_without_a_pulse_fails(tmp_path):
+    print("running the equaliser measure where EQ never rises")
+    figures = run_control(tmp_path, "cell_equaliser.sp", equaliser_stand_in(5.0, 0.5, high=0))
+    assert figures["pulse_ns"] == -1
+
+
+@pytest.mark.ngspice
+def test_equaliser_without_an_output_fails(tmp_path):
+    print("running the equaliser measure without an OUTP node")
+    circuit = equaliser_stand_in(5.0, 0.5).replace("voutp outp", "voutp elsewhere")
+    figures = run_control(tmp_path, "cell_equaliser.sp", circuit)
+    assert figures.get("residual_mv", 100) > 1.0

@@ -104,6 +104,20 @@ The extraction holds 36 devices: 20 pair fingers (4 of them dummies), 8 tail fin
 
 A load drawn unlike the schematic stops `make layout`, because the LVS of the preamp's extraction compares the loads' summed length. The planted faults `tests/faults/dropped_zero_preamp_loads.patch` and `tests/faults/short_preamp_loads.patch` therefore shorten the loads to 8 um and 20 um in the schematic and the script alike, and the converter's configuration must catch them with model_sndr. It catches the 8 um loads. The 20 um loads are a listed miss in `signoff/pending`.
 
+## Preamp output equaliser
+
+![equaliser](../doc/equaliser_layout.png)
+
+The equaliser shorts the preamp outputs for 4 to 8 ns after each fall of LATCH, through a transmission gate, and two diode-connected nfet_01v8_lvt clamp their difference. R1 stands on the left as four 8 um res_high_po_0p35 segments in series, with LATCH entering over it. The timer, the two inverters, the NOR and the eq inverter stand in three columns, each a PMOS over an NMOS, and C1 (10 um x 8.6 um) covers the timer and the columns. The clamps MN8 and MN9, the switch MN7 and its PMOS MP7 are stacked on one vertical axis on the right, every device with its OUTP diffusion left of the axis and its OUTN diffusion right of it, so the stack mirrors itself but for the clamp gates. OUTP and OUTN leave downwards on met2. VSS lines on met1 and met2 run on both sides of the stack, so both outputs see the same wiring from eq, eq_b and VDD.
+
+| Port | Layer | Place |
+|---|---|---|
+| LATCH | met2 | left edge |
+| OUTP, OUTN | met2 | bottom edge, either side of the output stack's axis |
+| VDD, VSS | met1 | rails along the top and bottom |
+
+The internal nets eq, eq_b, ramp, charge, late, late_b and nor_mid are labelled, and the cell bench probes eq. Each output carries about 4 fF of wiring, 1.65 fF of it to the other output. The pulse is about 15% longer than the schematic's, because the segment contacts and the wiring under C1 add to the timer's capacitance.
+
 ## Coupling capacitors
 
 ![coupling_caps](../doc/coupling_caps_layout.png)
