@@ -15,7 +15,7 @@ fast_passives_high    ff       1.98 V  85 C   high         high
 slow_passives_low     ss       1.62 V  -40 C  low          low
 ====================  =======  ======  =====  ===========  ===========
 
-The table gives the run of ``make -j7 crossings`` on commit fd93086, with the capacitor array, the comparator's cells and the reset switches extracted. It stopped after 3 min 54 s at the comparator's miss below, and ``make -k -j7 crossings`` ran the rest in 7 min 55 s while other simulations shared the machine. The comparator and comparator_noise benches run at -40 C and 85 C at every crossing, and the worse figure is given.
+The table gives the run of ``make -k -j6 crossings`` with the sources of commit 8b777d8, with the capacitor array, the comparator's cells and the reset switches extracted. It took 11 min 7 s while other simulations shared the machine, and every row held at every crossing. The comparator and comparator_noise benches run at -40 C and 85 C at every crossing, and the worse figure is given.
 
 ============================================  ==========  ===================  ==================  =================
 Figure (row, limit)                           slow_cold   fast_hot_low_supply  fast_passives_high  slow_passives_low
@@ -23,26 +23,26 @@ Figure (row, limit)                           slow_cold   fast_hot_low_supply  f
 preamp gain (preamp_gain, 8 to 15)            14.23       10.46                11.25               14.20
 tail Vsd (preamp_tail_headroom, 0.15 V)       0.276 V     0.599 V              0.921 V             0.270 V
 tail current (preamp_tail_current, 45.3)      78.8 uA     86.1 uA              64.2 uA             92.2 uA
-preamp and bias supply (120 uA)               99.6 uA     108.7 uA             81.2 uA             116.6 uA
+preamp and bias supply (120 uA)               99.6 uA     108.7 uA             81.2 uA             116.5 uA
 bias loop phase margin (45 deg)               65.9        73.3                 71.0                67.2
 bias start-up share (0.99 to 1.01)            1.000       1.000                1.000               1.000
-resolve time (comparator_resolve, 31 ns)      23.07 ns    missed at 85 C       4.90 ns             24.60 ns
-input noise (comparator_noise, 0.4 mV)        0.233 mV    0.227 mV             0.180 mV            0.248 mV
+resolve time (comparator_resolve, 31 ns)      16.06 ns    7.10 ns              3.50 ns             19.04 ns
+input noise (comparator_noise, 0.4 mV)        0.232 mV    0.227 mV             0.179 mV            0.248 mV
 switch time constant (0.5 ns)                 0.349 ns    0.149 ns             0.104 ns            0.304 ns
 sampling distortion (-65 dBc)                 -66.9 dBc   -69.3 dBc            -69.6 dBc           -67.7 dBc
 VIN lowest after sampling (-0.1 V)            0.032 V     0.033 V              0.015 V             0.032 V
 VIN highest after sampling (1.3 V)            1.145 V     1.154 V              1.152 V             1.145 V
-TOP lowest (top_swing_low, 0 V)               0.155 V     0.187 V              0.139 V             0.174 V
+TOP lowest (top_swing_low, 0 V)               0.142 V     0.182 V              0.103 V             0.162 V
 TOP highest (top_swing_high, 1.22 V)          1.058 V     1.057 V              1.093 V             1.042 V
-TOP settling near the threshold (0.25 LSB)    0.033 LSB   0.121 LSB            0.105 LSB           0.019 LSB
-TOP settling at any decision (printed)        0.915 LSB   0.247 LSB            0.511 LSB           0.655 LSB
+TOP settling near the threshold (0.25 LSB)    0.013 LSB   0.078 LSB            0.034 LSB           0.007 LSB
+TOP settling at any decision (printed)        1.428 LSB   0.771 LSB            2.214 LSB           1.211 LSB
 unit sigma, worst of 3 draws (0.36%)          0.298%      0.316%               0.281%              0.316%
-calibration plates, coarse (0.25 step)        0.016       0.005                0.008               0.011
-calibration plates, fine (0.25 step)          0.014       0.011                0.010               0.011
+calibration plates, coarse (0.25 step)        0.018       0.005                0.009               0.013
+calibration plates, fine (0.25 step)          0.016       0.009                0.012               0.012
 fine step (fine_step, 0.15 LSB)               0.131 LSB   0.131 LSB            0.133 LSB           0.130 LSB
 ============================================  ==========  ===================  ==================  =================
 
-At fast_hot_low_supply and 85 C the comparator decides the wrong way for 0.5 LSB below the threshold after a full-scale decision of the other sign (10.33 ns at -40 C), so comparator_resolve misses there. The corners that CI judges hold, and the run on the schematic cells at commit f4aaf50 held at every crossing (6.88 ns at this one). The cause and a remedy tried in a copy are under Design failures, Drawn comparator and reset switches, and the miss is listed in ``signoff/pending``. The settling error at any decision is largest where TOP lies a few hundred millivolts below VCM and the preamp pair's common source slews, far from the threshold (Design failures, Controller). The lowest preamp gain is 10.5 at fast and low supply, within its window of 8 to 15.
+The settling error at any decision is largest at the first two trials of code 972 and 511, where TOP lies 200 to 460 LSB below the input and the saturated preamp's outputs still move after the decision, far from the threshold. The lowest preamp gain is 10.5 at fast and low supply, within its window of 8 to 15.
 
 Comparator offset, 90 samples
 -----------------------------

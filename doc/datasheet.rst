@@ -265,7 +265,7 @@ The converter bench calibrates the whole converter on transistors and then conve
      - 0.135 LSB
      - 4.848 pF
 
-Source: converter bench in fine mode in the clean-clone CI of commit fd93086, transistors with the drawn cells extracted. The step and C_all are computed from the extracted netlist at each corner.
+Source: converter bench in fine mode in the clean-clone CI of commit 8b777d8, transistors with the drawn cells extracted. The step and C_all are computed from the extracted netlist at each corner.
 
 The correction terms read through READ_DATA, converted to LSB with the step, are compared below with the terms that the extracted capacitances give (1024 C_k / C_all - 2^k). The correction_terms row judges them at tt.
 
@@ -284,38 +284,38 @@ The correction terms read through READ_DATA, converted to LSB with the step, are
      - +0.044
      - +0.000
      - +0.036
-     - -0.034
+     - +0.034
      - +0.055
    * - e8
      - +0.102
      - +0.079
      - +0.034
      - +0.064
-     - +0.085
+     - +0.152
      - +0.098
    * - e7
      - -0.187
      - -0.101
      - -0.085
      - -0.082
-     - -0.228
+     - -0.194
      - -0.125
    * - e6
      - -0.059
      - -0.013
      - -0.043
      - -0.011
-     - +0.025
+     - -0.059
      - -0.016
    * - e5
      - +0.043
      - -0.017
      - -0.017
      - -0.014
-     - +0.008
+     - -0.034
      - -0.021
 
-Terms are in LSB. Source: the same converter bench runs. READ_DATA resolves a term to 1/16 of a step (0.009 LSB in fine mode), but each residue is found to a whole step. The transistor benches measure once per direction, because ngspice's devices make no noise in a transient and a repeat would return the same code. Every read term is within 0.104 LSB of its netlist value, less than one fine step.
+Terms are in LSB. Source: the same converter bench runs. READ_DATA resolves a term to 1/16 of a step (0.009 LSB in fine mode), but each residue is found to a whole step. The transistor benches measure once per direction, because ngspice's devices make no noise in a transient and a repeat would return the same code. Every read term is within 0.086 LSB of its netlist value, less than one fine step.
 
 Linearity before and after calibration
 --------------------------------------
@@ -334,67 +334,67 @@ The model bench simulates the blocks at each corner (unit capacitor sigma, atten
      - 0.277
      - 0.368
    * - DNL, fine, CAL_REPEAT = 8
-     - 0.183
-     - 0.185
-     - 0.188
+     - 0.191
+     - 0.186
+     - 0.190
    * - DNL, fine, CAL_REPEAT = 1
-     - 0.349
-     - 0.321
-     - 0.327
+     - 0.336
+     - 0.333
+     - 0.335
    * - DNL, coarse, CAL_REPEAT = 8
-     - 0.328
+     - 0.326
      - 0.319
-     - 0.334
+     - 0.336
    * - DNL, coarse, CAL_REPEAT = 1
-     - 0.454
-     - 0.456
-     - 0.467
+     - 0.462
+     - 0.480
+     - 0.505
    * - INL, raw
      - 0.206
      - 0.179
      - 0.240
    * - INL, fine, CAL_REPEAT = 8
-     - 0.135
+     - 0.140
      - 0.142
-     - 0.151
+     - 0.146
    * - INL, fine, CAL_REPEAT = 1
-     - 0.253
-     - 0.259
-     - 0.272
+     - 0.251
+     - 0.264
+     - 0.271
    * - INL, coarse, CAL_REPEAT = 8
-     - 0.219
-     - 0.233
-     - 0.227
+     - 0.212
+     - 0.230
+     - 0.222
    * - INL, coarse, CAL_REPEAT = 1
-     - 0.349
-     - 0.349
+     - 0.350
      - 0.365
+     - 0.374
    * - SNDR median, raw
      - 60.15 dB
      - 59.47 dB
      - 59.82 dB
    * - SNDR median, fine, CAL_REPEAT = 8
-     - 60.25 dB
+     - 60.26 dB
      - 59.52 dB
-     - 59.98 dB
+     - 59.99 dB
    * - SNDR median, fine, CAL_REPEAT = 1
      - 60.16 dB
-     - 59.43 dB
-     - 59.87 dB
+     - 59.42 dB
+     - 59.88 dB
    * - SNDR median, coarse, CAL_REPEAT = 8
      - 60.13 dB
-     - 59.46 dB
-     - 59.83 dB
+     - 59.44 dB
+     - 59.84 dB
    * - SNDR median, coarse, CAL_REPEAT = 1
-     - 59.99 dB
-     - 59.29 dB
+     - 60.00 dB
+     - 59.27 dB
      - 59.69 dB
    * - Instances with CAL_FAULT, every mode and repeat
      - 0
      - 0
      - 0
 
-DNL and INL are in LSB. Source: model bench in the clean-clone CI of commit fd93086, whose block runs simulate the extracted comparator.
+DNL and INL are in LSB. Source: model bench in the clean-clone CI of commit 8b777d8, whose block runs simulate the extracted comparator.
 
 The same 200 instances were also built with the unit sigma of the kit's older ngspice model set, which the model bench measures in a block run of 200 kit units on that set at each corner, and calibrated in coarse mode, because their largest residues lie beyond the fine reach.
 
@@ -415,8 +415,8 @@ The same 200 instances were also built with the unit sigma of the kit's older ng
      - 1.087
    * - DNL, coarse, CAL_REPEAT = 8
      - 0.420
-     - 0.424
-     - 0.417
+     - 0.428
+     - 0.408
    * - Instances with CAL_FAULT
      - 0
      - 0
@@ -448,17 +448,17 @@ The raw array misses the specification's 0.6 LSB at that matching, and the calib
      - 2.40 and 4.80 mV
      - 2.38 and 4.75 mV
    * - Comparator offset at the input after storage, nominal
-     - +0.020 mV
-     - -0.066 mV
-     - +0.097 mV
+     - +0.017 mV
+     - -0.067 mV
+     - +0.074 mV
    * - Comparator offset sigma at the input after storage, 10 fixed-seed samples
-     - 0.220 mV
-     - 0.193 mV
-     - 0.282 mV
+     - 0.167 mV
+     - 0.140 mV
+     - 0.208 mV
    * - Comparator noise at the input (.noise estimate, stored noise included)
      - 0.178 mV
-     - 0.201 mV
-     - 0.205 mV
+     - 0.200 mV
+     - 0.204 mV
    * - Input switch time constant, worst
      - 0.157 ns
      - 0.402 ns
@@ -487,25 +487,25 @@ The converter bench averages the currents of VDD, VREF and VCM over its four con
      - Controller
      - Total
    * - tt
-     - 106.8 uA
+     - 111.2 uA
      - 9.7 uA
      - 1.4 uA
      - 153.3 uA
-     - 271.3 uA
+     - 275.7 uA
    * - slow
-     - 94.6 uA
+     - 98.6 uA
      - 10.8 uA
      - 2.0 uA
      - 155.2 uA
-     - 262.6 uA
+     - 266.6 uA
    * - fast
-     - 127.5 uA
+     - 133.7 uA
      - 8.8 uA
-     - 1.2 uA
-     - 150.6 uA
-     - 288.1 uA
+     - 1.1 uA
+     - 159.2 uA
+     - 302.8 uA
 
-Source: converter bench in fine mode in the clean-clone CI of commit fd93086. OpenSTA reads the controller with the tt_025C_1v80 Liberty file at every corner, so the controller's figure changes with the activity of each corner's run and not with its process, supply or temperature.
+Source: converter bench in fine mode in the clean-clone CI of commit 8b777d8. OpenSTA reads the controller with the tt_025C_1v80 Liberty file at every corner, so the controller's figure changes with the activity of each corner's run and not with its process, supply or temperature.
 
 Area
 ----
@@ -547,7 +547,7 @@ Area
      - not drawn
      -
 
-Source: the areas that each drawn cell's sign-off prints and the controller from ``make flow``, in the clean-clone CI of commit fd93086.
+Source: the areas that each drawn cell's sign-off prints and the controller from ``make flow``, in the clean-clone CI of commit 8b777d8.
 
 .. image:: cap_array_layout.png
 
@@ -556,10 +556,10 @@ Source: the areas that each drawn cell's sign-off prints and the controller from
 Limitations
 -----------
 
-The calibration corrects the weights of C9 to C5 only, and the lower five bits keep their raw errors. In fine mode the calibrated DNL p95 is 0.183 to 0.188 LSB against a raw 0.277 to 0.368 LSB. Coarse mode rounds each correction to a step of 0.27 LSB, which on the combined models' matching leaves the calibrated DNL p95 (0.319 to 0.334 LSB) near the raw one. Use coarse mode only where the residues exceed the fine reach of about -2.1 to +2.2 LSB, such as the older model set's matching, or where the comparator's offset exceeds the fine window of 2.4 mV.
+The calibration corrects the weights of C9 to C5 only, and the lower five bits keep their raw errors. In fine mode the calibrated DNL p95 is 0.186 to 0.191 LSB against a raw 0.277 to 0.368 LSB. Coarse mode rounds each correction to a step of 0.27 LSB, which on the combined models' matching leaves the calibrated DNL p95 (0.319 to 0.336 LSB) near the raw one. Use coarse mode only where the residues exceed the fine reach of about -2.1 to +2.2 LSB, such as the older model set's matching, or where the comparator's offset exceeds the fine window of 2.4 mV.
 
-Use CAL_REPEAT = 8. With one measurement per direction, comparator noise raises the calibrated DNL p95 to as much as 0.349 LSB in fine mode and 0.467 LSB in coarse mode.
+Use CAL_REPEAT = 8. With one measurement per direction, comparator noise raises the calibrated DNL p95 to as much as 0.336 LSB in fine mode and 0.505 LSB in coarse mode.
 
-The comparator stores its offset while RESET is high, and what is left shifts the transfer curve. Its 3 sigma about the mean at the input is 0.768, 0.670 and 0.962 mV at tt, slow and fast, about means of +0.030, -0.065 and +0.110 mV (comparator_offset, 30 samples in the clean-clone CI of commit fd93086), so the mean plus and minus 3 sigma lies between -0.853 and +1.072 mV at fast. The means are the offset that the drawn layout adds, since mismatch gives none. The charge that the TOP reset switch injects adds to it. The offset code (READ_SEL = 10) tells you its sign and size in steps.
+The comparator stores its offset while RESET is high, and what is left shifts the transfer curve. Its 3 sigma about the mean at the input is 0.704, 0.548 and 0.969 mV at tt, slow and fast, about means of -0.026, -0.109 and +0.046 mV (comparator_offset, 30 samples in the clean-clone CI of commit 8b777d8), so the mean plus and minus 3 sigma lies between -0.923 and +1.016 mV at fast. The means are the offset that the drawn layout adds, since mismatch gives none. The charge that the TOP reset switch injects adds to it. The offset code (READ_SEL = 10) tells you its sign and size in steps.
 
 The comparator noise is an estimate from .noise, because ngspice's devices make no noise in a transient.

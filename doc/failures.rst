@@ -272,7 +272,7 @@ Preamp outputs loaded by their own wiring
    With met1 over the drain strips and 60 um output drops, the drawn preamp added 66 fF to each output, and the dummy capacitors tied to the outputs 23 fF more. The output time constant after a full-scale trial rose from about 5.0 to 6.5 ns, and the comparator decided 0.5 LSB wrong after a full-scale opposite decision at slow (comparator bench). The drains now keep only their li strip, the loads sit under the pair with 6 um drops, and the dummy ring is 2 um deep: 39 fF on each output, 17 fF from the capacitors. With the drawn latch as well, the comparator resolves in 22.99 ns at slow and -40 C and in 11.48 ns at 85 C (comparator_resolve in the clean-clone CI of commit fd93086).
 
 Converter bench twice as long with the drawn preamp
-   With the drawn cells the converter bench took 61,400 time points and 716 s at tt in a loaded sign-off run, against 30,800 points and 248 s on the schematic cells. Runs with one cell drawn at a time put all of it on the preamp (56,400 points), and runs on schematic variants put it on the input pair's separate fingers: one device of 8 fingers gave 31,000 points, 4 separate devices a side 40,700, 8 separate devices a side 47,000, whatever the wiring capacitance. Gear integration (46,500) and an abstol of 10 pA (56,300) did not help. The converter's configuration now simulates the preamp from Magic's extraction with each set of parallel fingers merged into one device (``tools/merge_fingers.py``, every wiring capacitance kept), which gave 31,900 points and 237 s at tt with the same codes and terms. In the clean-clone CI of commit fd93086 the converter bench took 32,763, 31,365 and 34,697 points and 275, 290 and 298 s at tt, slow and fast, within 6 minutes a corner. In that of commit 71de0dc the same points took 352, 358 and 371 s, because every bench ran about a fifth slower on the machine, and the fast corner went past 6 minutes. The bench's time stays listed in ``signoff/pending``. The preamp's own configuration signs off Magic's netlist as extracted.
+   With the drawn cells the converter bench took 61,400 time points and 716 s at tt in a loaded sign-off run, against 30,800 points and 248 s on the schematic cells. Runs with one cell drawn at a time put all of it on the preamp (56,400 points), and runs on schematic variants put it on the input pair's separate fingers: one device of 8 fingers gave 31,000 points, 4 separate devices a side 40,700, 8 separate devices a side 47,000, whatever the wiring capacitance. Gear integration (46,500) and an abstol of 10 pA (56,300) did not help. The converter's configuration now simulates the preamp from Magic's extraction with each set of parallel fingers merged into one device (``tools/merge_fingers.py``, every wiring capacitance kept), which gave 31,900 points and 237 s at tt with the same codes and terms. In the clean-clone CI of commit fd93086 the converter bench took 32,763, 31,365 and 34,697 points and 275, 290 and 298 s at tt, slow and fast, within 6 minutes a corner. In that of commit 71de0dc the same points took 352, 358 and 371 s, because every bench ran about a fifth slower on the machine, and the fast corner went past 6 minutes. In that of commit 8b777d8, with the preamp output equaliser, the bench took 35,875, 34,495 and 37,800 points and 468, 479 and 505 s, about a tenth more points for the equaliser's pulse at every LATCH fall and a slower machine again (model bench 205 to 207 s). The bench's time stays listed in ``signoff/pending``. The preamp's own configuration signs off Magic's netlist as extracted.
 
 Coupling capacitor sides coupled through their straps
    met5 straps crossed the other side's plates and gave 12.9 fF between LATP and LATN. met4 straps in the row gaps and one corner link each bring it to 5.35 fF.

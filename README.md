@@ -23,36 +23,36 @@ The comparator stores its own offset every time RESET is high: coupling capacito
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing of a conversion and of the calibration, every row at every corner, the DC codes, DNL and INL before and after calibration in both modes, the spectrum, the supply current and the area. Unless a row says otherwise, each figure here comes from `signoff run signoff/oursarcal.toml` in `.ci/run` on a clean clone of commit fd93086 with an empty HOME (`.ci/run` took 26 min 7 s on 8 cores, 7,610 s of user CPU, and ended SIGNOFF OPEN with only the items of `signoff/pending` failing). The converter runs in fine mode. The capacitor array, the preamp, the coupling capacitors, the latch, the bias cell, the bias loop amplifier and both reset switches are simulated from Magic's extractions. The input switches, plate drivers and calibration drivers are simulated from their schematics with estimated wire loads, which is why signoff's own table still labels the runs "schematic". In the Run column, "extracted" means those drawn cells. The limits are the specification's; the project's own rows are marked *project*.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing of a conversion and of the calibration, every row at every corner, the DC codes, DNL and INL before and after calibration in both modes, the spectrum, the supply current and the area. Unless a row says otherwise, each figure here comes from `signoff run signoff/oursarcal.toml` in `.ci/run` on a clean clone of commit 8b777d8 with an empty HOME (`.ci/run` took 31 min 43 s on 8 cores, 10,503 s of user CPU, and ended SIGNOFF OPEN with only the items of `signoff/pending` failing). The converter runs in fine mode. The capacitor array, the preamp, the equaliser, the coupling capacitors, the latch, the bias cell, the bias loop amplifier and both reset switches are simulated from Magic's extractions. The input switches, plate drivers and calibration drivers are simulated from their schematics with estimated wire loads, which is why signoff's own table still labels the runs "schematic". In the Run column, "extracted" means those drawn cells. The limits are the specification's; the project's own rows are marked *project*.
 
 | Row | Limit | Result | Corner | Run |
 |---|---|---|---|---|
 | conversion_typical: worst error of the code centres 51, 511, 512 and 972 after calibration | at most 3 LSB | 0 LSB | tt | converter, extracted |
 | conversion: the same at every corner | at most 3 LSB | 0 LSB at each corner (codes 51, 511, 512, 972) | tt, slow, fast | converter, extracted |
-| correction_terms: five read terms against 1024 C_k / C_all - 2^k from the extracted netlist | at most 0.25 LSB | 0.086, 0.036, 0.103 LSB (at tt e9 to e5 read 0, +0.102, -0.187, -0.060, +0.043 against +0.044, +0.079, -0.101, -0.013, -0.017) | tt, and slow and fast as printed | converter, extracted |
+| correction_terms: five read terms against 1024 C_k / C_all - 2^k from the extracted netlist | at most 0.25 LSB | 0.086, 0.036, 0.069 LSB (at tt e9 to e5 read 0, +0.102, -0.187, -0.060, +0.043 against +0.044, +0.079, -0.101, -0.013, -0.017) | tt, and slow and fast as printed | converter, extracted |
 | model_agreement: model against transistors on the four calibrated codes | at most 1 LSB | 0 LSB (offset code 15 at each corner in both) | tt, slow, fast | converter, extracted; model on the same extracted capacitances |
-| model_dnl: calibrated DNL p95 of 200 instances, CAL_REPEAT = 8 | at most 0.6 LSB | 0.184, 0.185, 0.188 LSB (stretch 0.4 LSB met) | tt, slow, fast | model, block runs on the extracted comparator |
-| model_sndr: median SNDR of 200 instances, -0.5 dBFS at 490.967 kHz, bin 2011 of 4096 | at least 55 dB | 60.25, 59.52, 59.98 dB (stretch 57 dB met) | tt, slow, fast | model, block runs on the extracted comparator |
-| calibrated_dnl_below_raw (*project*): raw DNL p95 minus calibrated DNL p95 | at least 0 LSB | +0.131, +0.092, +0.180 LSB (raw 0.315, 0.277, 0.368 LSB) | tt, slow, fast | model |
+| model_dnl: calibrated DNL p95 of 200 instances, CAL_REPEAT = 8 | at most 0.6 LSB | 0.191, 0.186, 0.190 LSB (stretch 0.4 LSB met) | tt, slow, fast | model, block runs on the extracted comparator |
+| model_sndr: median SNDR of 200 instances, -0.5 dBFS at 490.967 kHz, bin 2011 of 4096 | at least 55 dB | 60.26, 59.52, 59.99 dB (stretch 57 dB met) | tt, slow, fast | model, block runs on the extracted comparator |
+| calibrated_dnl_below_raw (*project*): raw DNL p95 minus calibrated DNL p95 | at least 0 LSB | +0.124, +0.090, +0.178 LSB (raw 0.315, 0.277, 0.368 LSB) | tt, slow, fast | model |
 | model_cal_fault (*project*): instances ending a fine calibration or a correction with CAL_FAULT | 0 | 0 of 200 at each corner | tt, slow, fast | model |
-| older_set_dnl (*project*): calibrated DNL p95 in coarse mode at the older model set's unit sigma | at most 0.6 LSB | 0.420, 0.424, 0.417 LSB (raw 1.12, 1.15, 1.09 LSB; unit sigma 1.80 to 1.92%; no CAL_FAULT) | tt, slow, fast | model |
+| older_set_dnl (*project*): calibrated DNL p95 in coarse mode at the older model set's unit sigma | at most 0.6 LSB | 0.420, 0.428, 0.408 LSB (raw 1.12, 1.15, 1.09 LSB; unit sigma 1.80 to 1.92%; no CAL_FAULT) | tt, slow, fast | model |
 | fine_step (*project*): TOP's move per calibration code in fine mode | at most 0.15 LSB | 0.132, 0.133, 0.130 LSB | tt, slow, fast | cal_settling, extracted |
-| cal_settling_coarse, cal_settling_fine (*project*): TOP 25 ns after the calibration code changes, in steps | at most 0.25 step | coarse 0.020, 0.004; fine 0.017, 0.009 | slow, fast | cal_settling, extracted |
+| cal_settling_coarse, cal_settling_fine (*project*): TOP 25 ns after the calibration code changes, in steps | at most 0.25 step | coarse 0.022, 0.005; fine 0.019, 0.010 | slow, fast | cal_settling, extracted |
 | skewed_calibrated_error (*project*): 3 Cu added to C9, 1 Cu to C6 and 3 Cu to C5, coarse mode, levels 112, 511, 512, 912 | at most 1 LSB | 0 LSB | tt | converter_skewed, extracted |
 | skewed_raw_error (*project*): the same levels with CAL_EN low | at least 3 LSB | 3 LSB (codes 109, 511, 513, 915) | tt | converter_skewed, extracted |
-| skewed_terms (*project*) | at most 0.25 LSB | 0.124 LSB | tt | converter_skewed, extracted |
+| skewed_terms (*project*) | at most 0.25 LSB | 0.122 LSB | tt | converter_skewed, extracted |
 | fine_skewed_terms (*project*): 1 Cu added to C9 and to C7, fine mode | at most 0.125 LSB | 0.058 LSB | tt | converter_fine_skewed, extracted |
-| fine_skewed_calibrated_error (*project*): levels 51, 511, 640, 972 of the same array | at most 1 LSB | 1 LSB (code 639 for 640) | tt | converter_fine_skewed, extracted |
-| supply_current: VDD, VREF and VCM over four conversions plus the controller | at most 420 uA | 271.3 uA (VDD 106.8, VREF 9.7, VCM 1.4, controller 153.3) | tt | converter, extracted; controller from OpenSTA on the routed netlist |
+| fine_skewed_calibrated_error (*project*): levels 51, 511, 640, 972 of the same array | at most 1 LSB | 0 LSB | tt | converter_fine_skewed, extracted |
+| supply_current: VDD, VREF and VCM over four conversions plus the controller | at most 420 uA | 275.7 uA (VDD 111.2, VREF 9.7, VCM 1.4, controller 153.3) | tt | converter, extracted; controller from OpenSTA on the routed netlist |
 | input_kick_low (*project*): lowest VIN behind 200 ohm after each sampling instant | at least -0.1 V | 0.015 V (tt 0.025, slow 0.032) | fast | converter, extracted |
-| input_kick_high (*project*): highest VIN after each sampling instant | at most 1.3 V | 1.151 V (tt 1.150, slow 1.145) | fast | converter, extracted |
-| top_swing_low, top_swing_high (*project*): TOP during the conversions of 51 and 972 | 0 V to 1.22 V | 0.139 to 1.071 V (tt 0.159 to 1.069, fast 0.179 to 1.059) | slow | input_kick, extracted |
-| dac_settling (*project*): TOP at each decision near the threshold against its settled value | at most 0.25 LSB | 0.044 LSB | slow | dac_settling, extracted |
-| comparator_resolve: 0.5 LSB after a full-scale opposite decision | at most 31 ns | 22.99 ns at -40 C, 11.48 ns at 85 C | slow | comparator, extracted |
-| comparator_noise: .noise estimate referred to the input, stored noise included | at most 0.4 mV rms | 0.178 mV at 27 C, 0.199 mV at 85 C | tt | comparator_noise, extracted |
-| comparator_offset (stretch, reported): mean plus and minus 3 sigma of 30 fixed-seed samples | 3.5 mV | -0.739 to +0.798 mV | tt | comparator_offset, extracted |
-| comparator_offset_window (*project*): offset left after storage, at every corner | at most 1.5 mV | mean plus and minus 3 sigma -0.739 to +0.798, -0.735 to +0.605, -0.853 to +1.072 mV (3 sigma 0.768, 0.670, 0.962 mV; the latch alone 5.88, 5.90, 6.16 mV at 3 sigma at its inputs) | tt, slow, fast | comparator_offset, extracted |
-| comparator_systematic_offset (*project*): the offset that the layout adds, the mean over the samples | -0.33 to +0.33 mV | +0.030, -0.065, +0.110 mV | tt, slow, fast | comparator_offset, extracted |
+| input_kick_high (*project*): highest VIN after each sampling instant | at most 1.3 V | 1.152 V (tt 1.150, slow 1.145) | fast | converter, extracted |
+| top_swing_low, top_swing_high (*project*): TOP during the conversions of 51 and 972 | 0 V to 1.22 V | 0.125 to 1.071 V (tt 0.137 to 1.069, fast 0.144 to 1.059) | slow | input_kick, extracted |
+| dac_settling (*project*): TOP at each decision near the threshold against its settled value | at most 0.25 LSB | 0.016 LSB | slow | dac_settling, extracted |
+| comparator_resolve: 0.5 LSB after a full-scale or a 256 LSB decision of the other sign | at most 31 ns | 14.22 ns at -40 C, 7.85 ns at 85 C | slow | comparator, extracted |
+| comparator_noise: .noise estimate referred to the input, stored noise included | at most 0.4 mV rms | 0.178 mV at 27 C, 0.198 mV at 85 C | tt | comparator_noise, extracted |
+| comparator_offset (stretch, reported): mean plus and minus 3 sigma of 30 fixed-seed samples | 3.5 mV | -0.731 to +0.678 mV | tt | comparator_offset, extracted |
+| comparator_offset_window (*project*): offset left after storage, at every corner | at most 1.5 mV | mean plus and minus 3 sigma -0.731 to +0.678, -0.657 to +0.439, -0.923 to +1.016 mV (3 sigma 0.704, 0.548, 0.969 mV; the latch alone 5.23, 4.57, 6.24 mV at 3 sigma at its inputs) | tt, slow, fast | comparator_offset, extracted |
+| comparator_systematic_offset (*project*): the offset that the layout adds, the mean over the samples | -0.33 to +0.33 mV | -0.026, -0.109, +0.046 mV | tt, slow, fast | comparator_offset, extracted |
 | preamp_gain (*project*) | 8 to 15 | 12.53, 14.24, 11.12 | tt, slow, fast | preamp_bias, extracted |
 | preamp_tail_headroom (*project*) | at least 0.15 V | 0.281 V | slow | preamp_bias, extracted |
 | preamp_tail_current (*project*): 60% of the typical tail current | at least 45.3 uA | 69.3 uA | slow | preamp_bias, extracted |
@@ -70,8 +70,10 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timi
 | array_weight_error (*project*, `signoff/cap_array.toml`): largest sum of the upper bit-weight errors over any subset | at most 2.8 LSB | 0.130 LSB | tt | array bench, extracted array |
 | array_lower_sum_error (*project*, `signoff/cap_array.toml`): C4 to C0 with CD against 32 upper units | at most 0.2% | +0.024% | tt | array bench, extracted array |
 | preamp_drawn_gain (*project*, `signoff/preamp.toml`): differential gain at VCM loaded by the coupling capacitors and the latch | 8 to 15 | 12.53, 14.15, 11.13 | tt, slow, fast | cell_preamp, extracted preamp |
+| equaliser_pulse (*project*, `signoff/equaliser.toml`): time the preamp outputs are shorted after LATCH falls | 2 to 10 ns | 5.65, 8.03, 4.38 ns | tt, slow, fast | cell_equaliser, extracted equaliser |
+| equaliser_residual (*project*, `signoff/equaliser.toml`): preamp output left at the next decision by a 256 LSB trial | at most 1 mV | 0.012, 0.002, 0.019 mV | tt, slow, fast | cell_equaliser, extracted equaliser |
 | coupling_ratio_mismatch (*project*, `signoff/coupling_caps.toml`): difference of the two sides' coupling ratio | at most 0.01% | 0.00015% | tt, slow, fast (worst) | cell_coupling_caps, extracted capacitors |
-| latch_resolve (*project*, `signoff/latch.toml`): 0.5 LSB after a full-scale opposite decision, latch alone | at most 15 ns | 5.76, 10.01, 4.00 ns | tt, slow, fast | cell_latch, extracted latch |
+| latch_resolve (*project*, `signoff/latch.toml`): 0.5 LSB after a full-scale decision of the other sign, latch alone | at most 15 ns | 5.76, 10.01, 4.00 ns | tt, slow, fast | cell_latch, extracted latch |
 | bias_tail_current (*project*, `signoff/bias.toml`): tail current that the bias cell sets | at least 45.3 uA | 76.3, 69.3, 85.5 uA | tt, slow, fast | tail, extracted bias cell |
 | bias_amp_phase_margin (*project*, `signoff/bias_amp.toml`): bias loop through the drawn amplifier | at least 45 degrees | 70.5, 66.1, 73.9 degrees | tt, slow, fast | loop, extracted amplifier |
 | reset_top_injection (*project*, `signoff/reset_switch_top.toml`): step on TOP when RESET falls, at the input | at most 0.30 mV | 0.053, 0.002, 0.158 mV | tt, slow, fast | release, extracted switch |
@@ -95,7 +97,7 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`.ci/run` installs make, patch and git where they are missing, prints `signoff/pending`, and runs `make check`. In the sign-off run the controller_flow bench takes the controller through the stock flow again on one core, beside the other benches. The clean-clone CI of commit fd93086 took 26 min 7 s on 8 cores and 7,610 s of user CPU, which would come to about 65 minutes on two cores; no 2-core machine was tried. The clean-clone CI of commit 71de0dc took 27 min 33 s and 8,273 s of user CPU, about 70 minutes on two cores. In it the converter's sign-off spent 883 s on its rows and 302 s on its faults, and the converter bench took 275, 290 and 298 s at tt, slow and fast. In the clean-clone CI of commit 71de0dc, where every bench ran slower, the same simulations took 352, 358 and 371 s, so the fast corner went 11 s past 6 minutes; `signoff/pending` lists it.
+`.ci/run` installs make, patch and git where they are missing, prints `signoff/pending`, and runs `make check`. In the sign-off run the controller_flow bench takes the controller through the stock flow again on one core, beside the other benches. The clean-clone CI of commit 8b777d8 took 31 min 43 s on 8 cores and 10,503 s of user CPU, which would come to about 90 minutes on two cores; no 2-core machine was tried. That is above the 30 minutes that CI aims at. In it the converter's sign-off spent 1,127 s on its rows and 420 s on its faults, and the converter bench took 468, 479 and 505 s at tt, slow and fast against 6 minutes a corner, which `signoff/pending` lists with its history.
 
 Other targets:
 
@@ -257,4 +259,4 @@ controller_flow runs `flow/run_flow.sh` into its run folder and times the routed
 
 ## Open items
 
-Everything not met or not built is listed with its reason in `signoff/pending`, which CI prints. The planted fault of preamp loads a quarter of their length is a listed miss, and the input switches, plate drivers and calibration drivers are not drawn yet. With the drawn preamp, `make crossings` finds comparator_resolve missed at one crossing of the specification's ranges (ff, 1.62 V, 85 C, passives low), where the comparator decides 0.5 LSB wrong after a full-scale decision of the other sign; the corners that CI judges hold. calibrated_dnl_below_raw is met in fine mode; in coarse mode the calibrated DNL stays at or above the raw one at tt and slow, which the model bench prints, and the records of the three coarse attempts are kept in `doc/attempts`. The design review of the plan is kept in `doc/design_review.rst`, the failures met during design in `doc/failures.rst`, the corner crossings and the 90-sample offset in `doc/crossings.rst`, and the layouts in `layout/README.md`.
+Everything not met or not built is listed with its reason in `signoff/pending`, which CI prints. The planted fault of preamp loads a quarter of their length is a listed miss, the input switches, plate drivers and calibration drivers are not drawn yet, and the converter bench takes longer than 6 minutes a corner. `make crossings` holds every row at the four crossings of the specification's ranges. calibrated_dnl_below_raw is met in fine mode; in coarse mode the calibrated DNL stays at or above the raw one at tt and slow, which the model bench prints, and the records of the three coarse attempts are kept in `doc/attempts`. The design review of the plan is kept in `doc/design_review.rst`, the failures met during design in `doc/failures.rst`, the corner crossings and the 90-sample offset in `doc/crossings.rst`, and the layouts in `layout/README.md`.

@@ -6,6 +6,7 @@ The capacitor array, the comparator's cells and the two reset switches are drawn
 |---|---|---|---|---|---|---|
 | cap_array | `cap_array.tcl` | 106.8 um x 129.2 um | 13,787 um2 | array_weight_error, array_lower_sum_error | 2.8 LSB, 0.2% | 0.130 LSB, +0.024% (tt only) |
 | preamp | `preamp.tcl` | 43.5 um x 167.6 um | 7,297 um2 | preamp_drawn_gain | 8 to 15 | 12.53, 14.15, 11.13 |
+| equaliser | `equaliser.tcl` | 15.2 um x 13.9 um | 211 um2 | equaliser_pulse, equaliser_residual | 2 to 10 ns, 1 mV | 5.65, 8.03, 4.38 ns; 0.012, 0.002, 0.019 mV |
 | coupling_caps | `coupling_caps.tcl` | 41.8 um x 25.7 um | 1,074 um2 | coupling_ratio_mismatch | at most 0.01% | 0.00014, 0.00013, 0.00015% |
 | latch | `latch.tcl` | 34.2 um x 31.0 um | 1,060 um2 | latch_resolve | at most 15 ns | 5.76, 10.01, 4.00 ns |
 | bias | `bias.tcl` | 24.2 um x 65.7 um | 1,588 um2 | bias_tail_current | at least 45.3 uA | 76.3, 69.3, 85.5 uA |
@@ -13,7 +14,7 @@ The capacitor array, the comparator's cells and the two reset switches are drawn
 | reset_switch_top | `reset_switch_top.tcl`, `reset_switch.tcl` | 20.4 um x 19.2 um | 392 um2 | reset_top_injection | at most 0.30 mV | 0.053, 0.002, 0.158 mV |
 | reset_switch_x | `reset_switch_x.tcl`, `reset_switch.tcl` | 16.0 um x 11.2 um | 180 um2 | reset_x_injection | at most 0.03 mV | 0.0022, 0.0009, 0.0097 mV |
 
-The figures are those of each cell's `signoff run` in the clean-clone CI of commit fd93086, where every configuration ended SIGNOFF PASS. DRC took 3 to 6 s a cell, LVS and extraction at most 3 s each. The rows are the project's own, each derived from a row or budget of the converter in its configuration's comment.
+The figures are those of each cell's `signoff run` in the clean-clone CI of commit 8b777d8, where every configuration ended SIGNOFF PASS. DRC took 3 to 6 s a cell, LVS and extraction at most 3 s each. The rows are the project's own, each derived from a row or budget of the converter in its configuration's comment.
 
 The converter's configuration, `signoff/oursarcal.toml`, simulates every drawn cell from its extraction. The wires between the cells are not drawn and stay estimated loads in `spice/comparator.spice` and `spice/cdac.spice`: the preamp outputs to the coupling capacitors, the top plates to the latch, the bias lines, the routes to the block edge and TOP's route from the array to the preamp. Magic extracts capacitance only. The wiring capacitances given for each cell below come from Magic's extraction of the cell in commit fd93086 (`signoff extract signoff/CELL.toml CELL`).
 
@@ -116,7 +117,7 @@ The equaliser shorts the preamp outputs for 4 to 8 ns after each fall of LATCH, 
 | OUTP, OUTN | met2 | bottom edge, either side of the output stack's axis |
 | VDD, VSS | met1 | rails along the top and bottom |
 
-The internal nets eq, eq_b, ramp, charge, late, late_b and nor_mid are labelled, and the cell bench probes eq. Each output carries about 4 fF of wiring, 1.65 fF of it to the other output. The pulse is about 15% longer than the schematic's, because the segment contacts and the wiring under C1 add to the timer's capacitance.
+The internal nets eq, eq_b, ramp, charge, late, late_b and nor_mid are labelled, and the cell bench probes eq. Each output carries 4.0 fF of wiring, 1.65 fF of it to the other output (`signoff extract` of commit 8b777d8). The pulse is about 15% longer than the schematic's, because the segment contacts and the wiring under C1 add to the timer's capacitance.
 
 ## Coupling capacitors
 
