@@ -16,17 +16,18 @@ lbreak sense amp_in 1e9
 cinject amp_in inject 1
 vinject inject 0 dc 0 ac 1
 
-* Bias loop with its load: the preamp, the coupling
+* Bias loop with its load: the preamp, the equaliser, the coupling
 * capacitors and the latch, held in reset with its inputs stored at VCM
 xbias_amp amp_in vref bias vdd 0 bias_amp
 xbias bias sense nbias vdd 0 bias
 xpreamp vcm vcm outp outn bias nbias vdd 0 preamp
+xequaliser latch outp outn vdd 0 equaliser
 xcoupling outp outn latp latn coupling_caps
 xlatch latp latn reset vcm latch comp vdd 0 latch
 vreset reset 0 {vdd}
 vlatch latch 0 0
-cwire_outp outp 0 10f
-cwire_outn outn 0 10f
+cwire_outp outp 0 12f
+cwire_outn outn 0 12f
 cplate_outp outp 0 5f
 cplate_outn outn 0 5f
 cwire_latp latp 0 4f

@@ -11,19 +11,20 @@ vcmsrc vcm_src 0 dc {vcm} pwl(0 0 1u {vcm})
 rcm vcm_src vcm_l 2
 lcm vcm_l vcm 1n
 
-* Bias loop with its load: the preamp, the coupling
+* Bias loop with its load: the preamp, the equaliser, the coupling
 * capacitors and the latch, held in reset with its inputs stored at VCM.
 * The preamp has a supply source of its own, whose current is the tail current, because
 * the drawn preamp's devices carry other names than the schematic's.
 xbias_amp sense vref bias vdd 0 bias_amp
 xbias bias sense nbias vdd 0 bias
 xpreamp vcm vcm outp outn bias nbias vdd_preamp 0 preamp
+xequaliser latch outp outn vdd 0 equaliser
 xcoupling outp outn latp latn coupling_caps
 xlatch latp latn reset vcm latch comp vdd 0 latch
 vreset reset 0 dc {vdd} pwl(0 0 1u {vdd})
 vlatch latch 0 0
-cwire_outp outp 0 10f
-cwire_outn outn 0 10f
+cwire_outp outp 0 12f
+cwire_outn outn 0 12f
 cwire_latp latp 0 4f
 cwire_latn latn 0 4f
 cwire_bias bias 0 5f
