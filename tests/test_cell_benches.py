@@ -432,19 +432,12 @@ def equaliser_stand_in(pulse_ns, residual_mv, alone_mv=-6.0, high=1.8):
 
 
 @pytest.mark.ngspice
-def test_equaliser_pulse_and_residual(tmp_path):
-    print("running the equaliser measure on a 5 ns pulse and a 0.5 mV residual")
-    figures = run_control(tmp_path, "cell_equaliser.sp", equaliser_stand_in(5.0, 0.5))
-    assert figures["pulse_ns"] == pytest.approx(5.0, abs=0.01)
-    assert figures["residual_mv"] == pytest.approx(0.5, rel=1e-3)
-
-
-@pytest.mark.ngspice
-def test_equaliser_pulse_twice_as_long_reads_twice(tmp_path):
-    print("running the equaliser measure on a 10 ns pulse and a 1 mV residual")
-    figures = run_control(tmp_path, "cell_equaliser.sp", equaliser_stand_in(10.0, 1.0))
-    assert figures["pulse_ns"] == pytest.approx(10.0, abs=0.01)
-    assert figures["residual_mv"] == pytest.approx(1.0, rel=1e-3)
+@pytest.mark.parametrize("pulse_ns, residual_mv", [(5.0, 0.5), (10.0, 1.0)])
+def test_equaliser_pulse_and_residual(tmp_path, pulse_ns, residual_mv):
+    print(f"running the equaliser measure on a {pulse_ns} ns pulse and a {residual_mv} mV residual")
+    figures = run_control(tmp_path, "cell_equaliser.sp", equaliser_stand_in(pulse_ns, residual_mv))
+    assert figures["pulse_ns"] == pytest.approx(pulse_ns, abs=0.01)
+    assert figures["residual_mv"] == pytest.approx(residual_mv, rel=1e-3)
 
 
 @pytest.mark.ngspice
