@@ -180,7 +180,7 @@ You can read the terms at any time while READY is high. A term in LSB is its rea
 Start-up
 --------
 
-Hold RST_N low while the supplies, VREF, VCM and CLK come up, then release it in step with CLK, at most 20 ns after a rising edge, because the controller has no reset synchroniser. The calibration starts at once, and READY rises when it ends. DATA is valid on every VALID pulse after that. Pulse CALIBRATE to measure the array again, for example after a large change of temperature or supply. The new terms apply from the first conversion after READY rises again. Change CAL_EN only between conversions, so that every trial of a conversion uses the same setting.
+Hold RST_N low while the supplies, VREF, VCM and CLK come up, and for at least 8 us after VDD, VREF and VCM reach their final values, so that the comparator's bias loop has settled. The bias_startup bench finds the preamp's tail current at its operating point 8 to 9 us after a 1 us ramp from zero ends, at every corner. An earlier release can end the calibration with CAL_FAULT set. Release RST_N in step with CLK, at most 20 ns after a rising edge, because the controller has no reset synchroniser. The calibration starts at once, and READY rises when it ends. DATA is valid on every VALID pulse after that. Pulse CALIBRATE to measure the array again, for example after a large change of temperature or supply. The new terms apply from the first conversion after READY rises again. Change CAL_EN only between conversions, so that every trial of a conversion uses the same setting.
 
 Corners
 -------

@@ -3,7 +3,7 @@ Design review
 
 The plan of oursarcal was reviewed before design by reviewers who had no part in it, working from the specification and the plan alone. They worked concrete cases through the plan by hand and with short numerical scripts, and reported only faults they could show. The plan was then fixed. Rows 1 to 10 are the findings of that review. Rows 11 to 17 come from the review after the first converter, which read its netlists, benches and CI results against the plan, and rows 18 and 19 from a second reading of the plan and the specification with no simulation. Every case in rows 11 to 19 held for the plan as written.
 
-Rows 20 to 24 come from the review of the plan's second release and of the blocks that changed in the first (the VREF-referred bias loop, the lvt latch inputs, the drivers released once every input switch has opened, and the 0.28 LSB step of the extracted array). Rows 25 and 26 come from reading the waveforms and the model of the first release's clean-clone CI. Rows 27 to 33 come from a second independent review of the same changes and plan, by a reviewer who had no part in either. It ran ngspice on the kit's combined models (a plate driver leg, a reset switch's leakage, and a stand-in preamp sized to the plan for rows 30 and 31), numpy draws of the array, and hand calculation. Row 34 is a fault of the plan found while the controller was written, and row 35 one of the drawn comparator. The table keeps one row per finding with the test or run that covers it today.
+Rows 20 to 24 come from the review of the plan's second release and of the blocks that changed in the first (the VREF-referred bias loop, the lvt latch inputs, the drivers released once every input switch has opened, and the 0.28 LSB step of the extracted array). Rows 25 and 26 come from reading the waveforms and the model of the first release's clean-clone CI. Rows 27 to 33 come from a second independent review of the same changes and plan, by a reviewer who had no part in either. It ran ngspice on the kit's combined models (a plate driver leg, a reset switch's leakage, and a stand-in preamp sized to the plan for rows 30 and 31), numpy draws of the array, and hand calculation. Row 34 is a fault of the plan found while the controller was written. Row 35 is a fault of the drawn comparator, and row 36 one of the controller's constraints. The table keeps one row per finding with the test or run that covers it today.
 
 .. list-table::
    :header-rows: 1
@@ -189,6 +189,11 @@ Rows 20 to 24 come from the review of the plan's second release and of the block
      - Blocks comparator_resolve and DNL
      - Equaliser and clamp on the preamp outputs
      - comparator_resolve with 256 LSB frames
+   * - 36
+     - The SDC budgeted COMP at 15 ns, but the comparator took 22.99 ns at slow, so setup timing never saw COMP's real arrival
+     - Hides a setup failure
+     - COMP budgeted at comparator_resolve's slow figure, 14.22 ns
+     - controller_setup_slow
 
 The repairs made after the first converter are rows 11 and 18 (unit mismatch and what the calibration can correct), 13 (preamp gain and comparator offset at every corner), 14 (input kick), 15 (converter bench time) and 16 (converter_skewed margin).
 

@@ -28,7 +28,7 @@ set outside [at_mean_arrival clk]
 # Time COMP and the DAC controls from LATCH as it leaves the block, so that the strobe's own gate and wire count
 # against the comparator's budget. With a reference pin, the edge is LATCH's own: its rise follows the falling clock edge.
 set strobe [list -clock clk -reference_pin [get_ports latch]]
-set_input_delay {*}$strobe -max 15.0 [get_ports comp] ;# the comparator is budgeted 15 ns to resolve after LATCH rises
+set_input_delay {*}$strobe -max 14.22 [get_ports comp] ;# the comparator resolves 0.5 LSB in 14.22 ns at slow (comparator_resolve)
 set_input_delay {*}$strobe -min 0.0 [get_ports comp]  ;# COMP may move as soon as LATCH rises
 
 # DAC controls

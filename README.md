@@ -205,7 +205,7 @@ READ_SEL is four bits wide, one more than the three bits in the Ports section of
 
 | Ports | Budget | Counted from |
 |---|---|---|
-| COMP | valid 15 ns after LATCH rises, may change at once | LATCH rising at the port |
+| COMP | valid 14.22 ns after LATCH rises, may change at once | LATCH rising at the port |
 | SAMPLE, RESET, D[9:0], DD, CAL[4:0], FINE | settled 25 ns before LATCH rises, held until 15 ns after | LATCH rising at the port |
 | LATCH | enable settled 25 ns before the falling clock edge | CLK falling |
 | RST_N, CALIBRATE, CAL_EN, CAL_FINE, CAL_REPEAT, READ_SEL | arrive within 20 ns, may change at the edge | mean clock arrival at the registers |
@@ -213,7 +213,7 @@ READ_SEL is four bits wide, one more than the three bits in the Ports section of
 
 RST_N is released in step with CLK, because the controller has no reset synchroniser. Every output drives 5 fF.
 
-COMP arrives 15 ns after LATCH rises, so the controller forms the corrections of both outcomes of a trial from the registered code, and COMP only selects one of them. Setup then holds at the slow corner with 3.16 ns to spare. The settings and changes tried before are listed in Design failures, under Controller. The routed controller is 211.2 um square (44,586 um2) and holds 3,726 cells, 108 of them flip-flops.
+COMP is budgeted at 14.22 ns after LATCH rises, the comparator's resolve time for 0.5 LSB at the slow corner (comparator_resolve), so controller_setup_slow judges its real arrival. The controller forms the corrections of both outcomes of a trial from the registered code, and COMP only selects one of them. With this budget the controller_flow bench reports a worst setup slack of 3.10 ns at ss_n40C_1v60, on a path from the LATCH enable register, and 9.11 ns on the path from COMP. The settings and changes tried before are listed in Design failures, under Controller. The routed controller is 213.4 um square (45,520 um2) and holds 3,245 sky130_fd_sc_hd cells, 110 of them flip-flops.
 
 ## Benches
 
