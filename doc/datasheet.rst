@@ -490,22 +490,22 @@ The converter bench averages the currents of VDD, VREF and VCM over its four con
      - 111.2 uA
      - 9.7 uA
      - 1.4 uA
-     - 153.3 uA
-     - 275.7 uA
+     - 155.2 uA
+     - 277.6 uA
    * - slow
      - 98.6 uA
      - 10.8 uA
      - 2.0 uA
-     - 155.2 uA
-     - 266.6 uA
+     - 157.1 uA
+     - 268.5 uA
    * - fast
      - 133.7 uA
      - 8.8 uA
      - 1.1 uA
-     - 159.2 uA
-     - 302.8 uA
+     - 161.1 uA
+     - 304.7 uA
 
-Source: converter bench in fine mode in the clean-clone CI of commit 8b777d8. OpenSTA reads the controller with the tt_025C_1v80 Liberty file at every corner, so the controller's figure changes with the activity of each corner's run and not with its process, supply or temperature.
+Source: converter bench in fine mode in the clean-clone CI of commit ec8139d. OpenSTA reads the controller with the tt_025C_1v80 Liberty file at every corner, so the controller's figure changes with the activity of each corner's run and not with its process, supply or temperature.
 
 Area
 ----
@@ -521,7 +521,7 @@ Area
      - 1,067 active and 154 dummy cap_mim_m3_1 units of 1.5 um
    * - Controller
      - 213.4 um x 213.4 um, 45,520 um2
-     - 3,235 sky130_fd_sc_hd cells in the routed netlist, 110 of them flip-flops, 25,842 um2 of cells
+     - 3,245 sky130_fd_sc_hd cells in the routed netlist, 110 of them flip-flops, 25,934 um2 of cells
    * - Preamp
      - 43.5 um x 167.6 um, 7,297 um2
      - input pair of 16 fingers of 50 um in a common centroid with 4 dummies, tail of 8 fingers, loads of 2 x 40 um a side with 2 dummies, bleed sinks
@@ -547,7 +547,7 @@ Area
      - not drawn
      -
 
-Source: the areas that each drawn cell's sign-off prints and the controller from ``make flow``, in the clean-clone CI of commit 8b777d8.
+Source: the areas that each drawn cell's sign-off prints, in the clean-clone CI of commit 8b777d8, and the controller from ``make flow`` in that of commit ec8139d.
 
 .. image:: cap_array_layout.png
 

@@ -23,7 +23,7 @@ The comparator stores its own offset every time RESET is high: coupling capacito
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing of a conversion and of the calibration, every row at every corner, the DC codes, DNL and INL before and after calibration in both modes, the spectrum, the supply current and the area. Unless a row says otherwise, each figure here comes from `signoff run signoff/oursarcal.toml` in `.ci/run` on a clean clone of commit 8b777d8 with an empty HOME (`.ci/run` took 31 min 43 s on 8 cores, 10,503 s of user CPU, and ended SIGNOFF OPEN with only the items of `signoff/pending` failing). The converter runs in fine mode. The capacitor array, the preamp, the equaliser, the coupling capacitors, the latch, the bias cell, the bias loop amplifier and both reset switches are simulated from Magic's extractions. The input switches, plate drivers and calibration drivers are simulated from their schematics with estimated wire loads, which is why signoff's own table still labels the runs "schematic". In the Run column, "extracted" means those drawn cells. The limits are the specification's; the project's own rows are marked *project*.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing of a conversion and of the calibration, every row at every corner, the DC codes, DNL and INL before and after calibration in both modes, the spectrum, the supply current and the area. Unless a row says otherwise, each figure here comes from `signoff run signoff/oursarcal.toml` in `.ci/run` on a clean clone of commit ec8139d with an empty HOME (`.ci/run` took 35 min 43 s on 8 cores, 11,027 s of user CPU, and ended SIGNOFF OPEN with only the items of `signoff/pending` failing). The converter runs in fine mode. The capacitor array, the preamp, the equaliser, the coupling capacitors, the latch, the bias cell, the bias loop amplifier and both reset switches are simulated from Magic's extractions. The input switches, plate drivers and calibration drivers are simulated from their schematics with estimated wire loads, which is why signoff's own table still labels the runs "schematic". In the Run column, "extracted" means those drawn cells. The limits are the specification's; the project's own rows are marked *project*.
 
 | Row | Limit | Result | Corner | Run |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timi
 | skewed_terms (*project*) | at most 0.25 LSB | 0.122 LSB | tt | converter_skewed, extracted |
 | fine_skewed_terms (*project*): 1 Cu added to C9 and to C7, fine mode | at most 0.125 LSB | 0.058 LSB | tt | converter_fine_skewed, extracted |
 | fine_skewed_calibrated_error (*project*): levels 51, 511, 640, 972 of the same array | at most 1 LSB | 0 LSB | tt | converter_fine_skewed, extracted |
-| supply_current: VDD, VREF and VCM over four conversions plus the controller | at most 420 uA | 275.7 uA (VDD 111.2, VREF 9.7, VCM 1.4, controller 153.3) | tt | converter, extracted; controller from OpenSTA on the routed netlist |
+| supply_current: VDD, VREF and VCM over four conversions plus the controller | at most 420 uA | 277.6 uA (VDD 111.2, VREF 9.7, VCM 1.4, controller 155.2) | tt | converter, extracted; controller from OpenSTA on the routed netlist |
 | input_kick_low (*project*): lowest VIN behind 200 ohm after each sampling instant | at least -0.1 V | 0.015 V (tt 0.025, slow 0.032) | fast | converter, extracted |
 | input_kick_high (*project*): highest VIN after each sampling instant | at most 1.3 V | 1.152 V (tt 1.150, slow 1.145) | fast | converter, extracted |
 | top_swing_low, top_swing_high (*project*): TOP during the conversions of 51 and 972 | 0 V to 1.22 V | 0.125 to 1.071 V (tt 0.137 to 1.069, fast 0.144 to 1.059) | slow | input_kick, extracted |
@@ -65,8 +65,8 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timi
 | controller_bench, controller_reset | 0 | 0 failures, 0 unknown outputs | none | Icarus on the RTL |
 | controller_gate | 0 | 0 failures | none | Icarus on the routed netlist |
 | controller_route: detailed-route DRC and antenna violations | 0 | 0 | none | controller_flow, stock OpenROAD flow on sky130_fd_sc_hd |
-| controller_setup_slow, controller_hold_slow | at least 0 ns | setup 3.06 ns, hold 0.50 ns | ss_n40C_1v60 | controller_flow |
-| controller_setup_fast, controller_hold_fast | at least 0 ns | setup 5.19 ns, hold 0.17 ns | ff_100C_1v95 | controller_flow |
+| controller_setup_slow, controller_hold_slow | at least 0 ns | setup 3.10 ns, hold 0.48 ns | ss_n40C_1v60 | controller_flow |
+| controller_setup_fast, controller_hold_fast | at least 0 ns | setup 5.20 ns, hold 0.17 ns | ff_100C_1v95 | controller_flow |
 | array_weight_error (*project*, `signoff/cap_array.toml`): largest sum of the upper bit-weight errors over any subset | at most 2.8 LSB | 0.130 LSB | tt | array bench, extracted array |
 | array_lower_sum_error (*project*, `signoff/cap_array.toml`): C4 to C0 with CD against 32 upper units | at most 0.2% | +0.024% | tt | array bench, extracted array |
 | preamp_drawn_gain (*project*, `signoff/preamp.toml`): differential gain at VCM loaded by the coupling capacitors and the latch | 8 to 15 | 12.53, 14.15, 11.13 | tt, slow, fast | cell_preamp, extracted preamp |
@@ -97,7 +97,7 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`.ci/run` installs make, patch and git where they are missing, prints `signoff/pending`, and runs `make check`. In the sign-off run the controller_flow bench takes the controller through the stock flow again on one core, beside the other benches. The clean-clone CI of commit 8b777d8 took 31 min 43 s on 8 cores and 10,503 s of user CPU, which would come to about 90 minutes on two cores; no 2-core machine was tried. That is above the 30 minutes that CI aims at. In it the converter's sign-off spent 1,127 s on its rows and 420 s on its faults, and the converter bench took 468, 479 and 505 s at tt, slow and fast against 6 minutes a corner, which `signoff/pending` lists with its history.
+`.ci/run` installs make, patch and git where they are missing, prints `signoff/pending`, and runs `make check`. In the sign-off run the controller_flow bench takes the controller through the stock flow again on one core, beside the other benches. The clean-clone CI of commit ec8139d took 35 min 43 s on 8 cores and 11,027 s of user CPU, which would come to about 94 minutes on two cores; no 2-core machine was tried. That is above the 30 minutes that CI aims at. In it the converter's sign-off spent 1,217 s on its rows and 453 s on its faults, and the converter bench took 507, 494 and 517 s at tt, slow and fast against 6 minutes a corner, which `signoff/pending` lists with its history.
 
 Other targets:
 
@@ -259,4 +259,4 @@ controller_flow runs `flow/run_flow.sh` into its run folder and times the routed
 
 ## Open items
 
-Everything not met or not built is listed with its reason in `signoff/pending`, which CI prints. The planted fault of preamp loads a quarter of their length is a listed miss, the input switches, plate drivers and calibration drivers are not drawn yet, and the converter bench takes longer than 6 minutes a corner. `make crossings` holds every row at the four crossings of the specification's ranges. calibrated_dnl_below_raw is met in fine mode; in coarse mode the calibrated DNL stays at or above the raw one at tt and slow, which the model bench prints, and the records of the three coarse attempts are kept in `doc/attempts`. The design review of the plan is kept in `doc/design_review.rst`, the failures met during design in `doc/failures.rst`, the corner crossings and the 90-sample offset in `doc/crossings.rst`, and the layouts in `layout/README.md`.
+Everything not met or not built is listed with its reason in `signoff/pending`, which CI prints. The planted fault of preamp loads a quarter of their length is a listed miss, the input switches, plate drivers and calibration drivers are not drawn yet, and the converter bench takes longer than 6 minutes a corner, which keeps CI above its 30-minute aim. `make crossings` holds every row at the four crossings of the specification's ranges. calibrated_dnl_below_raw is met in fine mode; in coarse mode the calibrated DNL stays at or above the raw one at tt and slow, which the model bench prints, and the records of the three coarse attempts are kept in `doc/attempts`. The design review of the plan is kept in `doc/design_review.rst`, the failures met during design in `doc/failures.rst`, the corner crossings and the 90-sample offset in `doc/crossings.rst`, and the layouts in `layout/README.md`.
