@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 1140 -630 0 1 {name=l32 lab=nor_mid}
 C {devices/lab_pin.sym} 1140 -600 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1140 -570 0 1 {name=l34 lab=eq}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -480 0 0 {name=MN4 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {ends the pulse when LATCH rises} 1160 -500 0 0 0.2 0.2 {}
+T {holds EQ low while LATCH is high} 1160 -500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1100 -480 0 0 {name=l35 lab=LATCH}
 C {devices/lab_pin.sym} 1140 -510 0 1 {name=l36 lab=eq}
 C {devices/lab_pin.sym} 1140 -480 0 1 {name=l37 lab=VSS}
@@ -102,8 +102,8 @@ C {devices/lab_pin.sym} 1140 -220 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 1140 -190 0 1 {name=l50 lab=VSS}
 
 T {Output switch and clamp} 1700 -780 0 0 0.3 0.3 {}
-T {The outputs sit near 0.75 V, but rise to 1.2 V after a full-scale trial,
-where the nfet alone would barely conduct at 1.62 V.} 1700 -740 0 0 0.2 0.2 {}
+T {The outputs sit near 0.75 V, but one of them is near 1.2 V when a pulse starts after a
+saturating trial, where the nfet alone would barely conduct at 1.62 V.} 1700 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 -600 0 0 {name=MN7 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {about 1 kOhm with MP7 against
 the 26 kOhm loads} 1760 -620 0 0 0.2 0.2 {}
