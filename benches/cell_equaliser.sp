@@ -41,14 +41,14 @@ vlatch latch_src 0 pwl(0 0 343.75n 0 343.85n {hi} 375n {hi} 375.1n 0 406.25n 0 4
 rlatch latch_src latch 100
 
 * Wire loads between the cells, as in the comparator
-cwire_outp outp 0 10f
-cwire_outn outn 0 10f
+cwire_outp outp 0 12f
+cwire_outn outn 0 12f
 cwire_latp latp 0 4f
 cwire_latn latn 0 4f
 cwire_bias bias 0 5f
 cwire_nbias nbias 0 5f
 cwire_sense sense 0 3f
-cwire_latch latch 0 5f
+cwire_latch latch 0 9f
 
 .option method=gear
 
@@ -66,7 +66,7 @@ meas tran pulse_end when v(xdut.eq)=$&threshold fall=1 td=370n
 let swing = v(outp) - v(outn)
 meas tran swing_before find swing at=374.9n
 meas tran swing_decision find swing at=406.2n
-set pulse = $&pulse_start
+set pulse_begin = $&pulse_start
 set pulse_end = $&pulse_end
 set before = $&swing_before
 set decision = $&swing_decision
@@ -79,8 +79,8 @@ let swing_alone = 1
 let swing = v(outp) - v(outn)
 meas tran swing_alone find swing at=406.2n
 let pulse_ns = -1
-if ($pulse gt 0) and ($pulse_end gt $pulse)
-  let pulse_ns = ($pulse_end - $pulse) * 1e9
+if ($pulse_begin gt 0) and ($pulse_end gt $pulse_begin)
+  let pulse_ns = ($pulse_end - $pulse_begin) * 1e9
 end
 let residual_mv = abs($decision - swing_alone) * 1e3
 echo "swing before the pulse $before V, at the decision $decision V, alone $&swing_alone V"
